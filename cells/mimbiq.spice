@@ -1,0 +1,32 @@
+* Mimbiq top level
+.include dvccta.spice
+.include stage1.spice
+.include stage2.spice
+.include bias.spice
+.include vref.spice
+.include modes.spice
+.include comparator.spice
+
+* core with the X and vr sense inputs brought out, for the loop benches
+.subckt mimbiq_core vin bp lp notch notch_sense x2 x2_sense vr vr_sense ibp vcm osc_out test_en trim3 trim2 trim1 trim0 iref vdd vss
+
+* references
+Xbias iref trim3 trim2 trim1 trim0 ib1 ib2 ibx1 ibx2 ibv ibc iagc vdd vss bias
+Xvref ibv vcm vr vr_sense vdd vss vref
+
+* biquad
+Xstage1 y1a bp notch notch_sense lp vr vcm ibx1 ib1 vdd vss stage1
+Xstage2 y1b lp x2 x2_sense bp ibp vr vcm ibx2 ib2 vdd vss stage2
+
+* test mode
+Xmodes test_en vin vcm bp notch vr y1a y1b comp_en iagc vdd vss modes
+Xcomp bp vcm comp_en ibc osc_out vdd vss comparator
+
+* long nets, estimates
+Cwire_vr vr vss 200f
+Cwire_vcm vcm vss 200f
+.ends
+
+.subckt mimbiq vin bp lp notch ibp vcm osc_out test_en trim3 trim2 trim1 trim0 iref vdd vss
+Xcore vin bp lp notch notch x2 x2 vr vr ibp vcm osc_out test_en trim3 trim2 trim1 trim0 iref vdd vss mimbiq_core
+.ends

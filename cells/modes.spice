@@ -1,0 +1,75 @@
+* Mode matrix and amplitude loop
+.subckt modes test_en vin vcm bp x1 vr y1a y1b comp_en iagc vdd vss
+
+* buffer test enable
+XMI1N tb test_en vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter
+XMI1P tb test_en vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ inverter
+XMI2N te tb vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the switches and the kick
+XMI2P te tb vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives the switches and the kick
+XMI3N comp_en tb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ comparator enable
+XMI3P comp_en tb vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ comparator enable
+
+* Y1 of DVCCTA1: vin in filter mode, vcm in test mode
+XSAN vin tb y1a vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives a gate only
+XSAP vin te y1a vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives a gate only
+XSBN vcm te y1a vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives a gate only
+XSBP vcm tb y1a vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives a gate only
+
+* Y1 of DVCCTA2: vcm in filter mode, bp in test mode
+XSCN vcm tb y1b vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives a gate only
+XSCP vcm te y1b vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives a gate only
+XSDN bp te y1b vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, loads bp
+XSDP bp tb y1b vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small, loads bp
+
+* R1T in test mode
+XSEN x1 te rt vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series with R1T
+XSEP x1 tb rt vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ about 300 Ohm on, small against R1T
+XRT1 rt rtn1 vss sky130_fd_pr__res_high_po w=2 l=4.917 $ 1 kOhm unit, same as R1
+XRT2 rtn1 rtn2 vss sky130_fd_pr__res_high_po w=2 l=4.917
+XRT3 rtn2 rtn3 vss sky130_fd_pr__res_high_po w=2 l=4.917
+XRT4 rtn3 rtn4 vss sky130_fd_pr__res_high_po w=2 l=4.917
+XRT5 rtn4 rtn5 vss sky130_fd_pr__res_high_po w=2 l=4.917
+XRT6 rtn5 rtn6 vss sky130_fd_pr__res_high_po w=2 l=4.917
+XRT7 rtn6 rtn7 vss sky130_fd_pr__res_high_po w=2 l=4.917
+XRT8 rtn7 rtn8 vss sky130_fd_pr__res_high_po w=2 l=4.917
+XRT9 rtn8 vr vss sky130_fd_pr__res_high_po w=2 l=4.917 $ nine units set Q near -10
+
+* amplitude control across R1T
+XMAGC rt vctl vr vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ triode, up to about 100 uS
+XMOFF vctl te vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the loss device off in filter mode
+
+* start kick
+XCK bp te sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 100 fF into C1 on the enable edge
+
+* loop bias, off in filter mode
+XMAE iagc te ae vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ enable
+XMA0 ae ae vss vss sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5 uA diode
+XMADIS ae tb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds the loop bias off in filter mode
+
+* envelope detector, weak inversion
+XMDET vdd bp sd vss sky130_fd_pr__nfet_01v8_lvt W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ exponential rectifier
+XMDS sd ae vss vss sky130_fd_pr__nfet_01v8_lvt W=0.75 L=4 nf=1 ad=0.218 as=0.218 pd=2.08 ps=2.08 $ 1.5 times the reference sink
+XCDS sd vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ about 3.2 pF, holds the 2 MHz ripple
+XMREF vdd vcm sr vss sky130_fd_pr__nfet_01v8_lvt W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matched to the detector
+XMRS sr ae vss vss sky130_fd_pr__nfet_01v8_lvt W=0.5 L=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ratio 1.5 sets about 50 mV at bp
+XCRS sr vss sky130_fd_pr__cap_mim_m3_1 w=32.5 l=32.5 $ 2.1 pF, same slew as the detector at enable
+
+* error amplifier
+XMET et ae vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail, 2.5 uA
+XMEA vctl sd et vss sky130_fd_pr__nfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pair
+XMEB em sr et vss sky130_fd_pr__nfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pair
+XMEPA em em vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load
+XMEPB vctl em vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load
+XCCTL zc vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF, loop integrator
+XCF vctl vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ 0.5 pF, cuts the 2 MHz ripple on vctl
+XRZ1 vctl rz1 vss sky130_fd_pr__res_high_po w=0.5 l=230 $ 600 kOhm in four units
+XRZ2 rz1 rz2 vss sky130_fd_pr__res_high_po w=0.5 l=230
+XRZ3 rz2 rz3 vss sky130_fd_pr__res_high_po w=0.5 l=230
+XRZ4 rz3 zc vss sky130_fd_pr__res_high_po w=0.5 l=230 $ zero near the envelope crossover
+
+* anti-windup clamp at the loss device threshold
+XMR1 nr1 nr1 vr vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ replica of the loss device
+XMR2 vrep vrep nr1 vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one threshold lower for the clamp
+XMRC vrep ae vss vss sky130_fd_pr__nfet_01v8_lvt W=0.5 L=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ about 0.3 uA
+XMCL vss vrep vctl vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds vctl near the loss device threshold
+.ends

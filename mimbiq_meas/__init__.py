@@ -1,0 +1,34 @@
+"""Mimbiq measurements"""
+
+from .ac import ac_peak, phase_margin_deg, quality_factor, unity_gain_frequency
+from .errors import MeasurementError
+from .ranking import best_code, worst
+from .timedomain import (
+    envelope_amplitude,
+    envelope_ripple_pct,
+    frequency,
+    phase_lead_deg,
+    rising_crossings,
+    startup_time,
+    thd_pct,
+)
+from .wrdata import read_wrdata, read_wrdata_complex
+
+__all__ = [
+    "MeasurementError",
+    "ac_peak",
+    "best_code",
+    "envelope_amplitude",
+    "envelope_ripple_pct",
+    "frequency",
+    "phase_lead_deg",
+    "phase_margin_deg",
+    "quality_factor",
+    "read_wrdata",
+    "read_wrdata_complex",
+    "rising_crossings",
+    "startup_time",
+    "thd_pct",
+    "unity_gain_frequency",
+    "worst",
+]

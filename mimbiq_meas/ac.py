@@ -1,0 +1,120 @@
+"""Small-signal measurements"""
+
+import math
+
+import numpy as np
+
+from . import checks
+from .errors import MeasurementError
+
+
+def _sweep(f, label="f"):
+    f = checks.real_array(f, label)
+    if f.size < 3:
+        raise MeasurementError(f"sweep holds {f.size} points, at least 3 are needed")
+    checks.increasing(f, label)
+    if f[0] <= 0:
+        raise MeasurementError(f"{label} must be positive for a logarithmic sweep")
+    return f
+
+
+def _magnitude(f, mag):
+    f = _sweep(f)
+    values = checks.complex_array(mag, "mag")
+    if values.size != f.size:
+        raise MeasurementError(f"f and mag differ in length ({f.size} and {values.size})")
+    if np.any(values.imag != 0):
+        values = np.abs(values)
+    else:
+        values = values.real
+    if np.any(values <= 0):
+        raise MeasurementError("mag must be positive at every point")
+    return f, values
+
+
+def _peak(f, mag):
+    index = int(np.argmax(mag))
+    if index == 0 or index == mag.size - 1:
+        raise MeasurementError(
+            f"largest magnitude lies at the end of the sweep ({f[index]:g} Hz), no peak inside it"
+        )
+
+    # Fit a parabola in dB against log f through the three points at the top
+    x = np.log10(f[index - 1 : index + 2])
+    y = 20 * np.log10(mag[index - 1 : index + 2])
+    left = (y[1] - y[0]) / (x[1] - x[0])
+    right = (y[2] - y[1]) / (x[2] - x[1])
+    curvature = (right - left) / (x[2] - x[0])
+    if curvature >= 0:
+        return index, f[index], mag[index]
+    slope = left + curvature * (x[1] - x[0])
+    offset = -slope / (2 * curvature)
+    centre_db = y[1] + slope * offset + curvature * offset**2
+    return index, 10 ** (x[1] + offset), 10 ** (centre_db / 20)
+
+
+def ac_peak(f, mag):
+    f, mag = _magnitude(f, mag)
+    _, centre, peak = _peak(f, mag)
+    return float(centre), float(peak)
+
+
+def _log_crossing(f, y, level, first, second):
+    x0, x1 = math.log10(f[first]), math.log10(f[second])
+    fraction = (level - y[first]) / (y[second] - y[first])
+    return 10 ** (x0 + fraction * (x1 - x0))
+
+
+def quality_factor(f, mag):
+    f, mag = _magnitude(f, mag)
+    index, centre, peak = _peak(f, mag)
+    y = 20 * np.log10(mag)
+    level = 20 * math.log10(peak) - 10 * math.log10(2)
+
+    below = np.nonzero(y[:index] < level)[0]
+    if below.size == 0:
+        raise MeasurementError("response does not fall 3 dB below the peak under the centre")
+    lower = _log_crossing(f, y, level, below[-1], below[-1] + 1)
+
+    above = np.nonzero(y[index + 1 :] < level)[0]
+    if above.size == 0:
+        raise MeasurementError("response does not fall 3 dB below the peak above the centre")
+    upper_index = index + 1 + above[0]
+    upper = _log_crossing(f, y, level, upper_index - 1, upper_index)
+
+    return float(centre / (upper - lower))
+
+
+def _loop(f, loop_gain):
+    f = _sweep(f)
+    gain = checks.complex_array(loop_gain, "loop_gain")
+    if gain.size != f.size:
+        raise MeasurementError(f"f and loop_gain differ in length ({f.size} and {gain.size})")
+    magnitude = np.abs(gain)
+    if np.any(magnitude == 0):
+        raise MeasurementError("loop_gain is zero at some frequency")
+    if magnitude[0] < 1:
+        raise MeasurementError(f"|T| starts below 1 ({magnitude[0]:g} at {f[0]:g} Hz)")
+
+    falls = np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0]
+    if falls.size == 0:
+        raise MeasurementError("|T| never falls through 1 inside the sweep")
+    index = int(falls[0])
+
+    # Interpolate log |T| against log f to the crossing
+    x = np.log10(f[index : index + 2])
+    y = np.log10(magnitude[index : index + 2])
+    fraction = -y[0] / (y[1] - y[0])
+    crossing = x[0] + fraction * (x[1] - x[0])
+
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    phase_at_crossing = phase[index] + fraction * (phase[index + 1] - phase[index])
+    return float(10**crossing), float(phase_at_crossing)
+
+
+def unity_gain_frequency(f, loop_gain):
+    return _loop(f, loop_gain)[0]
+
+
+def phase_margin_deg(f, loop_gain):
+    return 180.0 + _loop(f, loop_gain)[1]

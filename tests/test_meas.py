@@ -1,0 +1,564 @@
+"""Measurement package tests"""
+
+import math
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+from scipy.optimize import brentq
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+import mimbiq_meas as meas  # noqa: E402
+from mimbiq_meas import MeasurementError  # noqa: E402
+
+CASES = ROOT / "tests" / "cases" / "wrdata"
+F0 = 2.0e6
+PERIOD = 1.0 / F0
+
+
+def uniform_time(periods, points_per_period=200):
+    return np.arange(int(periods * points_per_period) + 1) * PERIOD / points_per_period
+
+
+def jittered_time(periods, points_per_period=100, seed=7):
+    rng = np.random.default_rng(seed)
+    mean_step = PERIOD / points_per_period
+    count = int(periods * points_per_period * 1.1) + 10
+    steps = rng.uniform(0.3, 1.7, count) * mean_step
+    t = np.concatenate(([0.0], np.cumsum(steps)))
+    t = t[t < periods * PERIOD]
+    return np.append(t, periods * PERIOD)
+
+
+def sine(t, amplitude=1.0, phase_deg=0.0, offset=0.0, frequency_hz=F0):
+    return offset + amplitude * np.sin(2 * np.pi * frequency_hz * t + math.radians(phase_deg))
+
+
+def write(path, text):
+    path.write_text(text)
+    return str(path)
+
+
+# wrdata files written by ngspice
+
+
+def test_read_wrdata_real_tran_both_layouts():
+    separate = meas.read_wrdata(CASES / "tran.txt", ["a", "b"])
+    single = meas.read_wrdata(CASES / "tran_single.txt", ["a", "b"])
+    assert set(separate) == {"x", "a", "b"}
+    assert separate["x"].size == 59
+    assert separate["x"][-1] == pytest.approx(1e-6)
+    for key in ("x", "a", "b"):
+        np.testing.assert_array_equal(separate[key], single[key])
+    np.testing.assert_allclose(separate["b"], 2 * separate["a"], atol=1e-8)
+    assert separate["a"].max() == pytest.approx(1.0, abs=1e-3)
+
+
+def test_read_wrdata_real_ac_both_layouts():
+    separate = meas.read_wrdata_complex(CASES / "ac.txt", ["a", "b"])
+    single = meas.read_wrdata_complex(CASES / "ac_single.txt", ["a", "b"])
+    for key in ("x", "a", "b"):
+        np.testing.assert_array_equal(separate[key], single[key])
+    assert np.iscomplexobj(separate["b"])
+    np.testing.assert_allclose(separate["a"], 1.0)
+
+    # RC pole of 1 kohm and 159 pF sits at 1.001 MHz
+    index = int(np.argmin(np.abs(separate["x"] - 1e6)))
+    assert abs(separate["b"][index]) == pytest.approx(1 / math.sqrt(2), rel=2e-3)
+    assert math.degrees(np.angle(separate["b"][index])) == pytest.approx(-45.0, abs=0.1)
+
+
+def test_read_wrdata_single_vector(tmp_path):
+    path = write(tmp_path / "one.txt", " 0.0 1.0\n 1.0 2.0\n 2.0 3.0\n")
+    data = meas.read_wrdata(path, ["v"])
+    np.testing.assert_array_equal(data["x"], [0.0, 1.0, 2.0])
+    np.testing.assert_array_equal(data["v"], [1.0, 2.0, 3.0])
+
+
+def test_read_wrdata_complex_single_vector(tmp_path):
+    path = write(tmp_path / "ac.txt", "1e3 1.0 -0.5\n1e4 0.5 0.25\n")
+    data = meas.read_wrdata_complex(path, ["h"])
+    np.testing.assert_array_equal(data["h"], [1.0 - 0.5j, 0.5 + 0.25j])
+
+
+@pytest.mark.parametrize(
+    "text",
+    [
+        "",
+        "\n\n",
+        "0 1 0 2\n1e-9 1 1e-9 oops\n",
+        "0 1 0 2\n1e-9 1 1e-9\n",
+        "0 1 0 2\n1e-9 nan 1e-9 2\n",
+        "0 1 0 2\n1e-9 inf 1e-9 2\n",
+        "0 1 0 2 5\n1e-9 1 1e-9 2 5\n",
+        "0 1 0 2\n1e-9 1 2e-9 2\n",
+        "0 1 0 2\n# 1 1 1\n",
+        "0 1 0 2\n0 1 0 2\n",
+    ],
+    ids=[
+        "empty",
+        "blank",
+        "text",
+        "short-line",
+        "nan",
+        "inf",
+        "five-columns",
+        "scales-differ",
+        "hash",
+        "repeated-time",
+    ],
+)
+def test_read_wrdata_rejects_bad_file(tmp_path, text):
+    path = write(tmp_path / "bad.txt", text)
+    with pytest.raises(MeasurementError):
+        meas.read_wrdata(path, ["a", "b"])
+
+
+def test_read_wrdata_rejects_missing_file_and_names(tmp_path):
+    with pytest.raises(MeasurementError):
+        meas.read_wrdata(tmp_path / "absent.txt", ["a"])
+    with pytest.raises(MeasurementError):
+        meas.read_wrdata_complex(tmp_path / "absent.txt", ["a"])
+    path = write(tmp_path / "ok.txt", "0 1 0 2\n1 1 1 2\n")
+    for names in ([], ["a", "a"], ["x", "a"]):
+        with pytest.raises(MeasurementError):
+            meas.read_wrdata(path, names)
+
+
+def test_read_wrdata_complex_rejects_wrong_width(tmp_path):
+    path = write(tmp_path / "ac.txt", "1e3 1 0 2\n1e4 1 0 2\n")
+    with pytest.raises(MeasurementError):
+        meas.read_wrdata_complex(path, ["a", "b"])
+
+
+# Frequency and crossings
+
+
+@pytest.mark.parametrize("jitter", [False, True])
+def test_frequency_of_sine(jitter):
+    t = jittered_time(40) if jitter else uniform_time(40)
+    v = sine(t, amplitude=0.4, offset=0.9, phase_deg=37)
+    assert meas.frequency(t, v) == pytest.approx(F0, rel=1e-5)
+    assert meas.frequency(t, v, level=0.95) == pytest.approx(F0, rel=1e-5)
+
+
+def test_frequency_uses_window():
+    t = jittered_time(60)
+    v = np.where(t < 30 * PERIOD, sine(t, frequency_hz=F0 / 2), sine(t))
+    assert meas.frequency(t, v, start=32 * PERIOD) == pytest.approx(F0, rel=1e-5)
+    assert meas.frequency(t, v, stop=28 * PERIOD) == pytest.approx(F0 / 2, rel=1e-5)
+
+
+def test_frequency_needs_three_crossings():
+    t = uniform_time(1.5)
+    with pytest.raises(MeasurementError):
+        meas.frequency(t, sine(t))
+    t = uniform_time(10)
+    with pytest.raises(MeasurementError):
+        meas.frequency(t, np.full(t.size, 0.9))
+    with pytest.raises(MeasurementError):
+        meas.frequency(t, sine(t), start=8.5 * PERIOD)
+
+
+def test_rising_crossings_pick_rising_edges():
+    t = jittered_time(5)
+    times = meas.rising_crossings(t, sine(t), 0.5)
+
+    # Rising through 0.5 happens a twelfth of a period into every cycle
+    expected = (np.arange(5) + 1 / 12) * PERIOD
+    np.testing.assert_allclose(times, expected, atol=1e-4 * PERIOD)
+
+    inside = meas.rising_crossings(t, sine(t), 0.5, start=1.5 * PERIOD, stop=3.5 * PERIOD)
+    np.testing.assert_allclose(inside, expected[2:4], atol=1e-4 * PERIOD)
+
+
+# Phase
+
+
+@pytest.mark.parametrize("jitter", [False, True])
+@pytest.mark.parametrize("lead", [90.0, -90.0, 30.0, -30.0, 150.0, -150.0, 5.0])
+def test_phase_lead(jitter, lead):
+    t = jittered_time(20) if jitter else uniform_time(20)
+    a = sine(t, amplitude=0.3, offset=0.9, phase_deg=lead + 20)
+    b = sine(t, amplitude=1.2, offset=-0.1, phase_deg=20)
+    assert meas.phase_lead_deg(t, a, b, F0) == pytest.approx(lead, abs=0.01)
+
+
+def test_phase_quadrature_convention():
+    t = jittered_time(10)
+    cosine = np.cos(2 * np.pi * F0 * t)
+    assert meas.phase_lead_deg(t, cosine, sine(t), F0) == pytest.approx(90.0, abs=0.01)
+    assert meas.phase_lead_deg(t, sine(t), cosine, F0) == pytest.approx(-90.0, abs=0.01)
+
+
+def test_phase_inversion_reads_plus_180():
+    t = uniform_time(10)
+    assert meas.phase_lead_deg(t, -sine(t), sine(t), F0) == pytest.approx(180.0, abs=1e-6)
+
+
+def test_phase_uses_window():
+    t = jittered_time(40)
+    a = np.where(t < 20 * PERIOD, sine(t, phase_deg=-60), sine(t, phase_deg=45))
+    b = sine(t)
+    assert meas.phase_lead_deg(t, a, b, F0, start=22 * PERIOD) == pytest.approx(45.0, abs=0.01)
+    assert meas.phase_lead_deg(t, a, b, F0, stop=18 * PERIOD) == pytest.approx(-60.0, abs=0.01)
+
+
+def test_phase_rejects_bad_input():
+    t = uniform_time(10)
+    with pytest.raises(MeasurementError):
+        meas.phase_lead_deg(t, np.full(t.size, 1.0), sine(t), F0)
+    with pytest.raises(MeasurementError):
+        meas.phase_lead_deg(t, sine(t), sine(t), 0.0)
+    with pytest.raises(MeasurementError):
+        meas.phase_lead_deg(t, sine(t), sine(t), F0, start=9.5 * PERIOD)
+    with pytest.raises(MeasurementError):
+        meas.phase_lead_deg(t, sine(t), sine(t)[:-1], F0)
+
+
+# Distortion
+
+
+def distorted(t, harmonics):
+    v = sine(t, offset=0.9, phase_deg=10)
+    for order, (amplitude, phase) in harmonics.items():
+        v = v + amplitude * np.sin(2 * np.pi * order * F0 * t + math.radians(phase))
+    return v
+
+
+def test_thd_of_clean_sine_is_small():
+    t = jittered_time(20)
+    assert meas.thd_pct(t, distorted(t, {}), F0) < 1e-3
+
+
+def test_thd_resolves_one_hundredth_percent():
+    t = jittered_time(20)
+    v = distorted(t, {3: (1e-4, 40)})
+    assert meas.thd_pct(t, v, F0) == pytest.approx(0.01, abs=3e-4)
+
+
+def test_thd_sums_harmonics_in_power():
+    t = jittered_time(20)
+    v = distorted(t, {2: (0.01, 0), 5: (0.02, 70)})
+    assert meas.thd_pct(t, v, F0) == pytest.approx(100 * math.sqrt(0.01**2 + 0.02**2), rel=1e-3)
+    assert meas.thd_pct(t, v, F0, harmonics=4) == pytest.approx(1.0, rel=1e-3)
+
+
+def test_thd_takes_last_periods():
+    t = jittered_time(30)
+    v = np.where(t < 10 * PERIOD, distorted(t, {2: (0.05, 0)}), distorted(t, {3: (0.002, 0)}))
+    assert meas.thd_pct(t, v, F0, periods=15) == pytest.approx(0.2, rel=1e-2)
+    assert meas.thd_pct(t, v, F0, start=10 * PERIOD) == pytest.approx(0.2, rel=1e-2)
+    assert meas.thd_pct(t, v, F0) > 1.0
+
+
+def test_thd_rejects_bad_request():
+    t = jittered_time(10)
+    v = distorted(t, {})
+    with pytest.raises(MeasurementError):
+        meas.thd_pct(t, v, F0, periods=11)
+    with pytest.raises(MeasurementError):
+        meas.thd_pct(t, v, F0, start=9.5 * PERIOD)
+    with pytest.raises(MeasurementError):
+        meas.thd_pct(t, v, F0, harmonics=1)
+    with pytest.raises(MeasurementError):
+        meas.thd_pct(t, np.full(t.size, 0.9), F0)
+
+
+# Start-up
+
+
+def piecewise(knots, seed=3):
+    times, values = np.array(knots, dtype=float).T
+    rng = np.random.default_rng(seed)
+    extra = rng.uniform(times[0], times[-1], 2000)
+    t = np.unique(np.concatenate((times, extra)))
+    return t, np.interp(t, times, values)
+
+
+# Output is high at enable, falls at 1.3 us, swings short of the thresholds
+# once, then rises through 1.5 V at 2.0833 us and falls back below 0.3 V.
+STARTUP = [
+    (0.0, 1.8),
+    (1.29e-6, 1.8),
+    (1.31e-6, 0.0),
+    (1.5e-6, 0.0),
+    (1.6e-6, 1.2),
+    (1.7e-6, 0.6),
+    (1.8e-6, 0.0),
+    (2.0e-6, 0.0),
+    (2.1e-6, 1.8),
+    (2.3e-6, 1.8),
+    (2.4e-6, 0.0),
+    (3.0e-6, 0.0),
+]
+
+
+def test_startup_time_first_full_cycle():
+    t, v = piecewise(STARTUP)
+    edge = 2.0e-6 + 0.1e-6 * 1.5 / 1.8
+    assert meas.startup_time(t, v, 1.0e-6, 0.3, 1.5) == pytest.approx(edge - 1.0e-6, rel=1e-6)
+    assert meas.startup_time(t, v, 0.5e-6, 0.3, 1.5) == pytest.approx(edge - 0.5e-6, rel=1e-6)
+
+
+def test_startup_time_skips_rise_from_mid_level():
+    knots = [(0.0, 1.0), (1.1e-6, 1.0), (1.2e-6, 1.8), (1.4e-6, 1.8), (1.5e-6, 0.0)]
+    knots += [(1.8e-6, 0.0), (1.9e-6, 1.8), (2.2e-6, 1.8), (2.3e-6, 0.0), (3.0e-6, 0.0)]
+    t, v = piecewise(knots)
+    edge = 1.8e-6 + 0.1e-6 * 1.5 / 1.8
+    assert meas.startup_time(t, v, 1.0e-6, 0.3, 1.5) == pytest.approx(edge - 1.0e-6, rel=1e-6)
+
+
+def test_startup_time_needs_whole_cycle():
+    t, v = piecewise(STARTUP[:-2] + [(3.0e-6, 1.8)])
+    with pytest.raises(MeasurementError):
+        meas.startup_time(t, v, 1.0e-6, 0.3, 1.5)
+    t, v = piecewise([(0.0, 0.0), (1e-6, 0.0), (3e-6, 1.2)])
+    with pytest.raises(MeasurementError):
+        meas.startup_time(t, v, 0.5e-6, 0.3, 1.5)
+    t, v = piecewise([(0.0, 1.8), (3e-6, 1.8)])
+    with pytest.raises(MeasurementError):
+        meas.startup_time(t, v, 0.5e-6, 0.3, 1.5)
+    t, v = piecewise(STARTUP)
+    with pytest.raises(MeasurementError):
+        meas.startup_time(t, v, 1.0e-6, 1.5, 0.3)
+
+
+# Envelope
+
+
+def test_envelope_of_steady_sine():
+    t = jittered_time(20, points_per_period=200)
+    v = sine(t, amplitude=0.5, offset=0.9)
+    assert meas.envelope_amplitude(t, v, 2 * PERIOD, 18 * PERIOD) == pytest.approx(0.5, rel=1e-3)
+    assert meas.envelope_ripple_pct(t, v, 2 * PERIOD, 18 * PERIOD) < 0.05
+
+
+def test_envelope_ripple_of_stepped_amplitude():
+    t = jittered_time(6, points_per_period=400)
+    amplitudes = np.array([1.0, 1.1, 0.9, 1.0, 1.05, 1.0])
+    cycle = np.minimum((t / PERIOD).astype(int), 5)
+    v = amplitudes[cycle] * sine(t)
+
+    # Cycles 1 to 4 lie whole inside the window
+    inside = amplitudes[1:5]
+    expected = 100 * (inside.max() - inside.min()) / inside.mean()
+    start, stop = 0.1 * PERIOD, 5.9 * PERIOD
+    assert meas.envelope_ripple_pct(t, v, start, stop) == pytest.approx(expected, rel=2e-3)
+    assert meas.envelope_amplitude(t, v, start, stop) == pytest.approx(inside.mean(), rel=1e-3)
+
+
+def test_envelope_needs_three_cycles():
+    t = uniform_time(10)
+    with pytest.raises(MeasurementError):
+        meas.envelope_ripple_pct(t, sine(t), 0.1 * PERIOD, 2.9 * PERIOD)
+    with pytest.raises(MeasurementError):
+        meas.envelope_amplitude(t, np.full(t.size, 1.0), 0, 9 * PERIOD)
+
+
+# Band-pass response
+
+
+def band_pass(f, q, gain=3.0):
+    s = 1j * f / F0
+    return gain * (s / q) / (1 + s / q + s * s)
+
+
+@pytest.mark.parametrize("shift", [0.0, 0.3, 0.7])
+def test_ac_peak_resolves_centre(shift):
+    f = np.logspace(5 + shift / 200, 8, 601)
+    centre, peak = meas.ac_peak(f, np.abs(band_pass(f, 5)))
+    assert centre == pytest.approx(F0, rel=5e-4)
+    assert peak == pytest.approx(3.0, rel=1e-3)
+
+
+def test_ac_peak_accepts_complex_response():
+    f = np.logspace(5.1, 8, 581)
+    centre, peak = meas.ac_peak(f, band_pass(f, 2, gain=0.5))
+    assert centre == pytest.approx(F0, rel=5e-4)
+    assert peak == pytest.approx(0.5, rel=1e-3)
+
+
+def test_ac_peak_rejects_edge_maximum():
+    f = np.logspace(5, 8, 601)
+    low_pass = np.abs(1 / (1 + 1j * f / F0))
+    with pytest.raises(MeasurementError):
+        meas.ac_peak(f, low_pass)
+    with pytest.raises(MeasurementError):
+        meas.ac_peak(f, 1 / low_pass)
+    with pytest.raises(MeasurementError):
+        meas.ac_peak(f[::-1], np.abs(band_pass(f, 5))[::-1])
+
+
+@pytest.mark.parametrize("q", [0.8, 2.0, 5.0, 10.0])
+def test_quality_factor(q):
+    f = np.logspace(4.3, 9, 941)
+    assert meas.quality_factor(f, np.abs(band_pass(f, q))) == pytest.approx(q, rel=3e-3)
+
+
+def test_quality_factor_needs_both_crossings():
+    f = np.logspace(6.28, 8, 345)
+    with pytest.raises(MeasurementError):
+        meas.quality_factor(f, np.abs(band_pass(f, 5)))
+    f = np.logspace(5, 6.33, 267)
+    with pytest.raises(MeasurementError):
+        meas.quality_factor(f, np.abs(band_pass(f, 5)))
+
+
+# Loop gain
+
+
+def loop_gain(f, dc_gain, poles):
+    s = 1j * f
+    gain = np.full(f.shape, complex(dc_gain))
+    for pole in poles:
+        gain = gain / (1 + s / pole)
+    return gain
+
+
+def exact_margin(dc_gain, poles):
+    def excess(frequency_hz):
+        return abs(loop_gain(np.array([frequency_hz]), dc_gain, poles)[0]) - 1
+
+    crossing = brentq(excess, 1.0, 1e12, xtol=1e-6, rtol=1e-14)
+    phase = -sum(math.degrees(math.atan(crossing / pole)) for pole in poles)
+    return crossing, 180 + phase
+
+
+def test_phase_margin_of_stable_loop():
+    poles = [1e3, 2e7]
+    f = np.logspace(2, 10, 1601)
+    crossing, margin = exact_margin(1e4, poles)
+    assert meas.phase_margin_deg(f, loop_gain(f, 1e4, poles)) == pytest.approx(margin, abs=0.05)
+    assert meas.unity_gain_frequency(f, loop_gain(f, 1e4, poles)) == pytest.approx(crossing, rel=1e-3)
+    assert 50 < margin < 70
+
+
+def test_phase_margin_of_unstable_loop_is_negative():
+    poles = [1e5, 2e5, 4e5]
+    f = np.logspace(3, 9, 1201)
+    _, margin = exact_margin(100, poles)
+    assert margin < -20
+    assert meas.phase_margin_deg(f, loop_gain(f, 100, poles)) == pytest.approx(margin, abs=0.05)
+
+
+def test_phase_margin_rejects_missing_crossing():
+    f = np.logspace(3, 9, 601)
+    with pytest.raises(MeasurementError):
+        meas.phase_margin_deg(f, loop_gain(f, 0.5, [1e6]))
+    with pytest.raises(MeasurementError):
+        meas.phase_margin_deg(f, loop_gain(f, 1e6, [1e10]))
+
+
+# Corner and code selection
+
+
+def test_worst_in_both_orders():
+    low_first = {"ss": 0.5, "tt": 1.0, "ff": 2.0}
+    high_first = {"ff": 2.0, "tt": 1.0, "ss": 0.5}
+    for values in (low_first, high_first):
+        assert meas.worst(values, "min") == ("ss", 0.5)
+        assert meas.worst(values, "max") == ("ff", 2.0)
+    assert meas.worst({"a": -3.0, "b": 1.0}, "min") == ("a", -3.0)
+
+
+def test_worst_rejects_bad_input():
+    for values, pick in (({}, "min"), ({"a": 1.0, "b": math.nan}, "max"), ({"a": 1.0}, "mean")):
+        with pytest.raises(MeasurementError):
+            meas.worst(values, pick)
+
+
+def test_best_code_in_both_orders():
+    assert meas.best_code({3: -0.4, 4: 0.2, 5: 0.9}) == (4, 0.2)
+    assert meas.best_code({5: 0.9, 4: 0.2, 3: -0.4}) == (4, 0.2)
+    assert meas.best_code({7: 0.3, 8: -0.1}) == (8, -0.1)
+    assert meas.best_code({8: -0.1, 7: 0.3}) == (8, -0.1)
+
+
+def test_best_code_tie_takes_lower_code():
+    assert meas.best_code({6: 0.3, 5: -0.3}) == (5, -0.3)
+    assert meas.best_code({5: -0.3, 6: 0.3}) == (5, -0.3)
+
+
+def test_best_code_rejects_bad_input():
+    with pytest.raises(MeasurementError):
+        meas.best_code({})
+    with pytest.raises(MeasurementError):
+        meas.best_code({1: 0.2, 2: math.nan})
+
+
+# Common input checks
+
+
+def time_record():
+    t = uniform_time(10)
+    return t, sine(t)
+
+
+def band_record():
+    f = np.logspace(5, 8, 601)
+    return f, np.abs(band_pass(f, 5))
+
+
+def loop_record():
+    f = np.logspace(2, 10, 801)
+    return f, loop_gain(f, 1e4, [1e3, 5e7])
+
+
+CALLS = {
+    "frequency": (time_record, lambda t, v: meas.frequency(t, v)),
+    "rising_crossings": (time_record, lambda t, v: meas.rising_crossings(t, v, 0.0)),
+    "phase_lead_deg": (time_record, lambda t, v: meas.phase_lead_deg(t, v, v, F0)),
+    "thd_pct": (time_record, lambda t, v: meas.thd_pct(t, v, F0)),
+    "startup_time": (time_record, lambda t, v: meas.startup_time(t, v, 0.0, -0.5, 0.5)),
+    "envelope_ripple_pct": (time_record, lambda t, v: meas.envelope_ripple_pct(t, v, None, None)),
+    "envelope_amplitude": (time_record, lambda t, v: meas.envelope_amplitude(t, v, None, None)),
+    "ac_peak": (band_record, meas.ac_peak),
+    "quality_factor": (band_record, meas.quality_factor),
+    "phase_margin_deg": (loop_record, meas.phase_margin_deg),
+}
+
+
+def with_nan(x, y):
+    y = y.copy()
+    y[y.size // 2] = math.nan
+    return x, y
+
+
+def backwards(x, y):
+    x = x.copy()
+    x[[10, 11]] = x[[11, 10]]
+    return x, y
+
+
+BREAKS = {
+    "empty": lambda x, y: (np.array([]), np.array([])),
+    "nan": with_nan,
+    "too-short": lambda x, y: (x[:2], y[:2]),
+    "non-monotonic": backwards,
+    "length-mismatch": lambda x, y: (x, y[:-1]),
+    "two-dimensional": lambda x, y: (np.vstack((x, x)), np.vstack((y, y))),
+    "text": lambda x, y: (x, ["a"] * x.size),
+}
+
+
+@pytest.mark.parametrize("name", sorted(CALLS))
+def test_intact_records_pass(name):
+    record, call = CALLS[name]
+    result = call(*record())
+    assert np.all(np.isfinite(result))
+
+
+@pytest.mark.parametrize("name", sorted(CALLS))
+@pytest.mark.parametrize("case", sorted(BREAKS))
+def test_broken_records_raise(name, case):
+    record, call = CALLS[name]
+    with pytest.raises(MeasurementError):
+        call(*BREAKS[case](*record()))
+
+
+def test_measurement_error_is_value_error():
+    assert issubclass(MeasurementError, ValueError)
