@@ -4,7 +4,7 @@ import trimsearch
 import spicedeck
 
 CONTROL = """set num_threads=1
-save vdd
+save vdd#branch
 tran 20n 40u
 meas tran supply_a avg i(Vdd) from=30u to=40u
 let supply_ma = -1000*supply_a

@@ -14,15 +14,16 @@ Vbreak2 x2_sense x2 dc 0 ac 0
 set num_threads=1
 save notch notch_sense x2 x2_sense lp vr vin
 
-* Each sweep starts above the band so that the outer biquad loop, which
-* nulls the X error at the centre, does not hide the follower loop crossover.
-ac dec 100 10meg 3g
+* Each sweep starts at 30 MHz. Below about 20 MHz the outer biquad loop,
+* which nulls the X error near the centre, winds the phase of the broken
+* loop through 180 degrees, so the phase reference is taken above it.
+ac dec 100 30meg 3g
 let loop_gain = -v(notch)/v(notch_sense)
 wrdata loop_x1.txt loop_gain
 
 alter @Vbreak1[acmag] = 0
 alter @Vbreak2[acmag] = 1
-ac dec 100 10meg 3g
+ac dec 100 30meg 3g
 let loop_gain = -v(x2)/v(x2_sense)
 wrdata loop_x2.txt loop_gain
 

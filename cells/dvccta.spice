@@ -3,21 +3,27 @@
 
 * bias reference
 XMNB ibx ibx vss vss sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ ibx diode, two units
-XMNC vbp ibx vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ibx/2 to pfet diode
-XMPB vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ pfet reference, ibx/2
+XMNC vbpd ibx vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ibx/2 to pfet diode
+XMPB vbpd vbpd vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ pfet reference, ibx/2
+
+* filter the reference gates, whose noise the large mirror ratios would multiply
+XRFP vbpd vbp vss sky130_fd_pr__res_high_po w=0.5 l=300 $ 200 kOhm
+XCFP vbp vdd sky130_fd_pr__cap_mim_m3_1 w=100 l=100 $ 20 pF, corner near 40 kHz and holds vbp against the drain swings
+XRFS vsnd vsn vss sky130_fd_pr__res_high_po w=0.5 l=300 $ 200 kOhm
+XCFS vsn vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100 $ 20 pF, corner near 40 kHz
 
 * cascode and common-gate levels
-XMPVN vcn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ ibx/2
+XMPVN vcn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ ibx/2
 XMNVN vcn vcn vss vss sky130_fd_pr__nfet_01v8_lvt W=1 L=2.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak diode, vgs plus vdsat
 XMNVP vcp ibx vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ibx/2
 XMPVP vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak diode, vsg plus vsd
-XMPVG vcg vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ ibx/2
+XMPVG vcg vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ ibx/2
 XMNG1 vcg vcg ng vss sky130_fd_pr__nfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two stacked diodes
 XMNG2 ng ng vss vss sky130_fd_pr__nfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ set the sink drain near 0.6 V
 
 * degenerated sink reference
-XMPVS vsn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ ibx/2
-XMND vsn vsn nsd vss sky130_fd_pr__nfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1/32 of the sink
+XMPVS vsnd vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ ibx/2
+XMND vsnd vsnd nsd vss sky130_fd_pr__nfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1/32 of the sink
 XRD nsd vss vss sky130_fd_pr__res_high_po w=1 l=244.7 $ 32 times the sink resistor
 
 * Y pair
@@ -31,8 +37,8 @@ XM3 nb xs t2 vss sky130_fd_pr__nfet_01v8_lvt W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.5
 XM4 na ref t2 vss sky130_fd_pr__nfet_01v8_lvt W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ same as the Y pair
 
 * folding sources and cascodes
-XMPA na vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=96 L=2 nf=1 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ 8 ibx
-XMPB2 nb vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=96 L=2 nf=1 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ 8 ibx
+XMPA na vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=192 L=4 nf=1 ad=55.68 as=55.68 pd=384.58 ps=384.58 $ 8 ibx
+XMPB2 nb vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=192 L=4 nf=1 ad=55.68 as=55.68 pd=384.58 ps=384.58 $ 8 ibx
 XMCA ma vcp na vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ cascode, low vdsat
 XMCB gf vcp nb vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ cascode, low vdsat
 
@@ -46,7 +52,7 @@ XMNB2 sb ma vss vss sky130_fd_pr__nfet_01v8_lvt W=8 L=1 nf=1 ad=2.32 as=2.32 pd=
 XCC gf vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ about 0.25 pF, sets the X-loop crossover
 
 * X follower
-XMXB x vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=96 L=2 nf=1 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ 8 ibx, class-A limit above the X2 peak
+XMXB x vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=192 L=4 nf=1 ad=55.68 as=55.68 pd=384.58 ps=384.58 $ 8 ibx, class-A limit above the X2 peak
 XMF d gf x x sky130_fd_pr__pfet_01v8_lvt W=40 L=0.5 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ own well at x
 Cwell x vss 20f $ follower n-well to substrate, estimate
 
@@ -54,13 +60,13 @@ Cwell x vss 20f $ follower n-well to substrate, estimate
 XMNS d vsn ns vss sky130_fd_pr__nfet_01v8_lvt W=64 L=2 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ 16 ibx sink
 XRS ns vss vss sky130_fd_pr__res_high_po w=1 l=6.52 $ 0.4 V at 160 uA, lowers sink noise
 XMCG z vcg d vss sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ common gate, carries sink minus follower
-XMZS z vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=96 L=2 nf=1 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ 8 ibx, sink minus follower bias
+XMZS z vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=192 L=4 nf=1 ad=55.68 as=55.68 pd=384.58 ps=384.58 $ 8 ibx, sink minus follower bias
 
 * OTA
 XMOB ibo ibo vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ibo diode
 XMOT to ibo vss vss sky130_fd_pr__nfet_01v8_lvt W=24 L=2 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ tail, 12 ibo
 XMO1 po z to vss sky130_fd_pr__nfet_01v8_lvt W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ sets gm1 for 2.00 MHz at the mid code
 XMO2 o vcm to vss sky130_fd_pr__nfet_01v8_lvt W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matched to MO1
-XMOP1 po po vdd vdd sky130_fd_pr__pfet_01v8_lvt W=60 L=1 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ mirror load, short to keep the mirror pole high
-XMOP2 o po vdd vdd sky130_fd_pr__pfet_01v8_lvt W=60 L=1 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ matched to the mirror load
+XMOP1 po po vdd vdd sky130_fd_pr__pfet_01v8_lvt W=120 L=2 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ mirror load, long for low output conductance on lp
+XMOP2 o po vdd vdd sky130_fd_pr__pfet_01v8_lvt W=120 L=2 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ matched to the mirror load
 .ends

@@ -22,6 +22,10 @@ Xstage2 y1b lp x2 x2_sense bp ibp vr vcm ibx2 ib2 vdd vss stage2
 Xmodes test_en vin vcm bp notch vr y1a y1b comp_en iagc vdd vss modes
 Xcomp bp vcm comp_en ibc osc_out vdd vss comparator
 
+* vr decoupling, keeps the resistor returns quiet above the buffer bandwidth
+XCvr1 vr vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+XCvr2 vr vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+
 * long nets, estimates
 Cwire_vr vr vss 200f
 Cwire_vcm vcm vss 200f
