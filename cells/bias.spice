@@ -77,8 +77,8 @@ XPIB2B3C ib2 vcp ib2_bit3 vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=2 ad=0.29 as=0.2
 * fixed outputs
 XPIBX1 ibx1_src vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=80 m=80 $ 5 uA
 XPIBX1C ibx1 vcp ibx1_src vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=80 m=80
-XPIBX2 ibx2_src vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=160 m=160 $ 10 uA
-XPIBX2C ibx2 vcp ibx2_src vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=160 m=160
+XPIBX2 ibx2_src vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=192 m=192 $ 12 uA, class-A headroom for the X2 peak at ss_cold
+XPIBX2C ibx2 vcp ibx2_src vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=192 m=192
 XPIBV ibv_src vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=80 m=80 $ 5 uA
 XPIBVC ibv vcp ibv_src vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=80 m=80
 XPIBC ibc_src vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=80 m=80 $ 5 uA

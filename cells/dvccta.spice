@@ -49,11 +49,11 @@ XMNCB gf vcn sb vss sky130_fd_pr__nfet_01v8_lvt W=8 L=0.5 nf=1 ad=2.32 as=2.32 p
 XMNB2 sb ma vss vss sky130_fd_pr__nfet_01v8_lvt W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mirror, 3 ibx
 
 * loop compensation
-XCC gf vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ about 0.25 pF, sets the X-loop crossover
+XCC gf vss sky130_fd_pr__cap_mim_m3_1 w=13 l=13 $ about 0.35 pF, sets the X-loop crossover
 
 * X follower
 XMXB x vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=192 L=4 nf=1 ad=55.68 as=55.68 pd=384.58 ps=384.58 $ 8 ibx, class-A limit above the X2 peak
-XMF d gf x x sky130_fd_pr__pfet_01v8_lvt W=40 L=0.5 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ own well at x
+XMF d gf x x sky130_fd_pr__pfet_01v8_lvt W=80 L=0.5 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ own well at x, wide so the gate stays above the DDA floor at ss_cold
 Cwell x vss 20f $ follower n-well to substrate, estimate
 
 * Z copy, folded
