@@ -32,7 +32,8 @@ XRT5 rtn4 rtn5 vss sky130_fd_pr__res_high_po w=2 l=4.917
 XRT6 rtn5 rtn6 vss sky130_fd_pr__res_high_po w=2 l=4.917
 XRT7 rtn6 rtn7 vss sky130_fd_pr__res_high_po w=2 l=4.917
 XRT8 rtn7 rtn8 vss sky130_fd_pr__res_high_po w=2 l=4.917
-XRT9 rtn8 vr vss sky130_fd_pr__res_high_po w=2 l=4.917 $ nine units set Q near -10
+XRT9 rtn8 rtn9 vss sky130_fd_pr__res_high_po w=2 l=4.917
+XRT10 rtn9 vr vss sky130_fd_pr__res_high_po w=2 l=4.917 $ ten units, growth of about 1.6 us against the measured node loss
 
 * amplitude control across R1T
 XMAGC rt vctl vr vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ triode, up to about 100 uS
