@@ -70,7 +70,7 @@ The plan was reviewed before any transistor was drawn, by working concrete cases
    * - R1
      - High MIM and resistor values at 85 C put the centre about 17 % low at code 15, which no code can trim.
      - blocks trim_centre at a crossing
-     - None yet. IB1 must rise with temperature or the trim range must widen. The rows ``trim_centre_hot_high_passives`` and ``trim_centre_cold_low_passives`` hold the case and are listed as missed.
+     - None yet. At a fixed code the centre moves about 20 % with temperature and about 20 % with process, against a trim span of -18.6 % to +10.5 %. A bias that holds gm1 against temperature would still leave the spread of R and C, so the fix needs that bias and a re-centred or wider trim. The rows ``trim_centre_hot_high_passives`` (17.3 %) and ``trim_centre_cold_low_passives`` (14.6 %) hold the case and are listed as missed.
      - ``trim`` at ss_cold with temp = 85 and at ff_hot with temp = -40
    * - R2
      - The centre and the noise are only run on the schematic, so the drawn C1 array and its wiring go untested.
