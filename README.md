@@ -87,7 +87,7 @@ You need `signoff`, the project's sign-off command, with ngspice 45, the sky130A
 | `make test` | Installs the Python packages, runs the measurement tests and `signoff run signoff/mimbiq.toml`. `.ci/run` calls it. |
 | `make corners` | Runs every bench at every corner without judging, into `build/corners`. |
 
-The whole `make test` took about 2.5 minutes on 8 cores (the sign-off run itself 2 minutes 9 seconds).
+The whole `.ci/run` took 1 minute 29 seconds on 8 cores, on a clean clone on 2026-12-24.
 
 ## Pins
 
