@@ -12,7 +12,9 @@ DUT = (
     "Vsig sig 0 dc 0 ac 1\n"
     "Xdut vin bp lp notch ibp vcm osc_out test_en trim3 trim2 trim1 trim0 iref vdd 0 mimbiq\n"
 )
-SWEEP = "ac lin 4801 1.0meg 3.4meg"
+SWEEP_START_HZ = 1.0e6
+SWEEP_STOP_HZ = 3.4e6
+SWEEP = f"ac lin 4801 {SWEEP_START_HZ:g} {SWEEP_STOP_HZ:g}"
 
 CONTROL = f"""set num_threads=1
 save vin bp
@@ -40,7 +42,7 @@ def search():
     errors = {}
     for code, centre in centres.items():
         print(f"code {code:2d}: {centre / 1e6:.4f} MHz", file=sys.stderr)
-        if 1.0e6 < centre < 3.4e6:
+        if SWEEP_START_HZ < centre < SWEEP_STOP_HZ:
             errors[code] = 100.0 * (centre - TARGET_HZ) / TARGET_HZ
     if 8 not in errors:
         raise spicedeck.BenchError("the mid-code centre lies outside the sweep")
