@@ -5,17 +5,24 @@ import re
 import spicedeck
 import trimsearch
 
-# contribution groups, first match wins
+# terms of the noise budget, first match wins
+DDA = r"x(m\d|mt\d|mpa|mpb2|mca|mcb|mnca|mncb|mna|mnb2|rpa|rpb|rna|rnb)"
+ZCOPY = r"x(mxb|mf|mns|rs|mcg|mzs)"
 GROUPS = [
     ("r1", r"xstage1\.xr1_"),
     ("r2", r"xstage2\.xr2_"),
     ("ota1", r"xstage1\.xcore\.xmo"),
-    ("dda2", r"xstage2\.xcore\.xm(\d|t\d|pa|pb2|ca|cb|nca|ncb|na|nb2)$"),
-    ("zcopy2", r"xstage2\.xcore\.x(mxb|mf|mns|rs|mcg|mzs)$"),
-    ("dvccta1", r"xstage1\.xcore\."),
-    ("dvccta2_bias_ota2", r"xstage2\.xcore\."),
+    ("dda1", rf"xstage1\.xcore\.{DDA}$"),
+    ("dda2", rf"xstage2\.xcore\.{DDA}$"),
+    ("zcopy1", rf"xstage1\.xcore\.{ZCOPY}$"),
+    ("zcopy2", rf"xstage2\.xcore\.{ZCOPY}$"),
+    ("ota2", r"xstage2\.xcore\.xmo"),
+    ("dvccta1_bias", r"xstage1\.xcore\."),
+    ("dvccta2_bias", r"xstage2\.xcore\."),
+    ("mode_switch", r"xmodes\.xsc"),
     ("modes", r"xmodes\."),
-    ("references", r"x(bias|vref)\."),
+    ("vref", r"xvref\."),
+    ("bias", r"xbias\."),
 ]
 MOS_TOTAL = re.compile(r"^onoise_total\.m\.(\S+?)\.msky130_fd_pr__\w+\s*=\s*(\S+)$")
 RESISTOR_PART = re.compile(r"^onoise_total_r\.(\S+?)\.(rbody|rhead)\s*=\s*(\S+)$")
@@ -46,7 +53,7 @@ def bench():
     _, _, code, _ = trimsearch.search()
     print(f"code = {code}")
     deck = spicedeck.write_deck(
-        "noise", {"code": code, "test_at": 1, "vdd_start": 1}, trimsearch.DUT, CONTROL
+        "noise", {"code": code, "test_at": 1, "vdd_start": 1}, spicedeck.DUT, CONTROL
     )
     total_uv = spicedeck.run(deck, ["output_uv"])["output_uv"]
     print(f"output_uv = {total_uv:.3f}")
@@ -65,8 +72,11 @@ def bench():
     if total <= 0:
         raise spicedeck.BenchError("no noise contributions found in the log")
     print(f"sum_of_devices_uv = {1e6 * total ** 0.5:.3f}")
+    if shares["r1"] <= 0:
+        raise spicedeck.BenchError("R1 made no noise in the log")
     for name, power in shares.items():
-        print(f"share_{name}_pct = {100 * power / total:.2f}")
+        print(f"term_{name} = {power / shares['r1']:.3f}")
+    print(f"total_over_r1 = {total / shares['r1']:.3f}")
 
 
 spicedeck.main(bench)

@@ -12,6 +12,7 @@ from mimbiq_meas import (  # noqa: E402
     MeasurementError,
     envelope_amplitude,
     envelope_ripple_pct,
+    envelope_settle_pct,
     frequency,
     phase_lead_deg,
     read_wrdata,
@@ -21,6 +22,7 @@ from mimbiq_meas import (  # noqa: E402
 ENABLE_S = 1e-6 + 0.5e-9
 SETTLE_PERIODS = 16
 COUNT_PERIODS = 16
+FINAL_SPAN = 3e-6
 
 
 def centre_hz(log_text):
@@ -61,6 +63,8 @@ def main():
     print(f"quadrature_deg = {phase_lead_deg(time, wave['bp'], wave['lp'], oscillation, start=start, stop=stop):.3f}")
     print(f"amplitude_mv = {1000 * envelope_amplitude(time, wave['bp'], start, stop):.3f}")
     print(f"envelope_ripple_pct = {envelope_ripple_pct(time, wave['bp'], start, stop):.3f}")
+    settle = envelope_settle_pct(time, wave["bp"], start, oscillation, FINAL_SPAN)
+    print(f"envelope_settle_pct = {settle:.3f}")
 
 
 if __name__ == "__main__":

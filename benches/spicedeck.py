@@ -11,6 +11,11 @@ CELLS = ROOT / "cells"
 LISTED = {"dvccta", "bias", "vref", "modes", "comparator"}
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
+KIT_MOS = re.compile(r"^sky130_fd_pr__[np]fet_\w+$", re.I)
+DUT = (
+    "Vsig sig 0 dc 0 ac 1\n"
+    "Xdut vin bp lp notch ibp vcm osc_out test_en trim3 trim2 trim1 trim0 iref vdd 0 mimbiq\n"
+)
 
 
 class BenchError(RuntimeError):
@@ -29,6 +34,63 @@ def upper_levels():
         if name not in LISTED:
             lines.append((CELLS / match.group(1)).read_text())
     return "\n".join(lines)
+
+
+def netlist_text():
+    """Listed cells as signoff supplies them, followed by the levels above."""
+    return Path(os.environ["SIGNOFF_NETLIST"]).read_text() + "\n" + upper_levels()
+
+
+def _statements(text):
+    """Netlist lines with continuations joined and comments dropped."""
+    statements = []
+    for raw in text.splitlines():
+        line = raw.split("$")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and statements:
+            statements[-1] += " " + line[1:]
+        else:
+            statements.append(line)
+    return statements
+
+
+def _subcircuits(text):
+    """Each subcircuit's instances as (instance, subcircuit) pairs."""
+    bodies = {}
+    current = None
+    for line in _statements(text):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            current = bodies.setdefault(words[1].lower(), [])
+        elif keyword == ".ends":
+            current = None
+        elif current is not None and keyword.startswith("x"):
+            nodes = [word for word in words[1:] if "=" not in word]
+            current.append((keyword, nodes[-1].lower()))
+    return bodies
+
+
+def mos_devices(text, instance, subcircuit):
+    """ngspice paths of every kit MOS device under one instance."""
+    bodies = _subcircuits(text)
+    if subcircuit.lower() not in bodies:
+        raise BenchError(f"no subcircuit {subcircuit} in the netlist")
+    devices = []
+
+    def walk(path, name, depth):
+        if depth > 20:
+            raise BenchError(f"subcircuits nest deeper than 20 levels at {path}")
+        for child, child_subcircuit in bodies[name]:
+            child_path = f"{path}.{child}"
+            if KIT_MOS.match(child_subcircuit):
+                devices.append(f"m.{child_path}.m{child_subcircuit}")
+            elif child_subcircuit in bodies:
+                walk(child_path, child_subcircuit, depth + 1)
+
+    walk(instance.lower(), subcircuit.lower(), 0)
+    return devices
 
 
 def fixture():

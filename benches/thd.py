@@ -1,5 +1,6 @@
 """Band-pass distortion bench"""
 
+import re
 import sys
 
 import numpy
@@ -15,6 +16,9 @@ OUTPUT_AMPLITUDE = 0.100
 STOP = 14e-6
 WINDOW_PERIODS = 12
 
+# X followers, Z sinks and sources, and the DDA output stages
+PEAK_DEVICES = re.compile(r"\.xstage[12]\.xcore\.x(mf|mxb|mns|mcg|mzs|mpb2|mcb|mncb|mnb2)\.")
+
 
 def bench():
     _, _, code, _ = trimsearch.search()
@@ -28,7 +32,7 @@ ac lin 1 {FREQUENCY_HZ} {FREQUENCY_HZ}
 let gain = abs(v(bp)/v(vin))
 echo "gain = $&gain"
 """
-    deck = spicedeck.write_deck("thd_gain", params, trimsearch.DUT, gain_control)
+    deck = spicedeck.write_deck("thd_gain", params, spicedeck.DUT, gain_control)
     gain = spicedeck.run(deck, ["gain"])["gain"]
     params["amplitude"] = OUTPUT_AMPLITUDE / gain
     print(f"input_amplitude_mv = {1000 * params['amplitude']:.3f}")
@@ -38,10 +42,19 @@ echo "gain = $&gain"
         f"Vsig sig 0 dc 0 sin(0 {{amplitude}} {FREQUENCY_HZ})\n"
         "Xdut vin bp lp notch ibp vcm osc_out test_en trim3 trim2 trim1 trim0 iref vdd 0 mimbiq\n"
     )
+    devices = [
+        device
+        for device in spicedeck.mos_devices(spicedeck.netlist_text(), "xdut", "mimbiq")
+        if PEAK_DEVICES.search(device)
+    ]
+    if not devices:
+        raise spicedeck.BenchError("no follower, Z or DDA output device found in the netlist")
+    probes = [f"@{device}[{name}]" for device in devices for name in ("vds", "vdsat")]
     control = f"""set num_threads=1
-save bp vdd xdut.x2 xdut.xcore.xstage2.xcore.gf
+save bp vdd xdut.x2 xdut.xcore.xstage2.xcore.gf {" ".join(probes)}
 tran 1n {STOP} 0 2n
 wrdata thd_wave.txt v(bp) v(vdd) v(xdut.x2) v(xdut.xcore.xstage2.xcore.gf)
+wrdata thd_margins.txt {" ".join(probes)}
 echo "done = 1"
 """
     deck = spicedeck.write_deck("thd", params, body, control)
@@ -59,6 +72,19 @@ echo "done = 1"
     print(f"x2_high_v = {numpy.max(x2):.4f}")
     print(f"x2_gate_low_v = {numpy.min(wave['gate2'][window]):.4f}")
     print(f"x2_source_headroom_v = {numpy.min(wave['vdd'][window] - x2):.4f}")
+    # report the smallest saturation margin over the full-scale window
+    columns = [f"{index}_{name}" for index in range(len(devices)) for name in ("vds", "vdsat")]
+    margins_wave = read_wrdata(deck.parent / "thd_margins.txt", columns)
+    inside = margins_wave["x"] >= start
+    margins = {
+        device: numpy.min(
+            numpy.abs(margins_wave[f"{index}_vds"][inside]) - numpy.abs(margins_wave[f"{index}_vdsat"][inside])
+        )
+        for index, device in enumerate(devices)
+    }
+    device = min(margins, key=margins.get)
+    print(f"peak_margin_device: {device}", file=sys.stderr)
+    print(f"peak_margin_mv = {1000 * margins[device]:.2f}")
     value = thd_pct(wave["x"], wave["bp"], FREQUENCY_HZ, harmonics=9, periods=WINDOW_PERIODS)
     print(f"thd_pct = {value:.4f}")
 

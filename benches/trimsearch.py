@@ -8,10 +8,6 @@ sys.path.insert(0, str(spicedeck.ROOT))
 from mimbiq_meas import best_code  # noqa: E402
 
 TARGET_HZ = 2.00e6
-DUT = (
-    "Vsig sig 0 dc 0 ac 1\n"
-    "Xdut vin bp lp notch ibp vcm osc_out test_en trim3 trim2 trim1 trim0 iref vdd 0 mimbiq\n"
-)
 SWEEP_START_HZ = 1.0e6
 SWEEP_STOP_HZ = 3.4e6
 SWEEP = f"ac lin 4801 {SWEEP_START_HZ:g} {SWEEP_STOP_HZ:g}"
@@ -36,7 +32,7 @@ end
 
 def search():
     """Return the centre of each code and the code nearest 2.00 MHz."""
-    deck = spicedeck.write_deck("trim_search", {"code": 8, "test_at": 1, "vdd_start": 1}, DUT, CONTROL)
+    deck = spicedeck.write_deck("trim_search", {"code": 8, "test_at": 1, "vdd_start": 1}, spicedeck.DUT, CONTROL)
     figures = spicedeck.run(deck, [f"f0_code{code}" for code in range(16)])
     centres = {code: figures[f"f0_code{code}"] for code in range(16)}
     errors = {}

@@ -2,10 +2,12 @@
 
 from .ac import ac_peak, phase_margin_deg, quality_factor, unity_gain_frequency
 from .errors import MeasurementError
+from .operating import drift_pct, largest_step_pct, saturation_margin
 from .ranking import best_code, worst
 from .timedomain import (
     envelope_amplitude,
     envelope_ripple_pct,
+    envelope_settle_pct,
     frequency,
     phase_lead_deg,
     rising_crossings,
@@ -18,15 +20,19 @@ __all__ = [
     "MeasurementError",
     "ac_peak",
     "best_code",
+    "drift_pct",
     "envelope_amplitude",
     "envelope_ripple_pct",
+    "envelope_settle_pct",
     "frequency",
+    "largest_step_pct",
     "phase_lead_deg",
     "phase_margin_deg",
     "quality_factor",
     "read_wrdata",
     "read_wrdata_complex",
     "rising_crossings",
+    "saturation_margin",
     "startup_time",
     "thd_pct",
     "unity_gain_frequency",

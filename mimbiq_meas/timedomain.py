@@ -197,3 +197,15 @@ def envelope_ripple_pct(t, v, start, stop):
     if mean <= 0:
         raise MeasurementError("mean cycle amplitude is zero")
     return float(100.0 * (amplitudes.max() - amplitudes.min()) / mean)
+
+
+def envelope_settle_pct(t, v, at, frequency_hz, final_span):
+    """Distance of the cycle that starts at `at` from the mean amplitude over the final span."""
+    t, v = checks.record(t, v)
+    frequency_hz = checks.positive_number(frequency_hz, "frequency_hz")
+    final_span = checks.positive_number(final_span, "final_span")
+    first = _cycle_amplitudes(t, v, at, at + 4 / frequency_hz)[0]
+    final = np.mean(_cycle_amplitudes(t, v, t[-1] - final_span, t[-1]))
+    if final <= 0:
+        raise MeasurementError("final amplitude is zero")
+    return float(100.0 * abs(first / final - 1.0))

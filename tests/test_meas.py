@@ -359,6 +359,98 @@ def test_envelope_needs_three_cycles():
         meas.envelope_amplitude(t, np.full(t.size, 1.0), 0, 9 * PERIOD)
 
 
+def test_envelope_settle_of_decaying_overshoot():
+    t = jittered_time(30, points_per_period=200)
+    amplitude = 1.0 + 0.2 * np.exp(-t / (4 * PERIOD))
+    v = amplitude * sine(t)
+
+    # The cycle that starts at the first crossing after 5 periods
+    first = 5 * PERIOD
+    cycle = (t > first) & (t < first + PERIOD)
+    expected = 100 * (0.5 * np.ptp(v[cycle]) - 1.0)
+    settle = meas.envelope_settle_pct(t, v, first - 0.01 * PERIOD, F0, 5 * PERIOD)
+    assert settle == pytest.approx(expected, rel=0.02)
+    assert 4.5 < settle < 6
+
+
+def test_envelope_settle_reads_undershoot_as_positive():
+    t = uniform_time(30)
+    v = (1.0 - 0.5 * np.exp(-t / (4 * PERIOD))) * sine(t)
+    assert meas.envelope_settle_pct(t, v, 0.0, F0, 5 * PERIOD) > 30
+
+
+def test_envelope_settle_rejects_bad_input():
+    t = uniform_time(30)
+    with pytest.raises(MeasurementError):
+        meas.envelope_settle_pct(t, sine(t), 29 * PERIOD, F0, 5 * PERIOD)
+    with pytest.raises(MeasurementError):
+        meas.envelope_settle_pct(t, np.full(t.size, 0.5), 0.0, F0, 5 * PERIOD)
+    with pytest.raises(MeasurementError):
+        meas.envelope_settle_pct(t, sine(t), 0.0, -F0, 5 * PERIOD)
+
+
+# Operating point and trim law
+
+
+def test_saturation_margin_in_both_orders():
+    devices = {
+        "sink": (0.35, 0.20, 100e-6),
+        "follower": (-0.60, -0.25, -40e-6),
+        "switch": (0.001, 0.30, 1e-12),
+    }
+    for order in (list(devices), list(reversed(devices))):
+        chosen = {name: devices[name] for name in order}
+        name, margin = meas.saturation_margin(chosen, 0.5e-6)
+        assert name == "sink"
+        assert margin == pytest.approx(0.15)
+
+
+def test_saturation_margin_uses_magnitudes():
+    name, margin = meas.saturation_margin({"pfet": (-0.30, -0.20, -5e-6), "nfet": (0.40, 0.10, 5e-6)}, 1e-6)
+    assert (name, margin) == ("pfet", pytest.approx(0.10))
+    name, margin = meas.saturation_margin({"triode": (0.05, 0.20, 10e-6)}, 1e-6)
+    assert margin == pytest.approx(-0.15)
+
+
+def test_saturation_margin_rejects_bad_input():
+    for devices in ({}, {"a": (0.3, 0.1)}, {"a": (0.3, "x", 1e-6)}, {"a": (0.3, 0.1, 1e-9)}):
+        with pytest.raises(MeasurementError):
+            meas.saturation_margin(devices, 1e-6)
+
+
+def test_largest_step_of_known_law():
+    centres = {code: 1.6e6 * 1.03**code for code in range(16)}
+    centres[5] = centres[4] * 1.045
+    centres[6] = centres[5] * 1.01
+    assert meas.largest_step_pct(centres) == pytest.approx(4.5)
+    reordered = dict(reversed(list(centres.items())))
+    assert meas.largest_step_pct(reordered) == pytest.approx(4.5)
+
+
+def test_largest_step_rejects_bad_input():
+    for centres in ({8: 2e6}, {0: 1.6e6, 2: 1.7e6}, {0: 1.7e6, 1: 1.6e6}, {0: 1.6e6, 1: math.nan}):
+        with pytest.raises(MeasurementError):
+            meas.largest_step_pct(centres)
+
+
+def test_drift_of_settling_record():
+    t = np.linspace(0, 100e-6, 1001)
+    v = 1.0 + 0.1 * np.exp(-t / 20e-6)
+    expected = 100 * (0.1 * np.exp(-90e-6 / 20e-6) - 0.1 * np.exp(-100e-6 / 20e-6)) / v[-1]
+    assert meas.drift_pct(t, v, 10e-6) == pytest.approx(expected, rel=1e-3)
+    assert meas.drift_pct(t, 2.0 - v + 1.0, 10e-6) > 0
+
+
+def test_drift_rejects_bad_input():
+    t = np.linspace(0, 100e-6, 1001)
+    with pytest.raises(MeasurementError):
+        meas.drift_pct(t, np.ones(t.size), 200e-6)
+    with pytest.raises(MeasurementError):
+        meas.drift_pct(t, np.zeros(t.size), 10e-6)
+    with pytest.raises(MeasurementError):
+        meas.drift_pct(t[:5], np.ones(4), 10e-6)
+
+
 # Band-pass response
 
 
