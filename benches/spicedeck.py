@@ -12,6 +12,7 @@ LISTED = {"dvccta", "bias", "vref", "modes", "comparator"}
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 KIT_MOS = re.compile(r"^sky130_fd_pr__[np]fet_\w+$", re.I)
+KIT_RESISTOR = re.compile(r"^sky130_fd_pr__res_high_po(_\dp\d\d)?$", re.I)
 DUT = (
     "Vsig sig 0 dc 0 ac 1\n"
     "Xdut vin bp lp notch ibp vcm osc_out test_en trim3 trim2 trim1 trim0 iref vdd 0 mimbiq\n"
@@ -67,13 +68,13 @@ def _subcircuits(text):
         elif keyword == ".ends":
             current = None
         elif current is not None and keyword.startswith("x"):
-            nodes = [word for word in words[1:] if "=" not in word]
-            current.append((keyword, nodes[-1].lower()))
+            nodes = [word.lower() for word in words[1:] if "=" not in word]
+            current.append((keyword, nodes[-1], nodes[:-1]))
     return bodies
 
 
-def mos_devices(text, instance, subcircuit):
-    """ngspice paths of every kit MOS device under one instance."""
+def _kit_devices(text, instance, subcircuit, kind):
+    """(path, kit subcircuit, nodes) of every kit device of one kind under an instance."""
     bodies = _subcircuits(text)
     if subcircuit.lower() not in bodies:
         raise BenchError(f"no subcircuit {subcircuit} in the netlist")
@@ -82,15 +83,32 @@ def mos_devices(text, instance, subcircuit):
     def walk(path, name, depth):
         if depth > 20:
             raise BenchError(f"subcircuits nest deeper than 20 levels at {path}")
-        for child, child_subcircuit in bodies[name]:
+        for child, child_subcircuit, nodes in bodies[name]:
             child_path = f"{path}.{child}"
-            if KIT_MOS.match(child_subcircuit):
-                devices.append(f"m.{child_path}.m{child_subcircuit}")
+            if kind.match(child_subcircuit):
+                devices.append((child_path, child_subcircuit, nodes))
             elif child_subcircuit in bodies:
                 walk(child_path, child_subcircuit, depth + 1)
 
     walk(instance.lower(), subcircuit.lower(), 0)
     return devices
+
+
+def mos_devices(text, instance, subcircuit):
+    """ngspice paths of every kit MOS device under one instance."""
+    return [f"m.{path}.m{model}" for path, model, _ in _kit_devices(text, instance, subcircuit, KIT_MOS)]
+
+
+def resistor_currents(text, instance, subcircuit, node):
+    """Body current vectors of the kit resistors that touch a local node, signed into it."""
+    currents = []
+    for path, model, nodes in _kit_devices(text, instance, subcircuit, KIT_RESISTOR):
+        if node not in nodes[:2]:
+            continue
+        inner = "rbody" if model.lower() == "sky130_fd_pr__res_high_po" else "x0.rbody"
+        sign = "" if nodes[1] == node else "-"
+        currents.append(f"{sign}@r.{path}.{inner}[i]")
+    return currents
 
 
 def fixture():

@@ -1,0 +1,88 @@
+"""Resistor-return buffer: loop gain, DC return current and DC capability"""
+
+import sys
+
+import numpy
+
+import spicedeck
+
+sys.path.insert(0, str(spicedeck.ROOT))
+from mimbiq_meas import phase_margin_deg, read_wrdata, read_wrdata_complex, unity_gain_frequency  # noqa: E402
+
+SWEEP_A = 1e-3
+SHIFT_V = 0.010
+BODY = (
+    "Vsig sig 0 dc 0 ac 0\n"
+    "Xdut vin bp lp notch notch x2 x2 vr vr_sense ibp vcm osc_out test_en trim3 trim2 trim1 trim0 iref vdd 0 mimbiq_core\n"
+    "* loop break at the feedback input, closed at DC\n"
+    "Vbreak vr_sense vr dc 0 ac 1\n"
+    "* test current into vr\n"
+    "Itest 0 vr dc 0\n"
+)
+CONTROL = """set num_threads=1
+save vr vr_sense {saves}
+op
+let vr_return = {total}
+let vr_return_ua = 1e6*vr_return
+echo "vr_return_ua = $&vr_return_ua"
+
+ac dec 50 1k 2g
+let loop_gain = -v(vr)/v(vr_sense)
+wrdata loop_vr.txt loop_gain
+
+dc Itest -{sweep} {sweep} 10u
+let vr_return = {total}
+wrdata vr_dc.txt v(vr) vr_return
+echo "done = 1"
+"""
+
+
+def capability(injected, vr, returned):
+    """Buffer current at which vr has moved SHIFT_V, each way, from its value with no test current."""
+    rest = float(numpy.interp(0.0, injected, vr))
+    shift = vr - rest
+    limits = {}
+    for name, side, sign in (("sink", injected > 0, 1.0), ("source", injected < 0, -1.0)):
+        beyond = numpy.nonzero(side & (sign * shift >= SHIFT_V))[0]
+        if beyond.size == 0:
+            limits[name] = None
+            continue
+        index = beyond[0] if sign > 0 else beyond[-1]
+        inside = index - 1 if sign > 0 else index + 1
+        # interpolate the buffer current to the point where the shift reaches SHIFT_V
+        span = shift[index] - shift[inside]
+        share = (sign * SHIFT_V - shift[inside]) / span if span != 0 else 1.0
+        buffer = injected + returned
+        limits[name] = sign * (buffer[inside] + share * (buffer[index] - buffer[inside]))
+    return limits
+
+
+def bench():
+    currents = spicedeck.resistor_currents(spicedeck.netlist_text(), "xdut", "mimbiq_core", "vr")
+    if not currents:
+        raise spicedeck.BenchError("no resistor returns to vr in the netlist")
+    saves = " ".join(term.lstrip("-") for term in currents)
+    control = CONTROL.format(saves=saves, total=" + ".join(currents).replace("+ -", "- "), sweep=SWEEP_A)
+    deck = spicedeck.write_deck("vrloop", {"code": 8, "test_at": 1, "vdd_start": 1}, BODY, control)
+    figures = spicedeck.run(deck, ["vr_return_ua", "done"])
+    returned = figures["vr_return_ua"]
+    print(f"vr_return_ua = {returned:.3f}")
+
+    # loop margin
+    data = read_wrdata_complex(deck.parent / "loop_vr.txt", ["loop_gain"])
+    print(f"vr_crossover_mhz = {unity_gain_frequency(data['x'], data['loop_gain']) / 1e6:.3f}")
+    print(f"phase_margin_deg = {phase_margin_deg(data['x'], data['loop_gain']):.3f}")
+
+    # DC capability each way, against the return current
+    sweep = read_wrdata(deck.parent / "vr_dc.txt", ["vr", "returned"])
+    limits = capability(sweep["x"], sweep["vr"], sweep["returned"])
+    for name, value in limits.items():
+        if value is None:
+            print(f"vr_{name}_ua: beyond the {1e6 * SWEEP_A:.0f} uA sweep", file=sys.stderr)
+            value = SWEEP_A
+        print(f"vr_{name}_capability_ua = {1e6 * value:.2f}")
+    worst = min(value if value is not None else SWEEP_A for value in limits.values())
+    print(f"vr_capability_ratio = {worst / max(abs(returned) * 1e-6, 1e-9):.2f}")
+
+
+spicedeck.main(bench)
