@@ -14,17 +14,17 @@ XCFS vsn vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100 $ 20 pF, corner near 40 kHz
 
 * cascode and common-gate levels
 XMPVN vcn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ ibx/2
-XMNVN vcn vcn vss vss sky130_fd_pr__nfet_01v8_lvt W=1 L=2.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak diode, vgs plus vdsat
+XMNVN vcn vcn vss vss sky130_fd_pr__nfet_01v8_lvt W=1 L=5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak diode, keeps the output mirror 50 mV out of triode at ff_hot
 XMNVP vcp ibx vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ibx/2
 XMPVP vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak diode, vsg plus vsd
 XMPVG vcg vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ ibx/2
-XMNG1 vcg vcg ng vss sky130_fd_pr__nfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two stacked diodes
-XMNG2 ng ng vss vss sky130_fd_pr__nfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ set the sink drain near 0.6 V
+XMNG1 vcg vcg ng vss sky130_fd_pr__nfet_01v8_lvt W=1 L=3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak diode, vgs of XMCG plus the sink vdsat
+XRG ng vss vss sky130_fd_pr__res_high_po_1p41 l=219.77 $ copy of XRD, so vcg follows the sink source with ibx
 
 * degenerated sink reference
 XMPVS vsnd vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ ibx/2
-XMND vsnd vsnd nsd vss sky130_fd_pr__nfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1/32 of the sink
-XRD nsd vss vss sky130_fd_pr__res_high_po w=1 l=244.7 $ 32 times the sink resistor
+XMND vsnd vsnd nsd vss sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1/32 of the sink
+XRD nsd vss vss sky130_fd_pr__res_high_po_1p41 l=219.77 $ 50.9 kOhm, 31.35 times XRS, which nulls the Z2 offset against the pfet sources at their working drain voltages
 
 * Y pair
 XMT1 t1 ibx vss vss sky130_fd_pr__nfet_01v8_lvt W=20 L=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ tail, 5 ibx
@@ -57,9 +57,9 @@ XMF d gf x x sky130_fd_pr__pfet_01v8_lvt W=80 L=0.5 nf=1 ad=23.2 as=23.2 pd=160.
 Cwell x vss 20f $ follower n-well to substrate, estimate
 
 * Z copy, folded
-XMNS d vsn ns vss sky130_fd_pr__nfet_01v8_lvt W=64 L=2 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ 16 ibx sink
-XRS ns vss vss sky130_fd_pr__res_high_po w=1 l=6.52 $ 0.4 V at 160 uA, lowers sink noise
-XMCG z vcg d vss sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ common gate, carries sink minus follower
+XMNS d vsn ns vss sky130_fd_pr__nfet_01v8_lvt W=128 L=2 nf=1 ad=37.12 as=37.12 pd=256.58 ps=256.58 $ 16 ibx sink, wide for a low vdsat
+XRS ns vss vss sky130_fd_pr__res_high_po_1p41 l=5.842 $ 1.62 kOhm, 0.31 V at 192 uA, lowers sink noise
+XMCG z vcg d vss sky130_fd_pr__nfet_01v8_lvt W=80 L=0.5 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ common gate, carries sink minus follower, wide for a low vgs
 XMZS z vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=192 L=4 nf=1 ad=55.68 as=55.68 pd=384.58 ps=384.58 $ 8 ibx, sink minus follower bias
 
 * OTA
