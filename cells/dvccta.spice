@@ -7,10 +7,30 @@ XMNC vbpd ibx vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 p
 XMPB vbpd vbpd vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ pfet reference, ibx/2
 
 * filter the reference gates, whose noise the large mirror ratios would multiply
-XRFP vbpd vbp vss sky130_fd_pr__res_high_po w=0.5 l=300 $ 200 kOhm
-XCFP vbp vdd sky130_fd_pr__cap_mim_m3_1 w=100 l=100 $ 20 pF, corner near 40 kHz and holds vbp against the drain swings
-XRFS vsnd vsn vss sky130_fd_pr__res_high_po w=0.5 l=300 $ 200 kOhm
-XCFS vsn vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100 $ 20 pF, corner near 40 kHz
+XRFP vbpd vbp vss sky130_fd_pr__res_high_po_0p35 l=200.97 $ 200 kOhm
+XCFP_1 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 20 pF in 11 units, corner near 40 kHz and holds vbp against the drain swings
+XCFP_2 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCFP_3 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCFP_4 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCFP_5 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCFP_6 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCFP_7 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCFP_8 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCFP_9 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCFP_10 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCFP_11 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XRFS vsnd vsn vss sky130_fd_pr__res_high_po_0p35 l=200.97 $ 200 kOhm
+XCFS_1 vsn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 20 pF in 11 units, corner near 40 kHz
+XCFS_2 vsn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCFS_3 vsn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCFS_4 vsn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCFS_5 vsn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCFS_6 vsn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCFS_7 vsn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCFS_8 vsn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCFS_9 vsn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCFS_10 vsn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCFS_11 vsn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * cascode and common-gate levels
 XMPVN vcn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ ibx/2

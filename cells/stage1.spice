@@ -5,31 +5,37 @@
 Xcore bp y1 x xs vr bp lp vcm ibx ibo vdd vss dvccta
 
 * C1
-XC1_1 bp vss sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2 $ 2.5 pF unit, 16 make C1
-XC1_2 bp vss sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
-XC1_3 bp vss sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
-XC1_4 bp vss sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
-XC1_5 bp vss sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
-XC1_6 bp vss sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
-XC1_7 bp vss sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
-XC1_8 bp vss sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
-XC1_9 bp vss sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
-XC1_10 bp vss sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
-XC1_11 bp vss sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
-XC1_12 bp vss sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
-XC1_13 bp vss sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
-XC1_14 bp vss sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
-XC1_15 bp vss sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
-XC1_16 bp vss sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
+XC1_1 bp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.82 pF unit at the largest drawn size, 22 make C1
+XC1_2 bp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC1_3 bp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC1_4 bp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC1_5 bp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC1_6 bp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC1_7 bp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC1_8 bp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC1_9 bp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC1_10 bp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC1_11 bp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC1_12 bp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC1_13 bp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC1_14 bp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC1_15 bp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC1_16 bp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC1_17 bp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC1_18 bp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC1_19 bp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC1_20 bp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC1_21 bp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC1_22 bp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 Cwire_bp bp vss 100f $ C1 array wiring, estimate
 
 * R1
-XR1_1 x r1n1 vss sky130_fd_pr__res_high_po w=2 l=4.917 $ 1 kOhm unit, 6 make R1
-XR1_2 r1n1 r1n2 vss sky130_fd_pr__res_high_po w=2 l=4.917
-XR1_3 r1n2 r1n3 vss sky130_fd_pr__res_high_po w=2 l=4.917
-XR1_4 r1n3 r1n4 vss sky130_fd_pr__res_high_po w=2 l=4.917
-XR1_5 r1n4 r1n5 vss sky130_fd_pr__res_high_po w=2 l=4.917
-XR1_6 r1n5 vr vss sky130_fd_pr__res_high_po w=2 l=4.917
+XR1_1 x r1n1 vss sky130_fd_pr__res_high_po_2p85 l=7.512 $ 1 kOhm unit, 6 make R1
+XR1_2 r1n1 r1n2 vss sky130_fd_pr__res_high_po_2p85 l=7.512
+XR1_3 r1n2 r1n3 vss sky130_fd_pr__res_high_po_2p85 l=7.512
+XR1_4 r1n3 r1n4 vss sky130_fd_pr__res_high_po_2p85 l=7.512
+XR1_5 r1n4 r1n5 vss sky130_fd_pr__res_high_po_2p85 l=7.512
+XR1_6 r1n5 vr vss sky130_fd_pr__res_high_po_2p85 l=7.512
 Cwire_x x vss 30f $ estimate
 
 * lead across R1

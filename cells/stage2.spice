@@ -5,27 +5,33 @@
 Xcore lp y1 x xs vr bp ibp vcm ibx ibo vdd vss dvccta
 
 * C2
-XC2_1 lp vss sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2 $ 2.5 pF unit, 16 make C2
-XC2_2 lp vss sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
-XC2_3 lp vss sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
-XC2_4 lp vss sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
-XC2_5 lp vss sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
-XC2_6 lp vss sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
-XC2_7 lp vss sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
-XC2_8 lp vss sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
-XC2_9 lp vss sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
-XC2_10 lp vss sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
-XC2_11 lp vss sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
-XC2_12 lp vss sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
-XC2_13 lp vss sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
-XC2_14 lp vss sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
-XC2_15 lp vss sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
-XC2_16 lp vss sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
+XC2_1 lp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.82 pF unit at the largest drawn size, 22 make C2
+XC2_2 lp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC2_3 lp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC2_4 lp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC2_5 lp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC2_6 lp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC2_7 lp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC2_8 lp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC2_9 lp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC2_10 lp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC2_11 lp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC2_12 lp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC2_13 lp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC2_14 lp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC2_15 lp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC2_16 lp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC2_17 lp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC2_18 lp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC2_19 lp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC2_20 lp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC2_21 lp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC2_22 lp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 Cwire_lp lp vss 100f $ C2 array wiring, estimate
 
 * R2
-XR2_1 x r2n1 vss sky130_fd_pr__res_high_po w=2 l=4.917 $ 1 kOhm unit, 3 make R2
-XR2_2 r2n1 r2n2 vss sky130_fd_pr__res_high_po w=2 l=4.917
-XR2_3 r2n2 vr vss sky130_fd_pr__res_high_po w=2 l=4.917
+XR2_1 x r2n1 vss sky130_fd_pr__res_high_po_2p85 l=7.512 $ 1 kOhm unit, 3 make R2
+XR2_2 r2n1 r2n2 vss sky130_fd_pr__res_high_po_2p85 l=7.512
+XR2_3 r2n2 vr vss sky130_fd_pr__res_high_po_2p85 l=7.512
 Cwire_x x vss 30f $ estimate
 .ends
