@@ -4,7 +4,7 @@
 * bias reference
 XMNB ibx ibx vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2 $ ibx diode, two units
 XMNC vbpd ibx vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ibx/2 to pfet diode
-XMPB vbpd vbpd vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ pfet reference, ibx/2
+XMPB vbpd vbpd vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12.5 L=4 nf=1 ad=3.625 as=3.625 pd=25.58 ps=25.58 $ pfet reference, 4 % wider than a unit to offset the higher drain voltage of XMNC
 
 * filter the reference gates, whose noise the large mirror ratios would multiply
 XRFP vbpd vbp vss sky130_fd_pr__res_high_po_0p35 l=200.97 $ 200 kOhm
@@ -47,12 +47,12 @@ XMND vsnd vsnd nsd vss sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 
 XRD nsd vss vss sky130_fd_pr__res_high_po_1p41 l=219.77 $ 50.9 kOhm, 31.35 times XRS, which nulls the Z2 offset against the pfet sources at their working drain voltages
 
 * Y pair
-XMT1 t1 ibx vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=12 m=12 $ tail, 6 ibx
+XMT1 t1 ibx vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=13 m=13 $ tail, 6.5 ibx
 XM1 na y1 t1 vss sky130_fd_pr__nfet_01v8_lvt W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ linear over 0.19 V, low flicker
 XM2 nb y2 t1 vss sky130_fd_pr__nfet_01v8_lvt W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matched to M1
 
 * X sense pair
-XMT2 t2 ibx vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=12 m=12 $ tail, 6 ibx
+XMT2 t2 ibx vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=13 m=13 $ tail, 6.5 ibx
 XM3 nb xs t2 vss sky130_fd_pr__nfet_01v8_lvt W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ same as the Y pair
 XM4 na ref t2 vss sky130_fd_pr__nfet_01v8_lvt W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ same as the Y pair
 
@@ -63,13 +63,13 @@ XMCA ma vcp na vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=
 XMCB gf vcp nb vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ cascode, low vdsat
 
 * output mirror, wide swing
-XMNCA ma vcn sa vss sky130_fd_pr__nfet_01v8_lvt W=12 L=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ cascode, wide to lift sa
-XMNA sa ma vss vss sky130_fd_pr__nfet_01v8_lvt W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ mirror, 2 ibx, narrow for low noise
-XMNCB gf vcn sb vss sky130_fd_pr__nfet_01v8_lvt W=12 L=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ cascode, wide to lift sb
-XMNB2 sb ma vss vss sky130_fd_pr__nfet_01v8_lvt W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ mirror, 2 ibx, narrow for low noise
+XMNCA ma vcn sa vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ cascode, splits the headroom between XMNA and XMNCB
+XMNA sa ma vss vss sky130_fd_pr__nfet_01v8_lvt W=3 L=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ mirror, 1 ibx, small gates keep its pole above the X-loop crossover
+XMNCB gf vcn sb vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ cascode, matched to XMNCA
+XMNB2 sb ma vss vss sky130_fd_pr__nfet_01v8_lvt W=3 L=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ mirror, 1 ibx, matched to XMNA
 
 * loop compensation
-XCC gf vss sky130_fd_pr__cap_mim_m3_1 w=13 l=13 $ about 0.35 pF, sets the X-loop crossover
+XCC gf vss sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5 $ about 0.43 pF, sets the X-loop crossover
 
 * X follower
 XMXB x vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=192 L=4 nf=1 ad=55.68 as=55.68 pd=384.58 ps=384.58 $ 8 ibx, class-A limit above the X2 peak
