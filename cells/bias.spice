@@ -3,16 +3,16 @@
 .subckt bias iref trim3 trim2 trim1 trim0 ib1 ib2 ibx1 ibx2 ibv ibc iagc vdd vss
 
 * sink the reference in a self-cascode diode
-XN0 ref_mid iref vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=4 m=4 $ long L for matching and 1/f noise
-XN0C iref iref ref_mid vss sky130_fd_pr__nfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=4 m=4 $ low Vt keeps XN0 saturated
+XN0 ref_mid iref vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=4 m=4 $ long L for matching and 1/f noise, W=4 keeps Vdsat low
+XN0C iref iref ref_mid vss sky130_fd_pr__nfet_01v8_lvt W=32 L=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 mult=4 m=4 $ strong low-Vt top keeps XN0 50 mV clear of saturation at ss and 85 C
 
 * copy it 1:1 into the pfet reference
-XN1 pull_mid iref vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=4 m=4 $ matches XN0
-XN1C vbp iref pull_mid vss sky130_fd_pr__nfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=4 m=4 $ matches XN0C
+XN1 pull_mid iref vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=4 m=4 $ matches XN0
+XN1C vbp iref pull_mid vss sky130_fd_pr__nfet_01v8_lvt W=32 L=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 mult=4 m=4 $ matches XN0C
 
 * copy it 1:4 into the cascode bias
-XN2 casc_mid iref vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ quarter of XN0
-XN2C vcp iref casc_mid vss sky130_fd_pr__nfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ quarter of XN0C
+XN2 casc_mid iref vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ quarter of XN0
+XN2C vcp iref casc_mid vss sky130_fd_pr__nfet_01v8_lvt W=32 L=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ quarter of XN0C
 
 * bias the cascode gates, mirror Vsd near 0.2 V
 XPB vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sets the mirror Vsd
