@@ -12,15 +12,15 @@
 
 * references
 Xbias iref trim3 trim2 trim1 trim0 ib1 ib2 ibx1 ibx2 ibv ibc iagc vdd vss bias
-Xvref ibv vcm vr vr_sense vdd vss vref
+Xvref ibv vcm vcmf vr vr_sense vdd vss vref
 
 * biquad
-Xstage1 y1a bp notch notch_sense lp vr vcm ibx1 ib1 vdd vss stage1
-Xstage2 y1b lp x2 x2_sense bp ibp vr vcm ibx2 ib2 vdd vss stage2
+Xstage1 y1a bp notch notch_sense lp vr vcmf ibx1 ib1 vdd vss stage1
+Xstage2 y1b lp x2 x2_sense bp ibp vr vcmf ibx2 ib2 vdd vss stage2
 
 * test mode
-Xmodes test_en vin vcm bp notch vr y1a y1b comp_en iagc vdd vss modes
-Xcomp bp vcm comp_en ibc osc_out vdd vss comparator
+Xmodes test_en vin vcmf bp notch vr y1a y1b comp_en iagc vdd vss modes
+Xcomp bp vcmf comp_en ibc osc_out vdd vss comparator
 
 * vr decoupling, keeps the resistor returns quiet above the buffer bandwidth
 XCvr1 vr vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
@@ -29,6 +29,7 @@ XCvr2 vr vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 * long nets, estimates
 Cwire_vr vr vss 200f
 Cwire_vcm vcm vss 200f
+Cwire_vcmf vcmf vss 200f
 .ends
 
 .subckt mimbiq vin bp lp notch ibp vcm osc_out test_en trim3 trim2 trim1 trim0 iref vdd vss

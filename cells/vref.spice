@@ -1,105 +1,121 @@
-* Mimbiq common-mode reference and buffer
+* Mimbiq common-mode reference and buffers
 
-.subckt vref ibv vcm vr vrs vdd vss
+.subckt vref ibv vcm vcmf vr vrs vdd vss
 
-* divide vdd by 22/31, unit strips of about 5.9 kOhm
-XRT1 vdd top1 vss sky130_fd_pr__res_high_po w=1 l=16.8 $ 9 units above vcm
-XRT2 top1 top2 vss sky130_fd_pr__res_high_po w=1 l=16.8
-XRT3 top2 top3 vss sky130_fd_pr__res_high_po w=1 l=16.8
-XRT4 top3 top4 vss sky130_fd_pr__res_high_po w=1 l=16.8
-XRT5 top4 top5 vss sky130_fd_pr__res_high_po w=1 l=16.8
-XRT6 top5 top6 vss sky130_fd_pr__res_high_po w=1 l=16.8
-XRT7 top6 top7 vss sky130_fd_pr__res_high_po w=1 l=16.8
-XRT8 top7 top8 vss sky130_fd_pr__res_high_po w=1 l=16.8
-XRT9 top8 vcm vss sky130_fd_pr__res_high_po w=1 l=16.8
-XRB1 vcm bottom1 vss sky130_fd_pr__res_high_po w=1 l=16.8 $ 22 units below vcm
-XRB2 bottom1 bottom2 vss sky130_fd_pr__res_high_po w=1 l=16.8
-XRB3 bottom2 bottom3 vss sky130_fd_pr__res_high_po w=1 l=16.8
-XRB4 bottom3 bottom4 vss sky130_fd_pr__res_high_po w=1 l=16.8
-XRB5 bottom4 bottom5 vss sky130_fd_pr__res_high_po w=1 l=16.8
-XRB6 bottom5 bottom6 vss sky130_fd_pr__res_high_po w=1 l=16.8
-XRB7 bottom6 bottom7 vss sky130_fd_pr__res_high_po w=1 l=16.8
-XRB8 bottom7 bottom8 vss sky130_fd_pr__res_high_po w=1 l=16.8
-XRB9 bottom8 bottom9 vss sky130_fd_pr__res_high_po w=1 l=16.8
-XRB10 bottom9 bottom10 vss sky130_fd_pr__res_high_po w=1 l=16.8
-XRB11 bottom10 bottom11 vss sky130_fd_pr__res_high_po w=1 l=16.8
-XRB12 bottom11 bottom12 vss sky130_fd_pr__res_high_po w=1 l=16.8
-XRB13 bottom12 bottom13 vss sky130_fd_pr__res_high_po w=1 l=16.8
-XRB14 bottom13 bottom14 vss sky130_fd_pr__res_high_po w=1 l=16.8
-XRB15 bottom14 bottom15 vss sky130_fd_pr__res_high_po w=1 l=16.8
-XRB16 bottom15 bottom16 vss sky130_fd_pr__res_high_po w=1 l=16.8
-XRB17 bottom16 bottom17 vss sky130_fd_pr__res_high_po w=1 l=16.8
-XRB18 bottom17 bottom18 vss sky130_fd_pr__res_high_po w=1 l=16.8
-XRB19 bottom18 bottom19 vss sky130_fd_pr__res_high_po w=1 l=16.8
-XRB20 bottom19 bottom20 vss sky130_fd_pr__res_high_po w=1 l=16.8
-XRB21 bottom20 bottom21 vss sky130_fd_pr__res_high_po w=1 l=16.8
-XRB22 bottom21 vss vss sky130_fd_pr__res_high_po w=1 l=16.8
+* divide vdd by 22/31
+XRT1 vdd top1 vss sky130_fd_pr__res_high_po_0p35 l=22.7 $ 23.6 kOhm unit, 31 draw 2.5 uA
+XRT2 top1 top2 vss sky130_fd_pr__res_high_po_0p35 l=22.7 $ divider unit
+XRT3 top2 top3 vss sky130_fd_pr__res_high_po_0p35 l=22.7 $ divider unit
+XRT4 top3 top4 vss sky130_fd_pr__res_high_po_0p35 l=22.7 $ divider unit
+XRT5 top4 top5 vss sky130_fd_pr__res_high_po_0p35 l=22.7 $ divider unit
+XRT6 top5 top6 vss sky130_fd_pr__res_high_po_0p35 l=22.7 $ divider unit
+XRT7 top6 top7 vss sky130_fd_pr__res_high_po_0p35 l=22.7 $ divider unit
+XRT8 top7 top8 vss sky130_fd_pr__res_high_po_0p35 l=22.7 $ divider unit
+XRT9 top8 tap vss sky130_fd_pr__res_high_po_0p35 l=22.7 $ divider unit
+XRB1 tap bottom1 vss sky130_fd_pr__res_high_po_0p35 l=22.7 $ divider unit
+XRB2 bottom1 bottom2 vss sky130_fd_pr__res_high_po_0p35 l=22.7 $ divider unit
+XRB3 bottom2 bottom3 vss sky130_fd_pr__res_high_po_0p35 l=22.7 $ divider unit
+XRB4 bottom3 bottom4 vss sky130_fd_pr__res_high_po_0p35 l=22.7 $ divider unit
+XRB5 bottom4 bottom5 vss sky130_fd_pr__res_high_po_0p35 l=22.7 $ divider unit
+XRB6 bottom5 bottom6 vss sky130_fd_pr__res_high_po_0p35 l=22.7 $ divider unit
+XRB7 bottom6 bottom7 vss sky130_fd_pr__res_high_po_0p35 l=22.7 $ divider unit
+XRB8 bottom7 bottom8 vss sky130_fd_pr__res_high_po_0p35 l=22.7 $ divider unit
+XRB9 bottom8 bottom9 vss sky130_fd_pr__res_high_po_0p35 l=22.7 $ divider unit
+XRB10 bottom9 bottom10 vss sky130_fd_pr__res_high_po_0p35 l=22.7 $ divider unit
+XRB11 bottom10 bottom11 vss sky130_fd_pr__res_high_po_0p35 l=22.7 $ divider unit
+XRB12 bottom11 bottom12 vss sky130_fd_pr__res_high_po_0p35 l=22.7 $ divider unit
+XRB13 bottom12 bottom13 vss sky130_fd_pr__res_high_po_0p35 l=22.7 $ divider unit
+XRB14 bottom13 bottom14 vss sky130_fd_pr__res_high_po_0p35 l=22.7 $ divider unit
+XRB15 bottom14 bottom15 vss sky130_fd_pr__res_high_po_0p35 l=22.7 $ divider unit
+XRB16 bottom15 bottom16 vss sky130_fd_pr__res_high_po_0p35 l=22.7 $ divider unit
+XRB17 bottom16 bottom17 vss sky130_fd_pr__res_high_po_0p35 l=22.7 $ divider unit
+XRB18 bottom17 bottom18 vss sky130_fd_pr__res_high_po_0p35 l=22.7 $ divider unit
+XRB19 bottom18 bottom19 vss sky130_fd_pr__res_high_po_0p35 l=22.7 $ divider unit
+XRB20 bottom19 bottom20 vss sky130_fd_pr__res_high_po_0p35 l=22.7 $ divider unit
+XRB21 bottom20 bottom21 vss sky130_fd_pr__res_high_po_0p35 l=22.7 $ divider unit
+XRB22 bottom21 vss vss sky130_fd_pr__res_high_po_0p35 l=22.7 $ divider unit
+Cwire_tap tap vss 30f
 
-* filter the divider noise, pole near 0.7 MHz
-XCF1 vcm vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCF2 vcm vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCF3 vcm vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCF4 vcm vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCF5 vcm vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCF6 vcm vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCF7 vcm vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCF8 vcm vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCF9 vcm vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCF10 vcm vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCF11 vcm vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCF12 vcm vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCF13 vcm vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCF14 vcm vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCF15 vcm vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCF16 vcm vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCF17 vcm vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCF18 vcm vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCF19 vcm vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCF20 vcm vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCF21 vcm vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCF22 vcm vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCF23 vcm vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCF24 vcm vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCF25 vcm vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCF26 vcm vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCF27 vcm vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCF28 vcm vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCF29 vcm vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCF30 vcm vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-Cwire_vcm vcm vss 30f
+* filter the tap for the core
+* The 9 MOhm and 25 pF put the pole near 700 Hz at tt and under 1 kHz with low
+* passives, so vcmf takes over 1 ms to settle after power-up.
+XRF1 tap filter1 vss sky130_fd_pr__res_high_po_0p35 l=500 $ 500 kOhm unit, 18 in series
+XRF2 filter1 filter2 vss sky130_fd_pr__res_high_po_0p35 l=500 $ filter unit
+XRF3 filter2 filter3 vss sky130_fd_pr__res_high_po_0p35 l=500 $ filter unit
+XRF4 filter3 filter4 vss sky130_fd_pr__res_high_po_0p35 l=500 $ filter unit
+XRF5 filter4 filter5 vss sky130_fd_pr__res_high_po_0p35 l=500 $ filter unit
+XRF6 filter5 filter6 vss sky130_fd_pr__res_high_po_0p35 l=500 $ filter unit
+XRF7 filter6 filter7 vss sky130_fd_pr__res_high_po_0p35 l=500 $ filter unit
+XRF8 filter7 filter8 vss sky130_fd_pr__res_high_po_0p35 l=500 $ filter unit
+XRF9 filter8 filter9 vss sky130_fd_pr__res_high_po_0p35 l=500 $ filter unit
+XRF10 filter9 filter10 vss sky130_fd_pr__res_high_po_0p35 l=500 $ filter unit
+XRF11 filter10 filter11 vss sky130_fd_pr__res_high_po_0p35 l=500 $ filter unit
+XRF12 filter11 filter12 vss sky130_fd_pr__res_high_po_0p35 l=500 $ filter unit
+XRF13 filter12 filter13 vss sky130_fd_pr__res_high_po_0p35 l=500 $ filter unit
+XRF14 filter13 filter14 vss sky130_fd_pr__res_high_po_0p35 l=500 $ filter unit
+XRF15 filter14 filter15 vss sky130_fd_pr__res_high_po_0p35 l=500 $ filter unit
+XRF16 filter15 filter16 vss sky130_fd_pr__res_high_po_0p35 l=500 $ filter unit
+XRF17 filter16 filter17 vss sky130_fd_pr__res_high_po_0p35 l=500 $ filter unit
+XRF18 filter17 vcmf vss sky130_fd_pr__res_high_po_0p35 l=500 $ filter unit
+XCF1 vcmf vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF unit, 14 in parallel
+XCF2 vcmf vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ filter unit
+XCF3 vcmf vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ filter unit
+XCF4 vcmf vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ filter unit
+XCF5 vcmf vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ filter unit
+XCF6 vcmf vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ filter unit
+XCF7 vcmf vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ filter unit
+XCF8 vcmf vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ filter unit
+XCF9 vcmf vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ filter unit
+XCF10 vcmf vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ filter unit
+XCF11 vcmf vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ filter unit
+XCF12 vcmf vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ filter unit
+XCF13 vcmf vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ filter unit
+XCF14 vcmf vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ filter unit
+Cwire_vcmf vcmf vss 30f
 
 * take the 5 uA reference
-XNB ibv ibv vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit of the nfet mirror
-XNT tail ibv vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=3 m=3 $ 15 uA tail
+XNB ibv ibv vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror unit
 
-* input pair, vrs on the diode side
-XNI1 nout vcm tail vss sky130_fd_pr__nfet_01v8 W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ weak inversion for gm and noise
-XNI2 ndiode vrs tail vss sky130_fd_pr__nfet_01v8 W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matches XNI1
-XPL1 ndiode ndiode vdd vdd sky130_fd_pr__pfet_01v8_lvt W=24 L=1.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ large area for offset
-XPL2 nout ndiode vdd vdd sky130_fd_pr__pfet_01v8_lvt W=24 L=1.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ matches XPL1
+* buffer the tap onto the pin
+XNQ qtail ibv vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 2 uA, the pin carries only DC
+XNQ1 qdiode tap qtail vss sky130_fd_pr__nfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ long for offset
+XNQ2 vcm vcm qtail vss sky130_fd_pr__nfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches XNQ1
+XPQ1 qdiode qdiode vdd vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ lvt for headroom at 1.62 V
+XPQ2 vcm qdiode vdd vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches XPQ1
+XCQ vcm vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, stable with no load outside
+Cwire_vcm vcm vss 30f
 
-* class-AB output, 35 uA quiescent
-XPO vr nout vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=7 m=7 $ Vsg close to XPL1
-XNO vr ngate vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=7 m=7 $ 7 units of XNB
+* input pair of the vr buffer, vrs on the diode side
+XNT tail ibv vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5 uA tail
+XNI1 pgate vcmf tail vss sky130_fd_pr__nfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ weak inversion, area for offset
+XNI2 ndiode vrs tail vss sky130_fd_pr__nfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches XNI1
+XPL1 ndiode ndiode vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ small gate keeps the mirror pole high
+XPL2 pgate ndiode vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=2 m=2 $ twice XPL1, also feeds the floating pair; wide for margin at ff_hot
 
-* couple nout onto the nfet gate
-* The gate takes its DC level from XNB through about 1.5 MOhm of long nfets, so the
-* quiescent current stays at 7 x ibv while swings above 100 kHz drive both devices.
-XCAB1 ngate nout sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCAB2 ngate nout sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCAB3 ngate nout sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCAB4 ngate nout sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCAB5 ngate nout sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XRG1 ibv vdd gate_mid vss sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ss model fails at W=0.42, L=20
-XRG2 gate_mid vdd ngate vss sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* bias the floating pair
+XNS2 pb2 ibv vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half of XNB
+XPS1 pb1 pb1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=2 m=2 $ XPO runs at 14 times its current
+XPS2 pb2 pb2 pb1 pb1 sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=2 m=2 $ twice XPA, own well for headroom at ss_cold
+XPS3 nb2 pb1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=2 m=2 $ copies XPS1
+XNS3 nb2 nb2 nb1 vss sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=2 m=2 $ twice XNA
+XNS4 nb1 nb1 vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=2 m=2 $ XNO runs at 14 times its current
+
+* floating pair between the output gates
+* XNS holds the pair current, so either output device can carry the whole DC return
+* of the resistors while the other keeps a small current. XCAB drives XNO directly
+* above the pair's bandwidth, which is worth about 10 degrees of margin.
+XPA ngate pb2 pgate pgate sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ own well, half of XPS2
+XNA pgate nb2 ngate vss sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half of XNS3
+XNS ngate ibv vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half of XNB
+XCAB ngate pgate sky130_fd_pr__cap_mim_m3_1 w=23 l=23 $ 1.07 pF, well above the XNO gate
+
+* class-AB output, about 35 uA quiescent at tt
+XPO vr pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=28 m=28 $ gm sets the output pole and the impedance at 2 MHz
+XNO vr ngate vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=28 m=28 $ matches XPO in gm
 
 * Miller compensation with nulling resistor
-XCC1 nout comp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCC2 nout comp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCC3 nout comp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCC4 nout comp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCC5 nout comp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XRZ comp vr vss sky130_fd_pr__res_high_po w=1 l=8.17 $ about 3 kOhm
+XCC1 pgate comp sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 0.98 pF, 50 degrees at ss_cold
+XRZ comp vr vss sky130_fd_pr__res_high_po_0p69 l=3.4 $ about 2 kOhm, near 1/gm of the output
 Cwire_vr vr vss 30f
 
 .ends vref
