@@ -4,8 +4,9 @@ PYTHON := $(VENV)/bin/python
 CONFIG := signoff/mimbiq.toml
 SIGNOFF := PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff
 CORNERS := tt ss_cold ff_hot
+CROSSING_BENCHES := ac osc thd xloop vrloop
 
-.PHONY: all deps filter test corners osc-codes
+.PHONY: all deps filter test corners crossings mismatch osc-codes
 
 all: filter
 
@@ -38,3 +39,14 @@ osc-codes: deps
 	            --out build/osc-codes/$$corner-$$code || exit 1; \
 	    done; \
 	done
+
+# run the benches at the crossings outside the corner table, outside CI
+crossings: deps
+	$(SIGNOFF) sim $(CONFIG) $(CROSSING_BENCHES) --corner ff_hot --at vdd=1.62 --samples 0 --out build/crossings/ff_hot-vdd1.62
+	$(SIGNOFF) sim $(CONFIG) $(CROSSING_BENCHES) --corner ss_cold --at vdd=1.98 --samples 0 --out build/crossings/ss_cold-vdd1.98
+	$(SIGNOFF) sim $(CONFIG) $(CROSSING_BENCHES) --corner ss_cold --at temp=85 --samples 0 --out build/crossings/ss_cold-85C
+	$(SIGNOFF) sim $(CONFIG) $(CROSSING_BENCHES) --corner ff_hot --at temp=-40 --samples 0 --out build/crossings/ff_hot-m40C
+
+# run ac and vrloop on the eight fixed mismatch seeds at typical, outside CI
+mismatch: deps
+	$(SIGNOFF) sim $(CONFIG) ac vrloop --corner tt --samples 8 --out build/mismatch

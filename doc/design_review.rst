@@ -82,3 +82,83 @@ The plan was reviewed before any transistor was drawn, by working concrete cases
      - blocks thd at ss_cold
      - Follower current folded into a constant degenerated nfet sink, Z taken through a common-gate nfet, Y inputs swapped in both stages to keep the sign.
      - ``thd`` at ss_cold, ``noise`` shares
+
+Review of the first cut on transistors
+--------------------------------------
+
+The plan was reviewed a second time against the netlists and waveforms of the first transistor cut. The findings RV1 to RV5 changed the plan's budgets, and the defects D1 to D8 were found in the cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 12 24 18
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV1
+     - A 50 mV saturation margin at the full-scale peaks cannot hold at the X2 low peak at ss_cold, where the follower's gate sits at 0.18 V and the DDA's cascode output needs about 0.30 V.
+     - bounds rho
+     - The 50 mV margin holds at the quiescent point at every corner and crossing. At the peaks the THD and loop rows judge, and the smallest peak margin is printed.
+     - ``saturation_margin`` rows, ``thd`` peak_margin_mv at ss_cold and the crossings
+   * - RV2
+     - R1, R2, OTA1 and the Z copies alone come to about 24 times R1's noise power at ff_hot (57.6 uV at 40 pF), whatever the DDAs do.
+     - blocks output_noise
+     - Three recorded attempts aim at the best figure (see the design notes). The row stays listed as missed with its best figure.
+     - ``noise`` prints every term relative to R1 at every corner
+   * - RV3
+     - The -26.5 dB floor of bp below 100 kHz was read as a low OTA1 gain. It came from the bench, which biases vin from the vcm pin through 1 MOhm into the divider.
+     - misdirected repair
+     - vcm pin buffered, OTA1 gain, lp and bp phase at f0 measured before any change to OTA1.
+     - ``bp_rejection_100k`` and ``bp_phase_at_peak`` rows at every corner
+   * - RV4
+     - An overshoot bar of 50 % passes the 30 % overshoot that opens the count 5 % unsettled at ss_cold, code 0.
+     - risks test_correlation
+     - The envelope must be within 1 % of its final value when the count window opens.
+     - ``envelope_settled`` row, ``make osc-codes`` at codes 0, 8 and 15
+   * - RV5
+     - A 20 kHz vcm pole leaves about 70 % of the filter's kT/C in the band, and a series resistor on the pin makes the vin bias leak worse.
+     - blocks output_noise
+     - The internal vcm (vcmf) is filtered at 1 kHz or below on at least 20 pF, and the pin has its own buffer.
+     - ``noise`` vref term, ``power`` drift of vcm and vcmf, ``bp_rejection_100k``
+   * - D1
+     - DVCCTA2's degenerated Z sink sat in triode (Vds 0.097 V against Vdsat 0.223 V at tt), lost 11 % of the Z2 current and put lp 37 mV off vcm.
+     - blocks noise, offsets
+     - See the design notes (Z sink in triode).
+     - ``saturation_margin`` at every corner and crossing, ``ac`` lp_offset_mv
+   * - D2
+     - The vr buffer could not carry the DC return current with high passives at 85 C, so vr rose 93 mV above vcm and the test-mode frequency fell 13.6 %.
+     - blocks test_correlation at a crossing
+     - See the design notes (vr buffer capability).
+     - ``vr_capability`` rows at every corner, crossing and mismatch sample
+   * - D3
+     - The phase of bp at its peak was -4.5 to -6.2 degrees, so the oscillation ran up to 3.5 % below the band-pass peak.
+     - risks test_correlation
+     - See the design notes (phase at the peak).
+     - ``bp_phase_at_peak`` at every corner
+   * - D4
+     - The vcm pin was the divider's 37.7 kOhm, so vcm followed vin at -28.8 dB and bp flattened at -26.5 dB below 100 kHz.
+     - misreads the response
+     - vcm pin buffered apart from the internal vcmf.
+     - ``bp_rejection_100k`` at every corner
+   * - D5
+     - The vcm divider's pole sat near 0.7 MHz and its noise reached bp as 11.8 times R1's power.
+     - blocks output_noise
+     - vcmf pole at 1 kHz or below on at least 20 pF.
+     - ``noise`` vref term, ``power`` drift of vcmf
+   * - D6
+     - The power bench read the supply at 30 to 40 us while vin still settled, 0.863 mA against 0.909 mA settled.
+     - misreads supply_current
+     - The power run lasts 1.2 ms and prints the change of the supply over its last 10 us.
+     - ``supply_settled`` at tt
+   * - D7
+     - The largest trim step was 4.40 % (code 0 to 1), above the 4 % that the specification allows.
+     - blocks the trim law
+     - See the design notes (trim step).
+     - ``trim_step``, ``trim_spare_below`` and ``trim_spare_above``
+   * - D8
+     - The amplitude loop overshot to 130 % at ss_cold, and the count opened on an envelope 5 % from its final value.
+     - risks test_correlation
+     - See the design notes (envelope settling).
+     - ``envelope_settled`` at every corner, ``make osc-codes``
