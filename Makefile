@@ -33,19 +33,28 @@ corners: deps
 
 # run the oscillator at codes 0, 8 and 15 at each corner, outside CI
 osc-codes: deps
+	status=0; \
 	for corner in $(CORNERS); do \
 	    for code in 0 8 15; do \
 	        $(SIGNOFF) sim $(CONFIG) osc --corner $$corner --at code=$$code --samples 0 \
-	            --out build/osc-codes/$$corner-$$code || exit 1; \
+	            --out build/osc-codes/$$corner-$$code || status=1; \
 	    done; \
-	done
+	done; \
+	exit $$status
 
 # run the benches at the crossings outside the corner table, outside CI
+# Every crossing runs even when an earlier one misses a row, and the target fails at the end.
+CROSSINGS := ff_hot:vdd=1.62:ff_hot-vdd1.62 ss_cold:vdd=1.98:ss_cold-vdd1.98 \
+	ss_cold:temp=85:ss_cold-85C ff_hot:temp=-40:ff_hot-m40C
 crossings: deps
-	$(SIGNOFF) sim $(CONFIG) $(CROSSING_BENCHES) --corner ff_hot --at vdd=1.62 --samples 0 --out build/crossings/ff_hot-vdd1.62
-	$(SIGNOFF) sim $(CONFIG) $(CROSSING_BENCHES) --corner ss_cold --at vdd=1.98 --samples 0 --out build/crossings/ss_cold-vdd1.98
-	$(SIGNOFF) sim $(CONFIG) $(CROSSING_BENCHES) --corner ss_cold --at temp=85 --samples 0 --out build/crossings/ss_cold-85C
-	$(SIGNOFF) sim $(CONFIG) $(CROSSING_BENCHES) --corner ff_hot --at temp=-40 --samples 0 --out build/crossings/ff_hot-m40C
+	status=0; \
+	for crossing in $(CROSSINGS); do \
+	    corner=$${crossing%%:*}; rest=$${crossing#*:}; \
+	    echo "crossing $$corner $${rest%%:*}"; \
+	    $(SIGNOFF) sim $(CONFIG) $(CROSSING_BENCHES) --corner $$corner --at $${rest%%:*} --samples 0 \
+	        --out build/crossings/$${rest#*:} || status=1; \
+	done; \
+	exit $$status
 
 # run ac and vrloop on the eight fixed mismatch seeds at typical, outside CI
 mismatch: deps

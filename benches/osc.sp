@@ -11,7 +11,7 @@ set num_threads=1
 save vin bp lp osc_out vcm
 
 * band-pass centre in filter mode
-ac lin 3201 1.2meg 2.8meg
+ac lin 6001 1meg 4meg
 let hbp = abs(v(bp)/v(vin))
 meas ac peak max hbp
 let slope = deriv(hbp)

@@ -10,16 +10,16 @@ import trimsearch
 sys.path.insert(0, str(spicedeck.ROOT))
 from mimbiq_meas import drift_pct, read_wrdata  # noqa: E402
 
-# The internal vcm filter has a time constant near 160 us, so the run covers
-# more than seven of them before the current is read.
-STOP = 1.2e-3
+# The core's vcm filter has a time constant near 225 us at tt and starts from 0 V
+# with the supply ramp, so the run covers ten of them before anything is read.
+STOP = 2.4e-3
 AVERAGE = 1e-6
 DRIFT_SPAN = 10e-6
 
 CONTROL = f"""set num_threads=1
-save vdd#branch vcm xdut.vr bp lp
+save vdd#branch vcm xdut.xcore.vcmf xdut.vr bp lp
 tran 100n {STOP} 0 1u
-wrdata power_wave.txt -i(Vdd) v(vcm) v(xdut.vr) v(bp) v(lp)
+wrdata power_wave.txt -i(Vdd) v(vcm) v(xdut.xcore.vcmf) v(xdut.vr) v(bp) v(lp)
 echo "done = 1"
 """
 
@@ -37,7 +37,7 @@ def bench():
         "power", {"code": code, "test_at": 1, "vdd_start": 0}, spicedeck.DUT, CONTROL
     )
     spicedeck.run(deck, ["done"])
-    wave = read_wrdata(deck.parent / "power_wave.txt", ["supply", "vcm", "vr", "bp", "lp"])
+    wave = read_wrdata(deck.parent / "power_wave.txt", ["supply", "vcm", "vcmf", "vr", "bp", "lp"])
     time = wave["x"]
 
     # smooth over 1 us before reading the drift, so step noise does not count
@@ -45,7 +45,7 @@ def bench():
     smoothed = numpy.array([average(time, wave["supply"], stop) for stop in ends])
     print(f"supply_ma = {1000 * smoothed[-1]:.4f}")
     print(f"supply_drift_pct = {drift_pct(ends, smoothed, DRIFT_SPAN):.4f}")
-    for node in ("vcm", "vr", "bp", "lp"):
+    for node in ("vcm", "vcmf", "vr", "bp", "lp"):
         change = abs(average(time, wave[node], STOP) - average(time, wave[node], STOP - DRIFT_SPAN))
         print(f"{node}_drift_uv = {1e6 * change:.2f}")
 
