@@ -32,11 +32,24 @@ XCFS_9 vsn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCFS_10 vsn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCFS_11 vsn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
+* degenerated pfet reference
+XMNQ vbqd ibx vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ibx/2, copy of XMNC
+XMPQ vbqd vbqd sq vdd sky130_fd_pr__pfet_01v8_lvt W=12.5 L=4 nf=1 ad=3.625 as=3.625 pd=25.58 ps=25.58 $ same unit as XMPB
+XRQ vdd sq vss sky130_fd_pr__res_high_po_1p41 l=72.2 $ 16.9 kOhm, 15.36 times XRPA to match the W ratio
+XRFQ vbqd vbq vss sky130_fd_pr__res_high_po_0p35 l=200.97 $ 200 kOhm
+XCFQ_1 vbq vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 11 pF in 6 units, corner near 70 kHz, keeps the 15x mirrored reference noise out of z
+XCFQ_2 vbq vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCFQ_3 vbq vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCFQ_4 vbq vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCFQ_5 vbq vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCFQ_6 vbq vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
 * cascode and common-gate levels
 XMPVN vcn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ ibx/2
 XMNVN vcn vcn vss vss sky130_fd_pr__nfet_01v8_lvt W=1 L=5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak diode, keeps the output mirror 50 mV out of triode at ff_hot
 XMNVP vcp ibx vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ibx/2
-XMPVP vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak diode, vsg plus vsd
+XMPVP vcp vcp vpd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak diode, vsg plus vsd
+XRVP vdd vpd vss sky130_fd_pr__res_high_po_1p41 l=72.2 $ copy of XRQ, lowers vcp by the folding-source degeneration
 XMPVG vcg vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ ibx/2
 XMNG1 vcg vcg ng vss sky130_fd_pr__nfet_01v8_lvt W=1 L=3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak diode, vgs of XMCG plus the sink vdsat
 XRG ng vss vss sky130_fd_pr__res_high_po_1p41 l=219.77 $ copy of XRD, so vcg follows the sink source with ibx
@@ -57,8 +70,10 @@ XM3 nb xs t2 vss sky130_fd_pr__nfet_01v8_lvt W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.5
 XM4 na ref t2 vss sky130_fd_pr__nfet_01v8_lvt W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ same as the Y pair
 
 * folding sources and cascodes
-XMPA na vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=192 L=4 nf=1 ad=55.68 as=55.68 pd=384.58 ps=384.58 $ 8 ibx
-XMPB2 nb vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=192 L=4 nf=1 ad=55.68 as=55.68 pd=384.58 ps=384.58 $ 8 ibx
+XMPA na vbq pa vdd sky130_fd_pr__pfet_01v8_lvt W=192 L=4 nf=1 ad=55.68 as=55.68 pd=384.58 ps=384.58 $ 8 ibx
+XRPA vdd pa vss sky130_fd_pr__res_high_po_1p41 l=3.585 $ 1.1 kOhm, 0.1 V in DVCCTA2, halves the source noise
+XMPB2 nb vbq pb vdd sky130_fd_pr__pfet_01v8_lvt W=192 L=4 nf=1 ad=55.68 as=55.68 pd=384.58 ps=384.58 $ 8 ibx
+XRPB vdd pb vss sky130_fd_pr__res_high_po_1p41 l=3.585 $ matched to XRPA
 XMCA ma vcp na vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ cascode, low vdsat
 XMCB gf vcp nb vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ cascode, low vdsat
 
@@ -80,7 +95,8 @@ Cwell x vss 20f $ follower n-well to substrate, estimate
 XMNS d vsn ns vss sky130_fd_pr__nfet_01v8_lvt W=128 L=2 nf=1 ad=37.12 as=37.12 pd=256.58 ps=256.58 $ 16 ibx sink, wide for a low vdsat
 XRS ns vss vss sky130_fd_pr__res_high_po_1p41 l=5.842 $ 1.62 kOhm, 0.31 V at 192 uA, lowers sink noise
 XMCG z vcg d vss sky130_fd_pr__nfet_01v8_lvt W=80 L=0.5 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ common gate, carries sink minus follower, wide for a low vgs
-XMZS z vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=192 L=4 nf=1 ad=55.68 as=55.68 pd=384.58 ps=384.58 $ 8 ibx, sink minus follower bias
+XMZS z vbq zs vdd sky130_fd_pr__pfet_01v8_lvt W=192 L=4 nf=1 ad=55.68 as=55.68 pd=384.58 ps=384.58 $ 8 ibx, sink minus follower bias
+XRZS vdd zs vss sky130_fd_pr__res_high_po_1p41 l=3.585 $ same as XRPA, the drop is all that the bp peak leaves
 
 * OTA
 XMOB ibo ibo vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ibo diode
