@@ -5,7 +5,7 @@
 Xcore bp y1 x xs vr bp lp vcm ibx ibo vdd vss dvccta
 
 * C1
-XC1_1 bp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.82 pF unit at the largest drawn size, 27 make C1
+XC1_1 bp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.82 pF unit at the largest drawn size, 22 make C1
 XC1_2 bp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XC1_3 bp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XC1_4 bp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -27,25 +27,20 @@ XC1_19 bp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XC1_20 bp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XC1_21 bp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XC1_22 bp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XC1_23 bp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XC1_24 bp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XC1_25 bp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XC1_26 bp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XC1_27 bp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 Cwire_bp bp vss 100f $ C1 array wiring, estimate
 
 * R1
-XR1_1 x r1n1 vss sky130_fd_pr__res_high_po_2p85 l=5.75 $ 790 Ohm unit, 6 make R1 for Q = 3 at 49 pF
-XR1_2 r1n1 r1n2 vss sky130_fd_pr__res_high_po_2p85 l=5.75
-XR1_3 r1n2 r1n3 vss sky130_fd_pr__res_high_po_2p85 l=5.75
-XR1_4 r1n3 r1n4 vss sky130_fd_pr__res_high_po_2p85 l=5.75
-XR1_5 r1n4 r1n5 vss sky130_fd_pr__res_high_po_2p85 l=5.75
-XR1_6 r1n5 vr vss sky130_fd_pr__res_high_po_2p85 l=5.75
+XR1_1 x r1n1 vss sky130_fd_pr__res_high_po_2p85 l=7.512 $ 1 kOhm unit, 6 make R1
+XR1_2 r1n1 r1n2 vss sky130_fd_pr__res_high_po_2p85 l=7.512
+XR1_3 r1n2 r1n3 vss sky130_fd_pr__res_high_po_2p85 l=7.512
+XR1_4 r1n3 r1n4 vss sky130_fd_pr__res_high_po_2p85 l=7.512
+XR1_5 r1n4 r1n5 vss sky130_fd_pr__res_high_po_2p85 l=7.512
+XR1_6 r1n5 vr vss sky130_fd_pr__res_high_po_2p85 l=7.512
 Cwire_x x vss 30f $ estimate
 
 * lead across R1
 * The X loop and the Z copy lag R1's current by about 3.5 ns, which tilts bp's phase at its peak.
 * XCP's current passes through the Z copy beside R1's, so its lead cancels that lag.
-XRP x xp vss sky130_fd_pr__res_high_po_1p41 l=34.18 $ 8.15 kOhm, keeps XCP off the X node near the loop crossover
-XCP xp vr sky130_fd_pr__cap_mim_m3_1 w=19.05 l=19.05 $ 0.74 pF
+XRP x xp vss sky130_fd_pr__res_high_po_1p41 l=42.21 $ 10 kOhm, keeps XCP off the X node near the loop crossover
+XCP xp vr sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.52 pF
 .ends
