@@ -101,8 +101,8 @@ XRZS vdd zs vss sky130_fd_pr__res_high_po_1p41 l=3.585 $ same as XRPA, the drop 
 * OTA
 XMOB ibo ibo vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ibo diode
 XMOT to ibo vss vss sky130_fd_pr__nfet_01v8_lvt W=24 L=2 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ tail, 12 ibo
-XMO1 po z to vss sky130_fd_pr__nfet_01v8_lvt W=16 L=1.2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ L sets gm1 for 2.00 MHz at the mid code
-XMO2 o vcm to vss sky130_fd_pr__nfet_01v8_lvt W=16 L=1.2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matched to MO1
+XMO1 po z to vss sky130_fd_pr__nfet_01v8_lvt W=24 L=1.2 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ W/L sets gm1 for 2.00 MHz at the mid code
+XMO2 o vcm to vss sky130_fd_pr__nfet_01v8_lvt W=24 L=1.2 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ matched to MO1
 XMOP1 po po vdd vdd sky130_fd_pr__pfet_01v8_lvt W=120 L=2 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ mirror load, long for low output conductance on lp
 XMOP2 o po vdd vdd sky130_fd_pr__pfet_01v8_lvt W=120 L=2 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ matched to the mirror load
 .ends

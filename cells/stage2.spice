@@ -5,7 +5,7 @@
 Xcore lp y1 x xs vr bp ibp vcm ibx ibo vdd vss dvccta
 
 * C2
-XC2_1 lp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.82 pF unit at the largest drawn size, 22 make C2
+XC2_1 lp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.82 pF unit at the largest drawn size, 27 make C2, above C1 to lower OTA1's share
 XC2_2 lp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XC2_3 lp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XC2_4 lp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -27,6 +27,11 @@ XC2_19 lp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XC2_20 lp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XC2_21 lp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XC2_22 lp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC2_23 lp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC2_24 lp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC2_25 lp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC2_26 lp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC2_27 lp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 Cwire_lp lp vss 100f $ C2 array wiring, estimate
 
 * R2
