@@ -62,17 +62,17 @@ XPIB1B2C ib1 vcp ib1_bit2 vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=2 ad=0.29 as=0.2
 XPIB1B3 ib1_bit3 gate3 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=128 m=128 $ bit 3
 XPIB1B3C ib1 vcp ib1_bit3 vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=128 m=128
 
-* ib2, a quarter of ib1 at every code
-XPIB2F ib2_fixed vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=29 m=29 $ quarter of XPIB1F
-XPIB2FC ib2 vcp ib2_fixed vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=29 m=29
-XPIB2B0 ib2_bit0 gate0 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=4 m=4 $ bit 0, quarter
-XPIB2B0C ib2 vcp ib2_bit0 vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=4 m=4
-XPIB2B1 ib2_bit1 gate1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=8 m=8 $ bit 1, quarter
-XPIB2B1C ib2 vcp ib2_bit1 vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=8 m=8
-XPIB2B2 ib2_bit2 gate2 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=16 m=16 $ bit 2, quarter
-XPIB2B2C ib2 vcp ib2_bit2 vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=16 m=16
-XPIB2B3 ib2_bit3 gate3 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=32 m=32 $ bit 3, quarter
-XPIB2B3C ib2 vcp ib2_bit3 vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=32 m=32
+* ib2, about an eighth of ib1, for the ibp output alone
+XPIB2F ib2_fixed vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=15 m=15 $ half of 29 rounded up
+XPIB2FC ib2 vcp ib2_fixed vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=15 m=15
+XPIB2B0 ib2_bit0 gate0 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=2 m=2 $ bit 0, eighth
+XPIB2B0C ib2 vcp ib2_bit0 vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=2 m=2
+XPIB2B1 ib2_bit1 gate1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=4 m=4 $ bit 1, eighth
+XPIB2B1C ib2 vcp ib2_bit1 vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=4 m=4
+XPIB2B2 ib2_bit2 gate2 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=8 m=8 $ bit 2, eighth
+XPIB2B2C ib2 vcp ib2_bit2 vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=8 m=8
+XPIB2B3 ib2_bit3 gate3 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=16 m=16 $ bit 3, eighth
+XPIB2B3C ib2 vcp ib2_bit3 vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=16 m=16
 
 * fixed outputs
 XPIBX1 ibx1_src vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=80 m=80 $ 5 uA

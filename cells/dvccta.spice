@@ -35,7 +35,7 @@ XCFS_11 vsn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * degenerated pfet reference
 XMNQ vbqd ibx vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ibx/2, copy of XMNC
 XMPQ vbqd vbqd sq vdd sky130_fd_pr__pfet_01v8_lvt W=12.5 L=4 nf=1 ad=3.625 as=3.625 pd=25.58 ps=25.58 $ same unit as XMPB
-XRQ vdd sq vss sky130_fd_pr__res_high_po_1p41 l=72.2 $ 16.9 kOhm, 15.36 times XRPA to match the W ratio
+XRQ vdd sq vss sky130_fd_pr__res_high_po_1p41 l=72.2 $ 16.9 kOhm, the W ratio times each output resistor
 XRFQ vbqd vbq vss sky130_fd_pr__res_high_po_0p35 l=200.97 $ 200 kOhm
 XCFQ_1 vbq vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 11 pF in 6 units, corner near 70 kHz, keeps the 15x mirrored reference noise out of z
 XCFQ_2 vbq vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -60,20 +60,20 @@ XMND vsnd vsnd nsd vss sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 
 XRD nsd vss vss sky130_fd_pr__res_high_po_1p41 l=219.77 $ 50.9 kOhm, 31.35 times XRS, which nulls the Z2 offset against the pfet sources at their working drain voltages
 
 * Y pair
-XMT1 t1 ibx vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=13 m=13 $ tail, 6.5 ibx
-XM1 na y1 t1 vss sky130_fd_pr__nfet_01v8_lvt W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ linear over 0.19 V, low flicker
-XM2 nb y2 t1 vss sky130_fd_pr__nfet_01v8_lvt W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matched to M1
+XMT1 t1 ibx vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=15 m=15 $ tail, 7.5 ibx
+XM1 na y1 t1 vss sky130_fd_pr__nfet_01v8_lvt W=11.5 L=1 nf=1 ad=3.335 as=3.335 pd=23.58 ps=23.58 $ W follows the tail current to keep the pair linear over 0.19 V
+XM2 nb y2 t1 vss sky130_fd_pr__nfet_01v8_lvt W=11.5 L=1 nf=1 ad=3.335 as=3.335 pd=23.58 ps=23.58 $ matched to M1
 
 * X sense pair
-XMT2 t2 ibx vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=13 m=13 $ tail, 6.5 ibx
-XM3 nb xs t2 vss sky130_fd_pr__nfet_01v8_lvt W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ same as the Y pair
-XM4 na ref t2 vss sky130_fd_pr__nfet_01v8_lvt W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ same as the Y pair
+XMT2 t2 ibx vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=15 m=15 $ tail, 7.5 ibx
+XM3 nb xs t2 vss sky130_fd_pr__nfet_01v8_lvt W=11.5 L=1 nf=1 ad=3.335 as=3.335 pd=23.58 ps=23.58 $ same as the Y pair
+XM4 na ref t2 vss sky130_fd_pr__nfet_01v8_lvt W=11.5 L=1 nf=1 ad=3.335 as=3.335 pd=23.58 ps=23.58 $ same as the Y pair
 
 * folding sources and cascodes
-XMPA na vbq pa vdd sky130_fd_pr__pfet_01v8_lvt W=192 L=4 nf=1 ad=55.68 as=55.68 pd=384.58 ps=384.58 $ 8 ibx
-XRPA vdd pa vss sky130_fd_pr__res_high_po_1p41 l=3.585 $ 1.1 kOhm, 0.1 V in DVCCTA2, halves the source noise
-XMPB2 nb vbq pb vdd sky130_fd_pr__pfet_01v8_lvt W=192 L=4 nf=1 ad=55.68 as=55.68 pd=384.58 ps=384.58 $ 8 ibx
-XRPB vdd pb vss sky130_fd_pr__res_high_po_1p41 l=3.585 $ matched to XRPA
+XMPA na vbq pa vdd sky130_fd_pr__pfet_01v8_lvt W=217 L=4 nf=1 ad=62.93 as=62.93 pd=434.58 ps=434.58 $ 8.7 ibx, tail plus the mirror current
+XRPA vdd pa vss sky130_fd_pr__res_high_po_1p41 l=3.036 $ 974 Ohm, XRQ over the W ratio of 17.36, 0.1 V in DVCCTA2
+XMPB2 nb vbq pb vdd sky130_fd_pr__pfet_01v8_lvt W=217 L=4 nf=1 ad=62.93 as=62.93 pd=434.58 ps=434.58 $ 8.7 ibx
+XRPB vdd pb vss sky130_fd_pr__res_high_po_1p41 l=3.036 $ matched to XRPA
 XMCA ma vcp na vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ cascode, low vdsat
 XMCB gf vcp nb vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ cascode, low vdsat
 
@@ -96,7 +96,7 @@ XMNS d vsn ns vss sky130_fd_pr__nfet_01v8_lvt W=128 L=2 nf=1 ad=37.12 as=37.12 p
 XRS ns vss vss sky130_fd_pr__res_high_po_1p41 l=5.842 $ 1.62 kOhm, 0.31 V at 192 uA, lowers sink noise
 XMCG z vcg d vss sky130_fd_pr__nfet_01v8_lvt W=80 L=0.5 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ common gate, carries sink minus follower, wide for a low vgs
 XMZS z vbq zs vdd sky130_fd_pr__pfet_01v8_lvt W=192 L=4 nf=1 ad=55.68 as=55.68 pd=384.58 ps=384.58 $ 8 ibx, sink minus follower bias
-XRZS vdd zs vss sky130_fd_pr__res_high_po_1p41 l=3.585 $ same as XRPA, the drop is all that the bp peak leaves
+XRZS vdd zs vss sky130_fd_pr__res_high_po_1p41 l=3.585 $ 1.1 kOhm, XRQ over 15.36, the 0.1 V drop is all that the bp peak leaves
 
 * OTA
 XMOB ibo ibo vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ibo diode
