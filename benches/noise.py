@@ -6,16 +6,19 @@ import spicedeck
 import trimsearch
 
 # terms of the noise budget, first match wins
-DDA = r"x(m\d|mt\d|mpa|mpb2|mca|mcb|mnca|mncb|mna|mnb2|rpa|rpb|rna|rnb)"
-ZCOPY = r"x(mxb|mf|mns|rs|mcg|mzs)"
+DDA = r"x(m\d|mt\d|mpa|mpb2|mca|mcb|mnca|mncb|mna|mnb2|rpa|rpb)"
+ZCOPY = r"x(mxb|mf|mns|rs|mcg|mzs|rzs)"
+
+# a kit resistor adds its own instance to the path
+KIT_PART = r"(\.x\w+)?"
 GROUPS = [
     ("r1", r"xstage1\.xr1_"),
     ("r2", r"xstage2\.xr2_"),
     ("ota1", r"xstage1\.xcore\.xmo"),
-    ("dda1", rf"xstage1\.xcore\.{DDA}$"),
-    ("dda2", rf"xstage2\.xcore\.{DDA}$"),
-    ("zcopy1", rf"xstage1\.xcore\.{ZCOPY}$"),
-    ("zcopy2", rf"xstage2\.xcore\.{ZCOPY}$"),
+    ("dda1", rf"xstage1\.xcore\.{DDA}{KIT_PART}$"),
+    ("dda2", rf"xstage2\.xcore\.{DDA}{KIT_PART}$"),
+    ("zcopy1", rf"xstage1\.xcore\.{ZCOPY}{KIT_PART}$"),
+    ("zcopy2", rf"xstage2\.xcore\.{ZCOPY}{KIT_PART}$"),
     ("ota2", r"xstage2\.xcore\.xmo"),
     ("dvccta1_bias", r"xstage1\.xcore\."),
     ("dvccta2_bias", r"xstage2\.xcore\."),
