@@ -42,7 +42,7 @@ XRT12 rtn11 vr vss sky130_fd_pr__res_high_po w=2 l=4.917 $ twelve units, so the 
 * device stays off without a pull-up fighting the loop.
 * Above about 110 mV at bp the DVCCTA1 X node stops following, no loss through R1T
 * acts, and the envelope runs on until the filter clips. Keep the start-up overshoot under it.
-XMAGC rt vctl vr vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ triode, wide for loop gain, catches the overshoot at ff_hot and 1.62 V
+XMAGC rt vctl vr vdd sky130_fd_pr__pfet_01v8_lvt W=24 L=1 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ triode, wide for loop gain, catches the overshoot at ff_hot and 1.62 V
 
 * start kick
 XCK bp te sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 100 fF into C1 on the enable edge
@@ -77,6 +77,6 @@ XRL2 rl1 rl2 vss sky130_fd_pr__res_high_po_0p35 l=235
 XRL3 rl2 rl3 vss sky130_fd_pr__res_high_po_0p35 l=235
 XRL4 rl3 nr1 vss sky130_fd_pr__res_high_po_0p35 l=235
 XCF vctl vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ 80 fF, a larger one costs the loop its phase margin at ss_cold
-XMR1 nr1 nr1 vr vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ replica of the loss device, weak inversion, same width keeps the rest point
+XMR1 nr1 nr1 vr vdd sky130_fd_pr__pfet_01v8_lvt W=24 L=1 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ replica of the loss device, weak inversion, same width keeps the rest point
 XMRC nr1 ae vss vss sky130_fd_pr__nfet_01v8_lvt W=0.5 L=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.3 uA puts the replica just under threshold
 .ends
