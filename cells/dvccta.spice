@@ -49,7 +49,7 @@ XMPVN vcn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=4 nf=1 ad=3.48 as=3.48 
 XMNVN vcn vcn vss vss sky130_fd_pr__nfet_01v8_lvt W=1 L=5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak diode, keeps the output mirror 50 mV out of triode at ff_hot
 XMNVP vcp ibx vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ibx/2
 XMPVP vcp vcp vpd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak diode, vsg plus vsd
-XRVP vdd vpd vss sky130_fd_pr__res_high_po_1p41 l=72.2 $ copy of XRQ, lowers vcp by the folding-source degeneration
+XRVP vdd vpd vss sky130_fd_pr__res_high_po_1p41 l=36.1 $ half of XRQ, lowers vcp by half the folding-source degeneration
 XMPVG vcg vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ ibx/2
 XMNG1 vcg vcg ng vss sky130_fd_pr__nfet_01v8_lvt W=1 L=3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak diode, vgs of XMCG plus the sink vdsat
 XRG ng vss vss sky130_fd_pr__res_high_po_1p41 l=219.77 $ copy of XRD, so vcg follows the sink source with ibx
