@@ -127,3 +127,6 @@ Test mode after scaling C1
 
 Amplitude latch at low supply
    At ff_hot and 1.62 V the start-up overshoot reached 129 mV. X1 stops following bp near 115 mV, at the edge of the Y pair's linear range, so the loss current through R1T saturated and the oscillator latched at 270 mV, 25 % below the centre. The loss device and its replica are now W = 24, which triples the loop gain and holds the overshoot near 91 mV. A small switched loss device on bp (XMAGB) pulls the oscillator out of a full clip, since its loss does not pass through X1.
+
+Fold cascode margin at low supply
+   Noise attempt 1 degenerated the folding sources and lowered the fold cascode level (vcp) by the whole source drop, 0.1 V in DVCCTA2. The folding sources kept more than 200 mV of margin, but DVCCTA2's fold cascode XMCB, whose drain sits at the follower's gate, fell to 38 mV at ff_hot and 1.62 V. vcp is now lowered by half the drop (XRVP at half of XRQ). XMCB keeps 79 mV there, and the folding sources keep 148 mV or more at ss_cold.

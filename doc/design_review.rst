@@ -150,7 +150,7 @@ The plan was reviewed a second time against the netlists and waveforms of the fi
    * - D6
      - The power bench read the supply at 30 to 40 us while vin still settled, 0.863 mA against 0.909 mA settled.
      - misreads supply_current
-     - The power run lasts 1.2 ms and prints the change of the supply over its last 10 us.
+     - The power run lasts 2.4 ms, ten time constants of the vcmf filter, and prints the change of the supply and of vcm, vcmf, vr, bp and lp over its last 10 us.
      - ``supply_settled`` at tt
    * - D7
      - The largest trim step was 4.40 % (code 0 to 1), above the 4 % that the specification allows.

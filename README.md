@@ -1,13 +1,15 @@
 # Mimbiq
 
-Mimbiq is a trimmed band-pass filter IP on SKY130 that picks the 2.00 MHz supervisory pilot tone out of the monitor-photodiode path of an optical-link receiver. It is a DVCCTA biquad with two 40 pF MIM capacitors and two poly resistors, and a 4-bit trim pin sets its centre frequency. For production test, `test_en` turns the same circuit into a quadrature oscillator, and a tester counts the comparator output `osc_out` in place of the band-pass centre, so no analog stimulus is needed.
+Mimbiq is a trimmed band-pass filter IP on SKY130 that picks the 2.00 MHz supervisory pilot tone out of the monitor-photodiode path of an optical-link receiver. It is a DVCCTA biquad with two MIM capacitors (40 pF and 49 pF) and two poly resistors, and a 4-bit trim pin sets its centre frequency. For production test, `test_en` turns the same circuit into a quadrature oscillator, and a tester counts the comparator output `osc_out` in place of the band-pass centre, so no analog stimulus is needed.
 
 ## Block diagram
 
 ```
   iref, trim[3:0] --> bias --+--> ib1, ibx1 --> stage1
                              +--> ib2, ibx2 --> stage2
-                             +--> ibv --> vref --> vcm, vr
+                             +--> ibv --> vref --+--> vcm pin (buffered divider tap)
+                                                 +--> vcmf (1 kHz filter) --> core
+                                                 +--> vr (class-AB buffer)
 
           y1a: vin in filter mode,       y1b: vcm in filter mode,
                vcm in test mode               bp in test mode
@@ -32,7 +34,7 @@ DVCCTA1 is a lossy integrator: its X terminal drives R1 and its Z current charge
 |---|---|
 | Centre frequency | 2.00 MHz after trim |
 | Q | 3 (set by R1) |
-| C1, C2 | 40 pF each, 16 units of cap_mim_m3_1 |
+| C1, C2 | 40 pF and 49.1 pF, 22 and 27 units of cap_mim_m3_1 |
 | R1, R2 | 6 kOhm and 3 kOhm, units of res_high_po |
 | Supply | 1.62 to 1.98 V, -40 to 85 C |
 
@@ -79,15 +81,18 @@ X2 headroom at ss_cold, with 200 mVpp at bp at the best code (`thd` bench): X2 s
 
 ## Set-up
 
-You need `signoff`, the project's sign-off command, with ngspice 45, the sky130A PDK under `PDK_ROOT`, Python 3 with pip, and make. Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off. Until every row is met, the run ends in SIGNOFF OPEN and `signoff/pending` lists what is missed or not built.
+You need `signoff`, the project's sign-off command, with ngspice 45, the sky130A PDK under `PDK_ROOT`, Python 3 with its `venv` module, and make. The Makefile installs the Python packages into a virtual environment under `build/venv`, because the system Python of Debian and Ubuntu refuses pip installs. Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off. Until every row is met, the run ends in SIGNOFF OPEN and `signoff/pending` lists what is missed or not built.
 
 | Command | What it does |
 |---|---|
-| `make` | Installs the Python packages and runs the filter at typical, printing its centre, Q, gain and notch depth. |
-| `make test` | Installs the Python packages, runs the measurement tests and `signoff run signoff/mimbiq.toml`. `.ci/run` calls it. |
+| `make` | Creates the virtual environment and runs the filter at typical, printing its centre, Q, gain, phase at the peak, rejection at 100 kHz and smallest saturation margin. |
+| `make test` | Creates the virtual environment, runs the measurement tests and `signoff run signoff/mimbiq.toml`. `.ci/run` calls it, after it installs make, python3 and python3-venv where they are missing. |
 | `make corners` | Runs every bench at every corner without judging, into `build/corners`. |
+| `make crossings` | Runs ac, osc, thd, xloop and vrloop at the four crossings outside the corner table, into `build/crossings`. |
+| `make mismatch` | Runs ac and vrloop on the eight fixed mismatch seeds at typical, into `build/mismatch`. |
+| `make osc-codes` | Runs the oscillator at codes 0, 8 and 15 at every corner, into `build/osc-codes`. |
 
-The whole `.ci/run` took 1 minute 29 seconds on 8 cores, on a clean clone on 2026-12-24.
+@@CITIME@@
 
 ## Pins
 
@@ -98,9 +103,9 @@ The whole `.ci/run` took 1 minute 29 seconds on 8 cores, on a clean clone on 202
 | vin | input | Filter input, high impedance, biased at vcm |
 | bp, lp, notch | output | Band-pass, low-pass and notch voltages |
 | ibp | output | Band-pass current, terminated in 2 kOhm at 0.71 VDD |
-| vcm | output | Common-mode level (0.71 VDD) for the stage ahead |
+| vcm | output | Common-mode level (0.71 VDD) for the stage ahead, from its own buffer, for DC loads only |
 | test_en | input | 1 selects the oscillator |
-| trim3 to trim0 | input | Centre-frequency trim, binary, IB1 = (25 + 4 code) units |
+| trim3 to trim0 | input | Centre-frequency trim, binary, IB1 = (29 + 4 code) units |
 | osc_out | output | Comparator output, full swing, test mode only |
 
 ## Operation
