@@ -40,15 +40,16 @@ XRT12 rtn11 vr vss sky130_fd_pr__res_high_po w=2 l=4.917 $ twelve units, so the 
 * amplitude control across R1T
 * In filter mode vctl rests near vr through the load resistor and XMR1, so the loss
 * device stays off without a pull-up fighting the loop.
-XMAGC rt vctl vr vdd sky130_fd_pr__pfet_01v8_lvt W=24 L=1 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ triode, wide for loop gain, so the start-up overshoot stays small at ff_hot and 1.62 V
+XMAGC rt vctl vr vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ triode, wide so vctl stays above 0.25 V at ss_cold
 
 * overload loss on bp
 * Near 110 mV at bp the DVCCTA1 X node stops following, so the loss through R1T stops
 * growing and an overshoot past that point holds the filter in clipping. XMAGB loads bp
-* directly to pull it back. Keep it small, because loss on bp lowers the test frequency.
+* directly to pull it back. Keep it small, because loss on bp lowers the test frequency,
+* and its share of the rest loss costs start-up margin under mismatch.
 XSGN bp te loss vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as XSEN
 XSGP bp tb loss vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ about 300 Ohm on, small against XMAGB
-XMAGB loss vctl vr vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ triode, clears a full clip within 1 us at ff_hot and 1.62 V and costs 0.4 % of test frequency there
+XMAGB loss vctl vr vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ triode, clears a full clip within 1 us at ff_hot and 1.62 V
 
 * start kick
 XCK bp te sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 100 fF into C1 on the enable edge
@@ -83,6 +84,6 @@ XRL2 rl1 rl2 vss sky130_fd_pr__res_high_po_0p35 l=235
 XRL3 rl2 rl3 vss sky130_fd_pr__res_high_po_0p35 l=235
 XRL4 rl3 nr1 vss sky130_fd_pr__res_high_po_0p35 l=235
 XCF vctl vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ 80 fF, a larger one costs the loop its phase margin at ss_cold
-XMR1 nr1 nr1 vr vdd sky130_fd_pr__pfet_01v8_lvt W=24 L=1 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ replica of the loss device, weak inversion, same width keeps the rest point
+XMR1 nr1 nr1 vr vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ replica of the loss device, weak inversion
 XMRC nr1 ae vss vss sky130_fd_pr__nfet_01v8_lvt W=0.5 L=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.3 uA puts the replica just under threshold
 .ends
