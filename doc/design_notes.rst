@@ -51,7 +51,365 @@ Departures from the plan
      - 66 to 98 mV
      - The detector sink ratio sets about 50 mV at the detector, and the rectifier's loss against the reference follower adds to it. The frequency error stays within the specification's limit at every corner.
 
-@@CLOSING@@
+Closing the corners
+-------------------
+
+The first transistor cut carried eight defects. The table gives the figure that showed each one and the same figure now, at tt unless a corner is named. The figures come from ``make corners`` and ``make osc-codes`` on the schematic, 2026-12-25.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 25 45
+
+   * - Defect
+     - First cut
+     - Now
+   * - D1, Z2 sink in triode
+     - smallest margin -730 mV (modes), Z sink -126 mV, lp 36.8 mV off vcm
+     - smallest margin 63.8, 54.5 and 50.25 mV at tt, ss_cold and ff_hot, lp within 8 mV of vcm
+   * - D2, vr buffer capability
+     - 29.4 uA return at tt and 85 C, ratio 1.29
+     - worst return 2.5 uA (ff_hot), 10.6 uA over mismatch, capability above 1000 uA each way
+   * - D3, bp phase at the peak
+     - -5.19 deg
+     - -0.52, -0.07 and -1.05 deg at tt, ss_cold and ff_hot
+   * - D4, bp at 100 kHz
+     - -26.3 dB
+     - -34.87, -35.40 and -34.82 dB at tt, ss_cold and ff_hot
+   * - D5, vcm noise into bp
+     - 11.8 times R1
+     - 0.13 times R1, vcmf pole near 700 Hz on 25 pF
+   * - D6, supply
+     - 0.863 mA read unsettled, 0.909 mA settled
+     - 0.9507 mA at 2.4 ms, drift 0.0009 % over the last 10 us
+   * - D7, largest trim step
+     - 4.40 %
+     - 3.91, 3.89 and 3.90 % at tt, ss_cold and ff_hot
+   * - D8, envelope at the count
+     - 5 % at ss_cold code 0, 3.53 % at tt
+     - within 1 % at every corner and code (see the oscillator table)
+
+The phase at the peak was measured before OTA1 was touched. On the ``ac`` deck of the first cut, lp/bp read 12.0 at 1 kHz, the lp/bp phase at f0 was -88.3 degrees and the X-loop lag 2.49 ns (``xloop``). On the final cells lp/bp reads 54.0 at 1 kHz, the lp/bp phase at f0 is -89.5 degrees and the lag is 1.67 ns. Without the lead network across R1 the phase at the peak of the final cells reads -2.76 degrees, and with it -0.52 degrees.
+
+The main figures at every corner, from ``make corners`` (settled supply at tt 0.9507 mA):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Smallest saturation margin (``ac``)
+     - 63.8 mV (stage1 XMNA)
+     - 54.5 mV (stage2 XMNCB)
+     - 50.25 mV (bias XPRC)
+   * - Q
+     - 3.10
+     - 3.39
+     - 2.88
+   * - bp gain at the centre
+     - -0.15 dB
+     - -0.62 dB
+     - +0.30 dB
+   * - Trim code, centre error
+     - 7, 0.35 %
+     - 11, 0.33 %
+     - 2, 0.76 %
+   * - Spare codes below, above
+     - 7, 8
+     - 11, 4
+     - 2, 13
+   * - X-loop margin (``xloop``)
+     - 50.4 deg
+     - 53.8 deg
+     - 47.7 deg
+   * - vr-loop margin (``vrloop``)
+     - 63.5 deg
+     - 50.1 deg
+     - 68.0 deg
+   * - THD at 200 mVpp (``thd``)
+     - 0.26 %
+     - 0.48 %
+     - 0.34 %
+   * - Smallest margin at the full-scale peaks (``thd``)
+     - 62.7 mV
+     - -137.6 mV (stage2 XMNCB)
+     - -13.0 mV (stage2 XMCB)
+   * - Output noise (``noise``)
+     - 69.18 uV
+     - 54.09 uV
+     - 86.37 uV
+
+At ss_cold the X2 low peak puts the follower's gate at 0.18 V, and DVCCTA2's output cascode leaves saturation on that peak. The THD row judges the peaks (0.48 %), as the review decided. X2 swings from 0.965 to 1.316 V there, below the 1.09 to 1.42 V window of the plan, because vr sits at vcm. Raising vr into that window is the step that would allow a higher rho.
+
+Crossings
+---------
+
+``make crossings`` ran ac, osc, thd, xloop and vrloop at the four crossings that the corner table leaves out. The trim figures come from the crossing trim rows in ``make corners``. The ac and osc runs are at the mid code, thd at the best code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 17 17 17 17
+
+   * - Figure
+     - ff_hot at 1.62 V
+     - ss_cold at 1.98 V
+     - ss_cold at 85 C
+     - ff_hot at -40 C
+   * - Centre at the mid code
+     - 2.274 MHz
+     - 1.950 MHz
+     - 1.559 MHz
+     - 2.828 MHz
+   * - Q
+     - 2.64
+     - 3.57
+     - 2.80
+     - 3.36
+   * - bp gain at the centre
+     - -0.34 dB
+     - -0.35 dB
+     - -0.98 dB
+     - +0.28 dB
+   * - bp phase at the peak
+     - -1.54 deg
+     - +0.27 deg
+     - -0.77 deg
+     - -0.35 deg
+   * - bp at 100 kHz
+     - -34.10 dB
+     - -35.92 dB
+     - **-32.66 dB**
+     - -37.34 dB
+   * - Smallest saturation margin
+     - 50.3 mV
+     - 59.0 mV
+     - 70.9 mV
+     - 51.8 mV
+   * - Test-mode error, quadrature
+     - 1.43 %, 89.5 deg
+     - 0.62 %, 89.1 deg
+     - 0.97 %, 88.8 deg
+     - 0.90 %, 89.9 deg
+   * - Test-mode amplitude, settling
+     - 87.6 mV, 0.12 %
+     - 58.9 mV, 0.05 %
+     - 83.0 mV, 0.04 %
+     - 57.6 mV, 0.05 %
+   * - THD, smallest peak margin
+     - 0.73 %, -91.0 mV
+     - 0.36 %, 56.4 mV
+     - 0.67 %, -83.7 mV
+     - 0.74 %, 52.7 mV
+   * - X-loop margin
+     - 47.9 deg
+     - 53.1 deg
+     - 52.7 deg
+     - 48.4 deg
+   * - vr-loop margin, return current
+     - 64.3 deg, -2.2 uA
+     - 62.6 deg, -1.9 uA
+     - 63.1 deg, -0.6 uA
+     - 63.9 deg, -3.5 uA
+   * - Trim code, centre error
+     -
+     -
+     - **15, 15.7 %**
+     - **0, 14.3 %**
+
+Q runs from 2.64 to 3.57 at the crossings. The function_tt row holds Q to 2.7 to 3.3 at tt alone, so this is recorded and not judged. The vr buffer carries more than 1000 uA each way at every crossing.
+
+Two rows miss. At ss_cold and 85 C the mid-code centre is 1.559 MHz, and an ideal band-pass of that centre and Q reads -32.8 dB at 100 kHz, so bp_rejection_100k_hot_high_passives (-32.66 dB against -33.6 dB) misses because the centre is low, not because the filter is lossy. The trim crossing rows miss for the reason given in the plan. Their best codes sit at the ends of the range (15 and 0), and at ff_hot and -40 C the largest step is 4.05 %. The bp gain at ss_cold and 85 C (-0.98 dB) holds its row with little margin.
+
+
+Mismatch
+--------
+
+``make mismatch`` ran ac and vrloop on the eight fixed seeds at tt. The worst figures were bp gain -0.19 dB, Q 3.04 to 3.13, phase at the peak -0.68 degrees, bp at 100 kHz -34.66 dB, smallest saturation margin 53.3 mV, lp offset -33.2 mV, and a vr return current of -10.6 uA against a capability above 1000 uA (ratio 94.6). The vr loop kept 53.3 degrees or more. The osc rows run on their own eight seeds in every ``signoff run``.
+
+Oscillator at codes 0, 8 and 15
+-------------------------------
+
+``make osc-codes`` ran the oscillator at codes 0, 8 and 15 at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 8 14 14 14 16 18
+
+   * - Corner
+     - Code
+     - Error
+     - Start-up
+     - Quadrature
+     - Amplitude
+     - Envelope settling
+   * - tt
+     - 0
+     - 1.89 %
+     - 0.12 us
+     - 90.0 deg
+     - 74.7 mV
+     - 0.04 %
+   * - tt
+     - 8
+     - 0.91 %
+     - 1.05 us
+     - 89.4 deg
+     - 72.2 mV
+     - 0.06 %
+   * - tt
+     - 15
+     - 0.75 %
+     - 1.40 us
+     - 88.9 deg
+     - 69.0 mV
+     - 0.03 %
+   * - ss_cold
+     - 0
+     - 1.68 %
+     - 1.29 us
+     - 89.4 deg
+     - 70.7 mV
+     - 0.03 %
+   * - ss_cold
+     - 8
+     - 0.83 %
+     - 1.58 us
+     - 88.9 deg
+     - 67.8 mV
+     - 0.05 %
+   * - ss_cold
+     - 15
+     - 0.77 %
+     - 1.44 us
+     - 88.3 deg
+     - 64.1 mV
+     - 0.01 %
+   * - ff_hot
+     - 0
+     - 2.38 %
+     - 0.67 us
+     - 90.7 deg
+     - 83.1 mV
+     - 0.06 %
+   * - ff_hot
+     - 8
+     - 1.26 %
+     - 0.14 us
+     - 90.0 deg
+     - 81.0 mV
+     - 0.07 %
+   * - ff_hot
+     - 15
+     - 1.04 %
+     - 0.12 us
+     - 89.4 deg
+     - 78.0 mV
+     - 0.12 %
+
+Every run holds the 4 % error, the 15 us start-up, the quadrature window and the 1 % settling. The error grows towards code 0, where it is 1.7 to 2.4 % and misses the 1.5 % stretch goal. The small loss device on bp (XMAGB) accounts for about 0.4 % of the error at ff_hot and 1.62 V.
+
+Noise attempts
+--------------
+
+With D1 and D5 mended the output noise at tt was 76.03 uV, 60.58 times R1's power, and 94.63 uV (65.78) at ff_hot. The terms below are relative to R1, as the noise bench prints them. These four runs grouped the kit resistors of the DDA and Z copy under the DVCCTA bias terms (see Noise of the kit resistors), so the totals are exact and the split between those terms is not. The X2 window is read from ``thd`` at ss_cold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - Term (tt / ff_hot)
+     - Before
+     - Attempt 1
+     - Attempt 2
+     - Attempt 3
+     - C1 = C2 = 49 pF, reverted
+   * - R2
+     - 2.02 / 2.02
+     - 2.02 / 2.02
+     - 2.02 / 2.02
+     - 2.02 / 2.02
+     - 1.96 / 1.96
+   * - OTA1
+     - 12.87 / 12.62
+     - 12.87 / 12.62
+     - 9.61 / 9.69
+     - 9.63 / 9.71
+     - 11.37 / 11.46
+   * - DDA1
+     - 7.60 / 9.80
+     - 6.68 / 8.84
+     - 6.68 / 8.84
+     - 5.70 / 7.54
+     - 8.36 / 11.06
+   * - DDA2
+     - 18.42 / 23.88
+     - 15.71 / 20.86
+     - 15.70 / 20.86
+     - 13.40 / 17.81
+     - 18.46 / 24.55
+   * - Z copy 1
+     - 4.90 / 4.36
+     - 3.88 / 3.65
+     - 3.88 / 3.65
+     - 3.89 / 3.65
+     - 3.10 / 2.91
+   * - Z copy 2
+     - 7.53 / 6.43
+     - 5.32 / 4.86
+     - 5.32 / 4.86
+     - 5.32 / 4.86
+     - 4.25 / 3.88
+   * - DVCCTA1 bias
+     - 2.38 / 2.10
+     - 3.50 / 3.10
+     - 3.49 / 3.09
+     - 3.41 / 3.01
+     - 3.04 / 2.73
+   * - DVCCTA2 bias
+     - 3.04 / 2.80
+     - 5.48 / 5.20
+     - 5.47 / 5.18
+     - 5.26 / 4.95
+     - 4.89 / 4.74
+   * - Total
+     - 60.58 / 65.78
+     - 57.41 / 63.03
+     - 54.08 / 60.04
+     - 50.52 / 55.36
+     - 57.46 / 65.28
+   * - Output
+     - 76.03 / 94.63 uV
+     - 73.91 / 92.50 uV
+     - 72.01 / 90.45 uV
+     - 69.19 / 86.39 uV
+     - 67.78 / 86.03 uV
+   * - Supply at tt
+     - 0.918 mA
+     - 0.924 mA
+     - 0.942 mA
+     - 0.951 mA
+     - 0.942 mA
+   * - X2 at ss_cold
+     - 0.970 to 1.326 V
+     - 0.964 to 1.318 V
+     - 0.966 to 1.317 V
+     - 0.965 to 1.316 V
+     - 0.962 to 1.322 V
+
+The remaining terms (mode switch 0.04, modes 0.47, vref 0.13 to 0.15, bias 0.15 to 0.27, OTA2 under 0.01) stayed put.
+
+Noise attempt 1
+   The DDA folding sources (XMPA, XMPB2) and the Z source (XMZS) were degenerated with source resistors near 1 kOhm from their own filtered pfet reference, and the fold cascode level was lowered by the same drop. The DDA and Z copy terms fell, but the degeneration is only 42 mV in DVCCTA1 and 0.1 V in DVCCTA2, because the bp peak leaves no more headroom, so the gain was 2.1 uV at tt.
+
+Noise attempt 2
+   C2 was raised from 22 to 27 units (49.1 pF) above C1, and the OTA pair widened from W = 16 to 24 to hold the centre. OTA1's term fell as C1/C2 (12.87 to 9.61). The tt trim code moved from 6 to 7. A first form of this attempt raised C1 with C2 and scaled R1, R2 and the lead network. It reached 67.78 uV at tt but broke the test mode (see Test mode after scaling C1) and was reverted.
+
+Noise attempt 3
+   The DDA tails went from 6.5 to 7.5 ibx with the input devices at W = 11.5 and the folding sources at W = 217, paid for by halving ib2, which only feeds the ibp output. DDA1 and DDA2 fell by about 15 %. A variant at 8 ibx gave 68.03 uV but 0.9693 mA, and a 470 Ohm degeneration of OTA1's load lowered its term to 8.33 but moved the ss_cold centre down 1.2 %, left no spare code above and raised THD to 2.5 %. Neither was kept.
+
+The best figure is 69.19 uV at tt, 54.09 uV at ss_cold and 86.39 uV at ff_hot against 50 uV. At ff_hot R1, R2, OTA1 and the Z copies with their sink resistors still come to 26.2 times R1's power, which alone is 59 uV. The next levers are C1 raised with R1T scaled to match, and vr raised into the X2 window so that rho can rise.
 
 Failures and fixes
 ------------------
@@ -60,7 +418,7 @@ DDA fold collapse at ss_cold
    At ss_cold the folding node of the first DDA left the folding sources without saturation margin, and the X loop railed. The pfet cascodes are now pfet_01v8_lvt at L = 0.5 and take their gate from a weak diode (vcp) that sets one source-gate voltage plus a saturation voltage below vdd, which holds the folding sources in saturation at every corner.
 
 Offset on lp from the Z copy
-   Narrow ratio devices in the references of the Z copy mismatched the sink against the pfet source, and the difference appeared as offset on lp through R2. The sink copies a 1/32 replica of itself (same length, resistor 32 times larger), and every pfet source is a multiple of the same W = 12, L = 4 unit. The ``ac`` bench prints the residual offset (lp_offset_mv, 37 mV at tt and 71 mV at ff_hot), which lies within the lp headroom.
+   Narrow ratio devices in the references of the Z copy mismatched the sink against the pfet source, and the difference appeared as offset on lp through R2. The sink copies a 1/32 replica of itself (same length, resistor 32 times larger), and every pfet source is a multiple of the same W = 12, L = 4 unit. The ``ac`` bench prints the residual offset (lp_offset_mv). It read 37 mV at tt until the Z sink left triode (see Z sink in triode), and it is now within 10 mV at every corner and crossing.
 
 Q and centre gain above the design value
    Lag in the +bp/R2 path of the X2 loop raised Q and the peak. Cc at the DDA output was raised to 0.35 pF, which holds the loop at 50 degrees or more and the lag near 2.5 ns.
@@ -93,22 +451,22 @@ THD at ss_cold
    At ss_cold the X2 low peak drove the follower's gate into the floor of the DDA output and THD reached 1.5 %. DVCCTA2's branch current was raised to 12 uA a unit and the follower widened to W = 80, which brings THD to 0.49 %.
 
 Trim range at the crossings
-   With high passives at 85 C the best code gives 1.65 MHz, 17 % low. The trim span of the plan cannot cover the passives' spread together with the mobility loss. This is listed as missed, see ``doc/design_review.rst``.
+   With high passives at 85 C the best code gives 1.685 MHz, 15.7 % low, and with low passives at -40 C 2.285 MHz, 14.3 % high. A 4-bit trim that follows the fourth root of IB1 with steps under 4 % cannot cover the passives' spread together with the mobility loss, so both rows are listed as missed in ``signoff/pending``.
 
 Z sink in triode
-   DVCCTA2's degenerated Z sink sat in triode at tt (Vds 0.097 V against Vdsat 0.223 V), because two stacked diodes set the common-gate level without regard to the drop on the degeneration resistor. 11 % of the Z2 current was lost and lp sat 37 mV off vcm. The common-gate level now comes from a weak diode over a copy of the sink reference resistor (XMNG1 over XRG), so it follows the sink source with ibx. The sink is widened to W = 128 for a lower Vdsat and its resistor lowered to 1.62 kOhm. The smallest quiescent margin is now 63.0 mV at tt, 54.7 mV at ss_cold and 50.25 mV at ff_hot (``ac``), lp sits within 8 mV of vcm at every corner, and the common-gate bias no longer appears in the noise.
+   DVCCTA2's degenerated Z sink sat in triode at tt (Vds 0.097 V against Vdsat 0.223 V), because two stacked diodes set the common-gate level without regard to the drop on the degeneration resistor. 11 % of the Z2 current was lost and lp sat 37 mV off vcm. The common-gate level now comes from a weak diode over a copy of the sink reference resistor (XMNG1 over XRG), so it follows the sink source with ibx. The sink is widened to W = 128 for a lower Vdsat and its resistor lowered to 1.62 kOhm. The smallest quiescent margin is now 63.8 mV at tt, 54.5 mV at ss_cold and 50.25 mV at ff_hot (``ac``), lp sits within 8 mV of vcm at every corner, and the common-gate bias no longer appears in the noise.
 
 vr buffer capability
    The first vr buffer coupled its nfet output through capacitors and could sink only its 35 uA quiescent current at DC. With high passives at 85 C the return current of R2 cut its pfet off. The buffer now drives both output devices from a floating class-AB pair (XPA, XNA) biased from replica stacks, so either device carries the whole DC return while the other keeps a small current. ``vrloop`` sweeps a DC load of up to 1 mA each way, and vr moves less than 10 mV over the whole sweep at every corner and crossing, so the capability reads as the sweep's end (1000 uA, a lower bound). With the Z sink mended the worst return current is 2.5 uA (ff_hot), and the loop keeps 50.2 to 68.0 degrees.
 
 Phase at the peak
-   bp's phase at its peak was -5.19 degrees at tt. Before any change to OTA1 the loop was measured on the same deck: lp/bp read 12.0 at 1 kHz with the vcm pin following vin (the bench artefact of the unbuffered pin) and the plan's ideal-source run put OTA1's DC gain near 50. With the pin buffered lp/bp reads 48.3 at 1 kHz, so OTA1's gain was never the cause. The lp/bp phase at f0 was -88.3 degrees and the X-loop lag 2.49 ns. Mending the Z2 sink and the DDA mirror brought the phase at the peak to -3.23 degrees and the lag to 1.81 ns. The rest is the X1 loop and Z1 copy lag of about 3.5 ns, which a lead network across R1 (XRP, 10 kOhm, with XCP, 0.52 pF) cancels, because XCP's current passes through the Z copy beside R1's. The phase at the peak is now -0.51, -0.06 and -1.05 degrees at tt, ss_cold and ff_hot.
+   bp's phase at its peak was -5.19 degrees at tt. Before any change to OTA1 the loop was measured on the same deck: lp/bp read 12.0 at 1 kHz with the vcm pin following vin (the bench artefact of the unbuffered pin) and the plan's ideal-source run put OTA1's DC gain near 50. With the pin buffered lp/bp reads 54.0 at 1 kHz, so OTA1's gain was never the cause. The lp/bp phase at f0 was -88.3 degrees and the X-loop lag 2.49 ns. Mending the Z2 sink and the DDA mirror brought the phase at the peak to about -3 degrees (-2.76 degrees on the final cells without the lead network) and the lag to 1.67 ns. The rest is the X1 loop and Z1 copy lag of about 3.5 ns, which a lead network across R1 (XRP, 10 kOhm, with XCP, 0.52 pF) cancels, because XCP's current passes through the Z copy beside R1's. The phase at the peak is now -0.52, -0.07 and -1.05 degrees at tt, ss_cold and ff_hot.
 
 Trim step
    With IB1 = (25 + 4 code) units the code 0 to 1 step was 4.40 %. The fixed part is now 29 units, and the largest step is 3.91, 3.89 and 3.90 % at tt, ss_cold and ff_hot, with codes 7, 11 and 2 chosen and spare codes at both ends (``trim``). The larger fixed part shrinks the span, which is why the crossing trim rows stay out of reach.
 
 Envelope settling
-   The integrating amplitude loop wound up while the envelope grew, overshot to 130 % at ss_cold and opened the count on an envelope still 5 % from its final value at code 0. The loop is now proportional, with its load referred to a replica of the loss device (XMR1), so it needs no anti-windup clamp. The clamp device that fought the loop (XMOFF, XMCL, 730 mV out of saturation) is gone. The envelope is within 0.03 % at tt, 0.01 % at ss_cold and 0.11 % at ff_hot when the count opens (``osc``, mid code).
+   The integrating amplitude loop wound up while the envelope grew, overshot to 130 % at ss_cold and opened the count on an envelope still 5 % from its final value at code 0. The loop is now proportional, with its load referred to a replica of the loss device (XMR1), so it needs no anti-windup clamp. The clamp device that fought the loop (XMOFF, XMCL, 730 mV out of saturation) is gone. The envelope is within 0.17 % of its final value when the count opens at every corner, crossing and code (``make osc-codes``, ``make crossings``).
 
 Loading of the vcm pin
    The bench biases vin from the vcm pin through 1 MOhm, and with the pin on the divider's 37.7 kOhm vcm followed vin at -28.8 dB. bp then flattened at -26.3 dB below 100 kHz. The pin now has its own 2 uA buffer from the divider tap, apart from the filtered vcmf, and bp reads -34.87 dB at 100 kHz at tt (an ideal Q = 3 band-pass reads -35.6 dB).
@@ -126,7 +484,7 @@ Test mode after scaling C1
    Noise attempt 2 raised C1 with C2 and scaled R1 and R2 down, but R1T stayed at 12 kOhm. The net negative conductance on C1 rose from about 50 to about 82 uS, and at tt the oscillator clipped at 253 mV and ran at 1.400 MHz against a 2.037 MHz centre. The change was reverted, and only C2 was raised.
 
 Amplitude latch at low supply
-   At ff_hot and 1.62 V the start-up overshoot reached 129 mV. X1 stops following bp near 115 mV, at the edge of the Y pair's linear range, so the loss current through R1T saturated and the oscillator latched at 270 mV, 25 % below the centre. The loss device and its replica are now W = 24, which triples the loop gain and holds the overshoot near 91 mV. A small switched loss device on bp (XMAGB) pulls the oscillator out of a full clip, since its loss does not pass through X1.
+   At ff_hot and 1.62 V the start-up overshoot reached 129 mV. X1 stops following bp near 115 mV, at the edge of the Y pair's linear range, so the loss current through R1T saturated and the oscillator latched at 270 mV, 25 % below the centre. The loss device across R1T had range to spare (with vctl held at 0.3 V a small oscillation dies out), but no loss through X1 can clear a clip. A small loss device on bp (XMAGB, W = 4, with its own test-mode switch XSGN and XSGP) now shares vctl, and its loss does not pass through X1, so it clears a full clip within 1 us. It is kept small because loss on bp lowers the test frequency (-0.4 % at ff_hot and 1.62 V). Widening the loss device across R1T to W = 24 was tried first. It passed every nominal run, but one of eight mismatch samples at ff_hot and 1.62 V still latched and a weak sample at tt never started, so it was dropped.
 
 Fold cascode margin at low supply
    Noise attempt 1 degenerated the folding sources and lowered the fold cascode level (vcp) by the whole source drop, 0.1 V in DVCCTA2. The folding sources kept more than 200 mV of margin, but DVCCTA2's fold cascode XMCB, whose drain sits at the follower's gate, fell to 38 mV at ff_hot and 1.62 V. vcp is now lowered by half the drop (XRVP at half of XRQ). XMCB keeps 79 mV there, and the folding sources keep 148 mV or more at ss_cold.
