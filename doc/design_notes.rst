@@ -226,7 +226,7 @@ Two rows miss. At ss_cold and 85 C the mid-code centre is 1.559 MHz, and an idea
 Mismatch
 --------
 
-``make mismatch`` ran ac and vrloop on the eight fixed seeds at tt. The worst figures were bp gain -0.19 dB, Q 3.04 to 3.13, phase at the peak -0.68 degrees, bp at 100 kHz -34.66 dB, smallest saturation margin 53.3 mV, lp offset -33.2 mV, and a vr return current of -10.6 uA against a capability above 1000 uA (ratio 94.6). The vr loop kept 53.3 degrees or more. The osc rows run on their own eight seeds in every ``signoff run``.
+``make mismatch`` ran ac and vrloop on the eight fixed seeds at tt. The worst figures were bp gain -0.19 dB, Q 3.04 to 3.13, phase at the peak -0.68 degrees, bp at 100 kHz -34.66 dB, smallest saturation margin 53.3 mV, lp offset -33.2 mV, and a vr return current of -10.6 uA against a capability above 1000 uA (ratio 94.6). The vr loop kept 53.3 degrees or more. The osc rows run on their own eight seeds at tt in every ``signoff run``. The oscillator was also run on eight seeds at ss_cold and 1.98 V (``signoff sim signoff/mimbiq.toml osc --corner ss_cold --at vdd=1.98 --samples 8``). Every sample started within 2.07 us and the worst error was 1.70 %, but the weakest sample settled at 25 mV with 3.2 % ripple and opened the count 1.37 % from its final envelope, outside the 1 % that the corners hold. The detector and error-pair offsets move the loop's rest point under mismatch, and a weak sample sits close to the edge of oscillation. No row judges mismatch at a crossing, so this is recorded here as a known weakness of the amplitude loop.
 
 Oscillator at codes 0, 8 and 15
 -------------------------------
