@@ -40,44 +40,52 @@ DVCCTA1 is a lossy integrator: its X terminal drives R1 and its Z current charge
 
 ## Results
 
-Every figure below is from the schematic (transistors with junction areas and estimated wire loads), run by `signoff run signoff/mimbiq.toml` on 2026-12-24 (the CI command). No layout is extracted yet and no model exists yet. The trim-dependent rows are taken at the best code of each corner (tt 8, ss_cold 10, ff_hot 3), the others at the mid code 8.
+Every figure below is from the schematic (transistors with junction areas and estimated wire loads). The per-corner figures come from `make corners` and `make osc-codes` on 2026-12-25, and `signoff run signoff/mimbiq.toml` (the CI command) judged the same runs that day with the same values. No layout is extracted yet and no model exists yet. The trim-dependent rows are taken at the best code of each corner (tt 7, ss_cold 11, ff_hot 2), the others at the mid code 8.
 
 | Row | Limit | tt (schematic) | ss_cold (schematic) | ff_hot (schematic) |
 |---|---|---|---|---|
-| Q (function_tt) | 2.7 to 3.3 | 2.98 | 3.37 | 2.74 |
-| Band-pass gain at centre | -1 to 1 dB | -0.38 | -0.85 | +0.11 |
-| Centre error at the best code | at most 3 % | 0.26 | 0.56 | 1.02 |
-| Centre error at the mid code | reported | -0.26 | -3.51 | +10.31 |
-| Test-mode error | at most 4 % | 1.52 | 1.25 | 2.63 |
-| Test-mode error, 8 mismatch samples | at most 4 % | 1.24 to 1.82 | | |
-| Start-up to the first full-swing cycle | at most 15 us | 2.44 | 2.53 | 1.30 |
-| Quadrature | 84 to 96 deg | 89.1 | 88.8 | 89.6 |
-| Test-mode amplitude at bp | | 70 mV | 61 mV | 81 mV |
-| Envelope ripple | at most 10 % | 5.2 | 2.8 | 2.3 |
-| Output noise, 10 kHz to 20 MHz | at most 50 uV | **86.5** | **66.1** | **110.3** |
-| THD at 200 mVpp | at most 1 % | 0.43 | 0.49 | 0.49 |
-| Supply current, filter mode | at most 1.0 mA | 0.864 | | |
-| X-loop phase margin | at least 45 deg | 55.0 | 50.1 | 55.9 |
-| +bp/R2 path lag | | 2.49 ns | 2.19 ns | 2.66 ns |
-| vr-loop phase margin | at least 45 deg | 53.5 | 64.9 | 46.6 |
+| Q (function_tt) | 2.7 to 3.3, at tt alone | 3.10 | 3.39 | 2.88 |
+| Band-pass gain at centre | -1 to 1 dB | -0.15 | -0.62 | +0.30 |
+| Phase of bp at its peak | -2 to 2 deg | -0.52 | -0.07 | -1.05 |
+| bp at 100 kHz | at most -33.6 dB | -34.87 | -35.40 | -34.82 |
+| Smallest quiescent saturation margin | at least 50 mV | 63.8 | 54.5 | 50.25 |
+| Centre error at the best code | at most 3 % | 0.35 | 0.33 | 0.76 |
+| Centre error at the mid code | reported | +2.08 | -4.48 | +15.06 |
+| Largest trim step | at most 4 % | 3.91 | 3.89 | 3.90 |
+| Spare codes below, above the best code | at least 1 each | 7, 8 | 11, 4 | 2, 13 |
+| Test-mode error | at most 4 % | 0.91 | 0.83 | 1.26 |
+| Test-mode error, 8 mismatch samples | at most 4 % | 0.75 to 1.47 | | |
+| Start-up to the first full-swing cycle | at most 15 us | 1.05 | 1.58 | 0.14 |
+| Quadrature | 84 to 96 deg | 89.4 | 88.9 | 90.0 |
+| Test-mode amplitude at bp | | 72 mV | 68 mV | 81 mV |
+| Envelope ripple | at most 10 % | 0.04 | 0.06 | 0.05 |
+| Envelope from its final value at the count | at most 1 % | 0.06 | 0.05 | 0.07 |
+| Output noise, 10 kHz to 20 MHz | at most 50 uV | **69.2** | **54.1** | **86.4** |
+| THD at 200 mVpp | at most 1 % | 0.26 | 0.48 | 0.34 |
+| Supply current, filter mode, settled | at most 1.0 mA (0.97 mA design target) | 0.951 | | |
+| X-loop phase margin | at least 45 deg | 50.4 | 53.8 | 47.6 |
+| vr-loop phase margin | at least 45 deg | 63.5 | 50.2 | 68.0 |
+| vr buffer capability over the DC return | at least 2 | 583 | 4163 | 396 |
 
-Figures in bold miss their limit and stand in `signoff/pending`. The trim also misses at the two crossings of passives and temperature that the ranges allow: high MIM and resistor values at 85 C give 17.3 % (code 15, 1.653 MHz) and low values at -40 C give 14.6 % (code 0, 2.292 MHz).
+Figures in bold miss their limit and stand in `signoff/pending`, with three recorded noise attempts in `doc/design_notes.rst`. Q is held to 2.7 to 3.3 at tt alone. It runs from 2.88 to 3.39 over the corners and from 2.64 to 3.57 at the crossings outside the corner table.
 
-Output noise shares at tt, from `.noise` at the best code:
+At those crossings (`make crossings`) the trim misses with high MIM and resistor values at 85 C, 15.7 % at code 15 (1.685 MHz), and with low values at -40 C, 14.3 % at code 0 (2.285 MHz). bp at 100 kHz reads -32.66 dB with high passives at 85 C, where the mid-code centre is 1.559 MHz. Every other crossing row holds. The design notes list each crossing's figures.
 
-| Source | Share |
+Output noise terms at tt, from `.noise` at the best code (`make corners`), relative to R1's own noise power:
+
+| Source | Term |
 |---|---|
-| DDA of DVCCTA2 | 24.1 % |
-| DVCCTA1 (DDA, follower, Z copy) | 19.6 % |
-| References (vcm, vr, bias) | 15.5 % |
-| OTA1 | 14.0 % |
-| DVCCTA2 bias and OTA2 | 11.2 % |
-| Z copy of DVCCTA2 | 9.9 % |
-| Mode switches and R1T | 2.4 % |
-| R2 | 2.0 % |
-| R1 | 1.3 % |
+| DDA of DVCCTA2 | 14.58 |
+| OTA1 | 9.63 |
+| Z copy of DVCCTA2, with its sink resistor | 8.75 |
+| Z copy of DVCCTA1, with its sink resistor | 6.28 |
+| DDA of DVCCTA1 | 6.17 |
+| R2 | 2.02 |
+| R1 | 1.00 |
+| DVCCTA bias, modes, references and the rest | 2.05 |
+| Total | 50.49 |
 
-X2 headroom at ss_cold, with 200 mVpp at bp at the best code (`thd` bench): X2 swings from 0.967 V to 1.331 V, the follower gate falls to 0.180 V at the low peak and the follower's bias source keeps 0.289 V below vdd at the high peak.
+X2 headroom at ss_cold, with 200 mVpp at bp at the best code (`thd` bench): X2 swings from 0.965 V to 1.316 V, the follower gate falls to 0.177 V at the low peak, and DVCCTA2's output cascode leaves saturation there by 138 mV. THD is 0.48 %.
 
 ## Set-up
 
@@ -92,7 +100,7 @@ You need `signoff`, the project's sign-off command, with ngspice 45, the sky130A
 | `make mismatch` | Runs ac and vrloop on the eight fixed mismatch seeds at typical, into `build/mismatch`. |
 | `make osc-codes` | Runs the oscillator at codes 0, 8 and 15 at every corner, into `build/osc-codes`. |
 
-@@CITIME@@
+`make test` took 8 minutes 56 seconds on 8 cores in a working checkout on 2026-12-25, with the virtual environment already built.
 
 ## Pins
 
@@ -116,7 +124,7 @@ In filter mode the mode matrix connects vin to Y1 of DVCCTA1 and vcm to Y1 of DV
 
 so R1 sets Q and the OTA1 transconductance gm1 sets the centre. The trim steps the OTA bias current, and the centre follows its fourth root.
 
-When `test_en` rises, Y1 of DVCCTA1 goes to vcm, Y1 of DVCCTA2 goes to bp and R1T is switched across R1. The net conductance on C1 turns negative and the oscillation grows from a small kick on the enable edge. An amplitude loop rectifies bp and drives a triode pfet across R1T, so the limiting acts on the loss path and leaves the frequency to gm1, C1, C2 and R2. bp leads lp by 90 degrees. The comparator squares bp for the tester, which should count 16 periods after letting the first 16 pass.
+When `test_en` rises, Y1 of DVCCTA1 goes to vcm, Y1 of DVCCTA2 goes to bp and R1T is switched across R1. The net conductance on C1 turns negative and the oscillation grows from a small kick on the enable edge. An amplitude loop rectifies bp and drives a triode pfet across R1T, so the limiting acts on the loss path and leaves the frequency to gm1, C1, C2 and R2. A small pfet on bp shares its control and pulls the oscillator out of a clip that the R1T path cannot clear. bp leads lp by 90 degrees. The comparator squares bp for the tester, which should count 16 periods after letting the first 16 pass.
 
 ## Files
 
