@@ -100,7 +100,7 @@ You need `signoff`, the project's sign-off command, with ngspice 45, the sky130A
 | `make mismatch` | Runs ac and vrloop on the eight fixed mismatch seeds at typical, into `build/mismatch`. |
 | `make osc-codes` | Runs the oscillator at codes 0, 8 and 15 at every corner, into `build/osc-codes`. |
 
-`make test` took 8 minutes 56 seconds on 8 cores in a working checkout on 2026-12-25, with the virtual environment already built.
+The whole `.ci/run` took 9 minutes 45 seconds on 8 cores, on a clean clone with an empty HOME on 2026-12-25, and ended in SIGNOFF OPEN with only the rows of `signoff/pending` open.
 
 ## Pins
 
