@@ -79,9 +79,9 @@ def bench():
     for name, value in limits.items():
         if value is None:
             print(f"vr_{name}_ua: beyond the {1e6 * SWEEP_A:.0f} uA sweep", file=sys.stderr)
-            value = SWEEP_A
+            limits[name] = value = SWEEP_A
         print(f"vr_{name}_capability_ua = {1e6 * value:.2f}")
-    worst = min(value if value is not None else SWEEP_A for value in limits.values())
+    worst = min(limits.values())
     print(f"vr_capability_ratio = {worst / max(abs(returned) * 1e-6, 1e-9):.2f}")
 
 
