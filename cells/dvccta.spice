@@ -89,7 +89,6 @@ XCC gf vss sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5 $ about 0.43 pF, sets the X-
 * X follower
 XMXB x vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=192 L=4 nf=1 ad=55.68 as=55.68 pd=384.58 ps=384.58 $ 8 ibx, class-A limit above the X2 peak
 XMF d gf x x sky130_fd_pr__pfet_01v8_lvt W=80 L=0.5 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ own well at x, wide so the gate stays above the DDA floor at ss_cold
-Cwell x vss 20f $ follower n-well to substrate, estimate
 
 * Z copy, folded
 XMNS d vsn ns vss sky130_fd_pr__nfet_01v8_lvt W=128 L=2 nf=1 ad=37.12 as=37.12 pd=256.58 ps=256.58 $ 16 ibx sink, wide for a low vdsat

@@ -27,7 +27,6 @@ XC1_19 bp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XC1_20 bp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XC1_21 bp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XC1_22 bp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-Cwire_bp bp vss 100f $ C1 array wiring, estimate
 
 * R1
 XR1_1 x r1n1 vss sky130_fd_pr__res_high_po_2p85 l=7.512 $ 1 kOhm unit, 6 make R1
@@ -36,7 +35,6 @@ XR1_3 r1n2 r1n3 vss sky130_fd_pr__res_high_po_2p85 l=7.512
 XR1_4 r1n3 r1n4 vss sky130_fd_pr__res_high_po_2p85 l=7.512
 XR1_5 r1n4 r1n5 vss sky130_fd_pr__res_high_po_2p85 l=7.512
 XR1_6 r1n5 vr vss sky130_fd_pr__res_high_po_2p85 l=7.512
-Cwire_x x vss 30f $ estimate
 
 * lead across R1
 * The X loop and the Z copy lag R1's current by about 3.5 ns, which tilts bp's phase at its peak.

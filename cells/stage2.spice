@@ -39,4 +39,5 @@ XR2_1 x r2n1 vss sky130_fd_pr__res_high_po_2p85 l=7.512 $ 1 kOhm unit, 3 make R2
 XR2_2 r2n1 r2n2 vss sky130_fd_pr__res_high_po_2p85 l=7.512
 XR2_3 r2n2 vr vss sky130_fd_pr__res_high_po_2p85 l=7.512
 Cwire_x x vss 30f $ estimate
+Cwell x vss 20f $ follower n-well to substrate, estimate
 .ends

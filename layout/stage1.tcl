@@ -1,0 +1,372 @@
+# stage1 layout
+# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/stage1.tcl
+# The devices come from the kit's generators. Each row of devices is wired on two sets of
+# metal2 tracks, source and drain below it and gates above it, and every track runs left
+# to a metal3 spine of its net. The capacitor units are joined on metal4 bars between their rows.
+
+drc off
+units microns
+set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
+cellname rename (UNNAMED) stage1
+
+# drawing helpers
+proc grid {v} { return [expr {round($v * 200.0) / 200.0}] }
+proc rect {layer x1 y1 x2 y2} {
+    box [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+    paint $layer
+}
+proc via1 {x y} {
+    rect m1 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+}
+proc via2 {x y} {
+    rect m2 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect via2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+proc via3 {x y} {
+    rect m3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    rect m4 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    rect via3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+proc mcon {x y} {
+    rect li [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
+    rect m1 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
+    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+}
+
+# place a generated device with its lower-left corner at x y and return its bounding box
+set count 0
+proc device {kind x y args} {
+    global count
+    incr count
+    set name d$count
+    box [grid $x]um [grid $y]um [grid $x]um [grid $y]um
+    magic::gencell sky130::sky130_fd_pr__$kind $name {*}$args
+    select cell $name
+    set placed [box values]
+    select clear
+    return [concat $name $placed]
+}
+
+# spines and tracks
+# Every net gets one metal3 spine. Its tracks and bars note their ends here, and their
+# vias go in after the spines, since painting metal3 over a via takes the via out.
+set spines {}
+set landings {}
+set spine_x 0.0
+proc spine {net {width 0.5}} {
+    global spines spine_x spine_w reach
+    set spine_x [expr {$spine_x + $width / 2.0 + 0.7}]
+    dict set spines $net $spine_x
+    set spine_w($net) $width
+    set reach($net) {}
+    set spine_x [expr {$spine_x + $width / 2.0}]
+}
+proc track {net y x2} {
+    global spines reach landings
+    set x [dict get $spines $net]
+    rect m2 [expr {$x - 0.25}] [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
+    lappend reach($net) $y
+    lappend landings [list via2 $x $y]
+}
+proc bar {net y x2} {
+    global spines reach landings
+    set x [dict get $spines $net]
+    rect m4 [expr {$x - 0.3}] [expr {$y - 0.4}] $x2 [expr {$y + 0.4}]
+    lappend reach($net) $y
+    lappend landings [list via3 $x $y]
+}
+
+# one row of transistors
+# units: {kind l w nf drain gate source}, groups: lists of units that share a well and tap
+set pitch 0.8
+proc row {base kind groups sd gates {tapnets {}}} {
+    global pitch block_x
+    set well [string match pfet* $kind]
+    set gap_n [expr {$well ? 0.205 : 0.16}]
+    set tap_y [expr {$base + [llength $sd] * $pitch + 0.5}]
+    set dev_y [expr {$tap_y + 1.2}]
+    set wmax 0
+    foreach group $groups { foreach unit $group { set wmax [expr {max($wmax, [lindex $unit 1])}] } }
+    set gate_y [expr {$dev_y + $wmax + 1.6}]
+    set x $block_x
+    set ends {}
+    set taps {}
+    foreach group $groups {
+        set gx1 $x
+        set top 0
+        foreach unit $group {
+            lassign $unit l w nf drain gate source
+            # the cell's box sits 0.18 (n) or 0.31 (p) below the diffusion
+            set below [expr {$well ? 0.31 : 0.18}]
+            lassign [device $kind $x [expr {$dev_y - $below}] w $w l $l nf $nf guard 0 botc 0] name x1 y1 x2 y2
+            set cx [expr {($x1 + $x2) / 2.0}]
+            set pad_lo [expr {$y2 - 0.3}]
+            set pad_hi [expr {$y2 - 0.07}]
+            set diff_lo [expr {$pad_lo - $gap_n - $w}]
+            set finger [expr {$l + 0.29}]
+            # sources and drains down to their tracks
+            for {set k 0} {$k <= $nf} {incr k} {
+                set sx [expr {$cx + ($k - $nf / 2.0) * $finger}]
+                set net [expr {$k % 2 ? $drain : $source}]
+                set ty [expr {$base + 0.4 + [lsearch $sd $net] * $pitch}]
+                if {[lsearch $sd $net] < 0} { error "no track for $net" }
+                rect m1 [expr {$sx - 0.115}] $ty [expr {$sx + 0.115}] [expr {$diff_lo + 0.5}]
+                via1 $sx $ty
+            }
+            # gates strapped over the fingers and up to their track
+            set gx_lo [expr {$cx - $nf * $finger / 2.0 + 0.145 + 0.02}]
+            set gx_hi [expr {$cx + $nf * $finger / 2.0 - 0.145 - 0.02}]
+            rect m1 $gx_lo $pad_lo $gx_hi $pad_hi
+            set gy [expr {$gate_y + [lsearch $gates $gate] * $pitch}]
+            if {[lsearch $gates $gate] < 0} { error "no gate track for $gate" }
+            rect m1 [expr {$cx - 0.115}] $pad_lo [expr {$cx + 0.115}] $gy
+            via1 $cx $gy
+            set x [expr {$x2 + 0.6}]
+            set top [expr {max($top, $y2)}]
+        }
+        set gx2 [expr {$x + 0.8}]
+        lappend taps [list $gx1 $gx2 [expr {$top + 0.2}]]
+        set x [expr {$gx2 + ($well ? 2.2 : 1.0)}]
+    }
+
+    # taps and wells
+    # Each group gets its own tap strip, tied at its right end to the net given, so a
+    # separate well can follow another net than the supply.
+    set i 0
+    foreach tap $taps {
+        lassign $tap tx1 tx2 ty2
+        set net [expr {[llength $tapnets] ? [lindex $tapnets $i] : ($well ? "vdd" : "vss")}]
+        rect [expr {$well ? "nsc" : "psc"}] [expr {$tx1 - 0.3}] [expr {$tap_y - 0.17}] $tx2 [expr {$tap_y + 0.17}]
+        if {$well} {
+            rect nwell [expr {$tx1 - 0.8}] [expr {$tap_y - 0.6}] [expr {$tx2 + 0.5}] $ty2
+        }
+        mcon [expr {$tx2 - 0.25}] $tap_y
+        set ty [expr {$base + 0.4 + [lsearch $sd $net] * $pitch}]
+        rect m1 [expr {$tx2 - 0.365}] $ty [expr {$tx2 - 0.135}] $tap_y
+        via1 [expr {$tx2 - 0.25}] $ty
+        incr i
+    }
+
+    # tracks
+    foreach net $sd k [lsort -integer [lmap n $sd {lsearch $sd $n}]] {
+        track $net [expr {$base + 0.4 + $k * $pitch}] [expr {$x - 0.5}]
+    }
+    foreach net $gates k [lsort -integer [lmap n $gates {lsearch $gates $n}]] {
+        track $net [expr {$gate_y + $k * $pitch}] [expr {$x - 0.5}]
+    }
+    return [expr {$gate_y + [llength $gates] * $pitch + 1.0}]
+}
+
+# one row of poly resistors, each a list of segments joined in series
+# resistors: {width length segments first last dummies}
+proc resistors {base list sd} {
+    global pitch block_x
+    set res_y [expr {$base + [llength $sd] * $pitch + 1.5}]
+    set x $block_x
+    foreach res $list {
+        lassign $res width length segments first last dummies
+        set total [expr {$segments + 2 * $dummies}]
+        set cell [string map {. p} [format "res_high_po_%.2f" $width]]
+        lassign [device $cell $x $res_y l $length nx $total guard 0] name x1 y1 x2 y2
+        set step [expr {$width + 0.48}]
+        set cx [expr {($x1 + $x2) / 2.0}]
+        set pad_hi [expr {$y2 - 1.3}]
+        set pad_lo [expr {$y1 + 1.3}]
+        for {set k 0} {$k < $total} {incr k} {
+            set sx [expr {$cx + ($k - ($total - 1) / 2.0) * $step}]
+            set active [expr {$k - $dummies}]
+            if {$active < 0 || $active >= $segments} {
+                # a dummy, both ends tied to the substrate net
+                rect m1 [expr {$sx - 0.115}] $pad_lo [expr {$sx + 0.115}] $pad_hi
+                set net vss
+            } elseif {$active == 0} {
+                set net $first
+            } elseif {$active == $segments - 1} {
+                set net $last
+            } else {
+                set net ""
+            }
+            # joins alternate between the top and bottom ends
+            if {$active >= 0 && $active < $segments - 1} {
+                set pad [expr {$active % 2 ? $pad_lo : $pad_hi}]
+                rect m1 [expr {$sx - 0.115}] [expr {$pad - 0.115}] [expr {$sx + $step + 0.115}] [expr {$pad + 0.115}]
+            }
+            if {$net ne ""} {
+                set ty [expr {$base + 0.4 + [lsearch $sd $net] * $pitch}]
+                if {[lsearch $sd $net] < 0} { error "no track for $net" }
+                rect m1 [expr {$sx - 0.115}] $ty [expr {$sx + 0.115}] $pad_lo
+                via1 $sx $ty
+            }
+        }
+        set x [expr {$x2 + 1.5}]
+    }
+    foreach net $sd k [lsort -integer [lmap n $sd {lsearch $sd $n}]] {
+        track $net [expr {$base + 0.4 + $k * $pitch}] [expr {$x - 0.5}]
+    }
+    return [expr {$y2 + 2.0}]
+}
+
+# one row of MIM units, with top-plate bars above and bottom-plate bars below
+# units: {size top bottom}; a unit whose top is "-" is a dummy shorted to its bottom plate.
+# The bar of the leftmost net lies nearest the row, so no stub crosses another net's bar.
+proc capacitors {base list} {
+    global block_x
+    set high 0
+    set top_nets {}
+    set bottom_nets {}
+    foreach unit $list {
+        lassign $unit size top bottom
+        set high [expr {max($high, $size)}]
+        if {$top ne "-" && $top ni $top_nets} { lappend top_nets $top }
+        if {$bottom ni $bottom_nets} { lappend bottom_nets $bottom }
+    }
+    set cap_y [expr {$base + [llength $bottom_nets] * 1.4 + 0.8}]
+    set top_y [expr {$cap_y + $high + 1.6}]
+    set x $block_x
+    foreach unit $list {
+        lassign $unit size top bottom
+        lassign [device cap_mim_m3_1 $x $cap_y w $size l $size] name x1 y1 x2 y2
+        set cx [expr {($x1 + $x2) / 2.0}]
+        set cy [expr {($y1 + $y2) / 2.0}]
+        set h [expr {$size / 2.0}]
+        set sx [expr {$cx + $h + 0.67}]
+        set by [expr {$cap_y - 1.0 - [lsearch $bottom_nets $bottom] * 1.4}]
+        rect m4 [expr {$sx - 0.24}] [expr {$by - 0.4}] [expr {$sx + 0.24}] [expr {$cy + $h}]
+        set right($bottom,bottom) [expr {$sx + 0.5}]
+        if {$top eq "-"} {
+            rect m4 [expr {$cx + $h - 1.5}] [expr {$cy - 1.0}] [expr {$sx + 0.24}] [expr {$cy + 1.0}]
+        } else {
+            set tx [expr {$cx - 0.3}]
+            set ty [expr {$top_y + [lsearch $top_nets $top] * 1.4}]
+            rect m4 [expr {$tx - 0.5}] [expr {$cy + $h - 1.0}] [expr {$tx + 0.5}] [expr {$ty + 0.4}]
+            set right($top,top) [expr {$tx + 0.6}]
+        }
+        set x [expr {$x2 + 1.2}]
+    }
+    foreach net $bottom_nets k [lsort -integer [lmap n $bottom_nets {lsearch $bottom_nets $n}]] {
+        bar $net [expr {$cap_y - 1.0 - $k * 1.4}] $right($net,bottom)
+    }
+    foreach net $top_nets k [lsort -integer [lmap n $top_nets {lsearch $top_nets $n}]] {
+        bar $net [expr {$top_y + $k * 1.4}] $right($net,top)
+    }
+    return [expr {$top_y + [llength $top_nets] * 1.4 + 0.6}]
+}
+
+# spines, vdd and vss widest and bp, x and the follower gate nearest the block
+foreach net {vdd vss} { spine $net 2.0 }
+foreach net {vbpd vbp vsnd vsn vbqd vbq sq pa pb zs vpd ng nsd ns ibo to po lp vcm ibx t1 t2 vcn vcp vcg ma sa sb na nb y1 vr xs xp d gf x bp} {
+    spine $net
+}
+set block_x [expr {$spine_x + 3.0}]
+
+# capacitors: C1 with its dummy ring, then the reference filters, the compensation and the lead
+set y 0.0
+set ring [lrepeat 13 {30 - vss}]
+set c1_row [concat {{30 - vss}} [lrepeat 11 {30 bp vss}] {{30 - vss}}]
+set y [capacitors $y $ring]
+set y [capacitors $y $c1_row]
+set y [capacitors $y $c1_row]
+set y [capacitors $y $ring]
+set y [capacitors $y [lrepeat 11 {30 vbp vdd}]]
+set y [capacitors $y [lrepeat 11 {30 vsn vss}]]
+set y [capacitors $y [concat [lrepeat 6 {30 vbq vdd}] {{14.5 gf vss} {16 xp vr}}]]
+
+# resistors: R1 in unit segments with a dummy at each end, then the references and degeneration
+set y [resistors $y {
+    {2.85 7.512 6 x vr 1}
+    {1.41 21.105 2 x xp 0}
+    {1.41 1.518 2 vdd pa 0}
+    {1.41 1.518 2 vdd pb 0}
+    {1.41 1.7925 2 vdd zs 0}
+    {1.41 2.921 2 ns vss 0}
+    {1.41 36.1 2 vdd sq 0}
+    {1.41 18.05 2 vdd vpd 0}
+    {1.41 36.628 6 ng vss 0}
+    {1.41 36.628 6 nsd vss 0}
+    {0.35 50.2425 4 vbpd vbp 0}
+    {0.35 50.2425 4 vsnd vsn 0}
+    {0.35 50.2425 4 vbqd vbq 0}
+} {vss x vr xp vdd pa pb zs ns sq vpd ng nsd vbpd vbp vsnd vsn vbqd vbq}]
+
+# ibx mirror family: XMNB, XMNC, XMNQ, XMNVP and the two tails, interleaved, L = 2
+set t1 {2 2 1 t1 ibx vss}
+set t2 {2 2 1 t2 ibx vss}
+set dn {2 2 1 vss vss vss}
+set pairs {}
+for {set i 0} {$i < 7} {incr i} { lappend pairs $t1 $t2 }
+set mirror [concat [list $dn] $pairs {{2 2 1 ibx ibx vss} {2 2 1 vbpd ibx vss} {2 2 1 vcp ibx vss} {2 2 1 vbqd ibx vss} {2 2 1 ibx ibx vss}} [lreverse $pairs] [list $t1 $t2 $dn]]
+set y [row $y nfet_01v8_lvt [list $mirror] {vss t1 t2 ibx vbpd vbqd vcp} {ibx vss}]
+
+# input pairs, common centroid, and the OTA pair
+set m1 {1 5.75 1 na bp t1}
+set m2 {1 5.75 1 nb y1 t1}
+set m3 {1 5.75 1 nb xs t2}
+set m4 {1 5.75 1 na vr t2}
+set dp {1 5.75 1 vss vss vss}
+set o1 {1.2 6 1 po bp to}
+set o2 {1.2 6 1 lp vcm to}
+set dm {1.2 6 1 vss vss vss}
+set y [row $y nfet_01v8_lvt [list     [list $dp $m1 $m2 $m3 $m4 $m4 $m3 $m2 $m1 $dp]     [list $dm $o1 $o2 $o2 $o1 $o1 $o2 $o2 $o1 $dm]]     {vss na nb t1 t2 po lp to} {bp y1 xs vr vcm vss}]
+
+# ibo mirror, output mirror and cascodes, bias diodes, Z sink and common gate
+set ot {2 2 1 to ibo vss}
+set dn {2 2 1 vss vss vss}
+set ca {0.5 3 1 ma vcn sa}
+set cb {0.5 3 1 gf vcn sb}
+set dc {0.5 3 1 vss vss vss}
+set na_ {1 1.5 1 sa ma vss}
+set nb_ {1 1.5 1 sb ma vss}
+set dl {1 1.5 1 vss vss vss}
+set y [row $y nfet_01v8_lvt [list     [concat [list $dn] [lrepeat 6 $ot] {{2 2 1 ibo ibo vss}} [lrepeat 6 $ot] [list $dn]]     [list $dc $ca $cb $cb $ca $dc]     [list $dl $na_ $nb_ $nb_ $na_ $dl]     {{5 1 1 vcn vcn vss} {3 1 1 vcg vcg ng} {2 4 1 vsnd vsnd nsd}}     {{2 16 8 d vsn ns} {0.5 10 8 bp vcg d}}]     {vss to ibo ma gf sa sb vcn vcg ng vsnd nsd d ns bp} {ibo vcn ma vcg vsnd vsn vss}]
+
+# vbp family and the Z source, L = 4
+set xb {4 12 1 x vbp vdd}
+set zs {4 12 1 bp vbq zs}
+set dq {4 12 1 vdd vdd vdd}
+set y [row $y pfet_01v8_lvt [list     [concat [list $dq] [lrepeat 8 $xb] {{4 12.5 1 vbpd vbpd vdd} {4 12 1 vcn vbp vdd} {4 12 1 vcg vbp vdd} {4 12 1 vsnd vbp vdd}} [lrepeat 8 $xb] [list $dq]]     [concat [list $dq] [lrepeat 8 $zs] {{4 12.5 1 vbqd vbqd sq}} [lrepeat 8 $zs] [list $dq]]]     {vdd x vbpd vcn vcg vsnd bp zs vbqd sq} {vbp vbpd vbq vbqd vdd}]
+
+# folding sources, interleaved
+set pa_ {4 15.5 1 na vbq pa}
+set pb_ {4 15.5 1 nb vbq pb}
+set dq {4 15.5 1 vdd vdd vdd}
+set folding [list $dq]
+for {set i 0} {$i < 7} {incr i} { lappend folding $pa_ $pb_ $pb_ $pa_ }
+lappend folding $dq
+set y [row $y pfet_01v8_lvt [list $folding] {vdd na nb pa pb} {vbq vdd}]
+
+# cascodes, OTA load, vcp diode and the X follower in its own well at x
+set ca {0.5 10 1 ma vcp na}
+set cb {0.5 10 1 gf vcp nb}
+set dc {0.5 10 1 vdd vdd vdd}
+set l1 {2 15 1 po po vdd}
+set l2 {2 15 1 lp po vdd}
+set dl {2 15 1 vdd vdd vdd}
+set load [list $dl]
+for {set i 0} {$i < 4} {incr i} { lappend load $l1 $l2 $l2 $l1 }
+lappend load $dl
+set y [row $y pfet_01v8_lvt [list     [list $dc $ca $cb $cb $ca $dc]     $load     {{2 1 1 vcp vcp vpd}}     {{0.5 10 8 d gf x}}]     {vdd ma gf na nb po lp vcp vpd d x} {vcp po gf vdd} {vdd vdd vdd x}]
+
+# spines and port labels
+foreach net [dict keys $spines] {
+    set x [dict get $spines $net]
+    set half [expr {$spine_w($net) / 2.0}]
+    set ys [lsort -real $reach($net)]
+    rect m3 [expr {$x - $half}] [expr {[lindex $ys 0] - 0.3}] [expr {$x + $half}] [expr {[lindex $ys end] + 0.3}]
+}
+foreach landing $landings { {*}$landing }
+foreach port {y1 bp x xs lp vr vcm ibx ibo vdd vss} {
+    set x [dict get $spines $port]
+    set y0 [lindex [lsort -real $reach($port)] 0]
+    box [grid [expr {$x - 0.2}]]um [grid $y0]um [grid [expr {$x + 0.2}]]um [grid [expr {$y0 + 0.4}]]um
+    label $port c metal3
+}
+
+# write
+select top cell
+file mkdir $out
+gds write $out/stage1.gds
+puts "stage1: [llength [dict keys $spines]] nets, box [box values]"
+quit -noprompt
