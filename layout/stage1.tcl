@@ -90,7 +90,7 @@ proc row {base kind groups sd gates {tapnets {}}} {
     set dev_y [expr {$tap_y + 1.2}]
     set wmax 0
     foreach group $groups { foreach unit $group { set wmax [expr {max($wmax, [lindex $unit 1])}] } }
-    set gate_y [expr {$dev_y + $wmax + 1.6}]
+    set gate_y [expr {$dev_y + $wmax + 2.2}]
     set x $block_x
     set ends {}
     set taps {}
@@ -103,9 +103,7 @@ proc row {base kind groups sd gates {tapnets {}}} {
             set below [expr {$well ? 0.31 : 0.18}]
             lassign [device $kind $x [expr {$dev_y - $below}] w $w l $l nf $nf guard 0 botc 0] name x1 y1 x2 y2
             set cx [expr {($x1 + $x2) / 2.0}]
-            set pad_lo [expr {$y2 - 0.3}]
-            set pad_hi [expr {$y2 - 0.07}]
-            set diff_lo [expr {$pad_lo - $gap_n - $w}]
+            set diff_lo [expr {$y2 - 0.3 - $gap_n - $w}]
             set finger [expr {$l + 0.29}]
             # sources and drains down to their tracks
             for {set k 0} {$k <= $nf} {incr k} {
@@ -116,36 +114,41 @@ proc row {base kind groups sd gates {tapnets {}}} {
                 rect m1 [expr {$sx - 0.115}] $ty [expr {$sx + 0.115}] [expr {$diff_lo + 0.5}]
                 via1 $sx $ty
             }
-            # gates strapped over the fingers and up to their track
-            set gx_lo [expr {$cx - $nf * $finger / 2.0 + 0.145 + 0.02}]
-            set gx_hi [expr {$cx + $nf * $finger / 2.0 - 0.145 - 0.02}]
-            rect m1 $gx_lo $pad_lo $gx_hi $pad_hi
+            # gates strapped above the fingers and up to their track
             set gy [expr {$gate_y + [lsearch $gates $gate] * $pitch}]
             if {[lsearch $gates $gate] < 0} { error "no gate track for $gate" }
-            rect m1 [expr {$cx - 0.115}] $pad_lo [expr {$cx + 0.115}] $gy
+            if {$nf > 1} {
+                set gx_lo [expr {$cx - $nf * $finger / 2.0}]
+                set gx_hi [expr {$cx + $nf * $finger / 2.0}]
+                rect m1 $gx_lo [expr {$y2 - 0.2}] $gx_hi [expr {$y2 + 0.15}]
+            }
+            rect m1 [expr {$cx - 0.115}] [expr {$y2 - 0.2}] [expr {$cx + 0.115}] $gy
             via1 $cx $gy
             set x [expr {$x2 + 0.6}]
             set top [expr {max($top, $y2)}]
         }
         set gx2 [expr {$x + 0.8}]
-        lappend taps [list $gx1 $gx2 [expr {$top + 0.2}]]
-        set x [expr {$gx2 + ($well ? 2.2 : 1.0)}]
+        lappend taps [list $gx1 $gx2 $top]
+        set x [expr {$gx2 + ($well ? 3.0 : 1.0)}]
     }
 
     # taps and wells
-    # Each group gets its own tap strip, tied at its right end to the net given, so a
-    # separate well can follow another net than the supply.
+    # Each group gets a tap strip below and above its devices, tied at its right end to the
+    # net given, so a separate well can follow another net than the supply.
     set i 0
     foreach tap $taps {
         lassign $tap tx1 tx2 ty2
         set net [expr {[llength $tapnets] ? [lindex $tapnets $i] : ($well ? "vdd" : "vss")}]
-        rect [expr {$well ? "nsc" : "psc"}] [expr {$tx1 - 0.3}] [expr {$tap_y - 0.17}] $tx2 [expr {$tap_y + 0.17}]
-        if {$well} {
-            rect nwell [expr {$tx1 - 0.8}] [expr {$tap_y - 0.6}] [expr {$tx2 + 0.5}] $ty2
+        set upper [expr {$ty2 + 0.6}]
+        foreach strip [list $tap_y $upper] {
+            rect [expr {$well ? "nsc" : "psc"}] [expr {$tx1 - 0.3}] [expr {$strip - 0.205}] $tx2 [expr {$strip + 0.205}]
+            mcon [expr {$tx2 - 0.25}] $strip
         }
-        mcon [expr {$tx2 - 0.25}] $tap_y
+        if {$well} {
+            rect nwell [expr {$tx1 - 0.8}] [expr {$tap_y - 0.6}] [expr {$tx2 + 0.5}] [expr {$upper + 0.6}]
+        }
         set ty [expr {$base + 0.4 + [lsearch $sd $net] * $pitch}]
-        rect m1 [expr {$tx2 - 0.365}] $ty [expr {$tx2 - 0.135}] $tap_y
+        rect m1 [expr {$tx2 - 0.365}] $ty [expr {$tx2 - 0.135}] $upper
         via1 [expr {$tx2 - 0.25}] $ty
         incr i
     }
