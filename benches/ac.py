@@ -103,10 +103,11 @@ def bench():
         (abs(vds) - abs(vdsat), device) for device, (vds, vdsat, current) in points.items()
         if abs(current) >= MIN_CURRENT_A
     )
+    names = spicedeck.schematic_names(spicedeck.netlist_text(), "xdut", "mimbiq")
     for margin, device in margins[:5]:
-        print(f"margin {1000 * margin:8.1f} mV  {device}", file=sys.stderr)
+        print(f"margin {1000 * margin:8.1f} mV  {spicedeck.renamed(device, names)}", file=sys.stderr)
     device, margin = saturation_margin(points, MIN_CURRENT_A)
-    print(f"sat_margin_device: {device}", file=sys.stderr)
+    print(f"sat_margin_device: {spicedeck.renamed(device, names)}", file=sys.stderr)
     print(f"sat_margin_mv = {1000 * margin:.2f}")
 
 

@@ -64,7 +64,9 @@ def bench():
     # group the device contributions
     shares = {name: 0.0 for name, _ in GROUPS}
     shares["other"] = 0.0
+    names = spicedeck.schematic_names(spicedeck.netlist_text(), "xdut", "mimbiq")
     for path, power in contributions(deck.with_suffix(".log").read_text()):
+        path = spicedeck.renamed(path, names)
         for name, pattern in GROUPS:
             if re.search(pattern, path):
                 shares[name] += power

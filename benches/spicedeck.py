@@ -8,7 +8,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ROOT / "cells"
-LISTED = {"dvccta", "bias", "vref", "modes", "comparator"}
+LISTED = {"dvccta", "stage1", "bias", "vref", "modes", "comparator"}
+DRAWN = {"stage1": ["stage1.spice", "dvccta.spice"]}
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 KIT_MOS = re.compile(r"^sky130_fd_pr__[np]fet_\w+$", re.I)
@@ -92,6 +93,128 @@ def _kit_devices(text, instance, subcircuit, kind):
 
     walk(instance.lower(), subcircuit.lower(), 0)
     return devices
+
+
+def _definitions(text):
+    """Each subcircuit's ports and its instances as (name, subcircuit, nodes)."""
+    definitions = {}
+    current = None
+    for line in _statements(text):
+        words = [word.lower() for word in line.split()]
+        if words[0] == ".subckt":
+            current = definitions.setdefault(words[1], (words[2:], []))[1]
+        elif words[0] == ".ends":
+            current = None
+        elif current is not None and words[0].startswith("x"):
+            nodes = [word for word in words[1:] if "=" not in word]
+            current.append((words[0], nodes[-1], nodes[:-1]))
+    return definitions
+
+
+def _flat_schematic(cell):
+    """The drawn cell's kit devices as (path, model, nodes), with inner nets named as the extraction names them."""
+    definitions = {}
+    for name in DRAWN[cell]:
+        definitions.update(_definitions((CELLS / name).read_text()))
+    devices = []
+
+    def walk(name, path, prefix, nets):
+        for instance, model, nodes in definitions[name][1]:
+            nodes = [nets.get(node, f"{prefix}{node}") for node in nodes]
+            if model in definitions:
+                inner = dict(zip(definitions[model][0], nodes))
+                walk(model, f"{path}{instance}.", f"{prefix}{instance}_", inner)
+            else:
+                devices.append((f"{path}{instance}", model, nodes))
+
+    walk(cell, "", "", {port: port for port in definitions[cell][0]})
+    return devices
+
+
+def _device_key(model, nodes, ends):
+    if KIT_MOS.match(model):
+        return (model, nodes[1], nodes[3], frozenset((nodes[0], nodes[2])))
+    if KIT_RESISTOR.match(model):
+        return (model, ends)
+    return (model, tuple(nodes[:2]))
+
+
+def _chain_ends(devices):
+    """{instance: the far ends of its series chain} for each kit resistor.
+
+    A node that joins exactly two resistors of one model and touches nothing else is inside
+    a chain, which is how a resistor drawn in segments, or one typed as segments, compares.
+    """
+    touching = {}
+    for instance, model, nodes in devices:
+        for node in set(nodes[:2] if KIT_RESISTOR.match(model) else nodes):
+            touching.setdefault(node, []).append((instance, model))
+    resistors = {instance: (model, nodes) for instance, model, nodes in devices if KIT_RESISTOR.match(model)}
+
+    def inside(node, model):
+        users = touching[node]
+        return len(users) == 2 and all(used == model and other in resistors for other, used in users)
+
+    ends = {}
+    for instance, (model, nodes) in resistors.items():
+        seen, found, todo = {instance}, set(), [instance]
+        while todo:
+            for node in resistors[todo.pop()][1][:2]:
+                if not inside(node, model):
+                    found.add(node)
+                    continue
+                for other, _ in touching[node]:
+                    if other not in seen:
+                        seen.add(other)
+                        todo.append(other)
+        ends[instance] = frozenset(found)
+    return ends
+
+
+def _drawn_names(cell, body):
+    """{extracted instance: schematic path} for one extracted cell."""
+    schematic = _flat_schematic(cell)
+    wanted = {}
+    schematic_ends = _chain_ends(schematic)
+    for path, model, nodes in schematic:
+        wanted.setdefault(_device_key(model, nodes, schematic_ends.get(path)), path)
+    drawn_ends = _chain_ends(body)
+    return {
+        instance: wanted.get(_device_key(model, nodes, drawn_ends.get(instance)), f"dummy_{instance}")
+        for instance, model, nodes in body
+    }
+
+
+def schematic_names(text, instance, subcircuit):
+    """{ngspice instance path: schematic path} for the devices of every extracted cell under an instance."""
+    definitions = _definitions(text)
+    names = {}
+
+    def walk(path, name, depth):
+        if depth > 20:
+            raise BenchError(f"subcircuits nest deeper than 20 levels at {path}")
+        body = definitions[name][1]
+        if name in DRAWN and all(re.fullmatch(r"x\d+", child) for child, _, _ in body):
+            for child, drawn in _drawn_names(name, body).items():
+                names[f"{path}.{child}"] = f"{path}.{drawn}"
+            return
+        for child, child_subcircuit, _ in body:
+            if child_subcircuit in definitions:
+                walk(f"{path}.{child}", child_subcircuit, depth + 1)
+
+    walk(instance.lower(), subcircuit.lower(), 0)
+    return names
+
+
+def renamed(path, names):
+    """A device path with an extracted instance replaced by its schematic path."""
+    parts = path.split(".")
+    for end in range(len(parts), 0, -1):
+        for start in range(end):
+            found = names.get(".".join(parts[start:end]))
+            if found:
+                return ".".join(parts[:start] + [found] + parts[end:])
+    return path
 
 
 def mos_devices(text, instance, subcircuit):

@@ -42,10 +42,11 @@ echo "gain = $&gain"
         f"Vsig sig 0 dc 0 sin(0 {{amplitude}} {FREQUENCY_HZ})\n"
         "Xdut vin bp lp notch ibp vcm osc_out test_en trim3 trim2 trim1 trim0 iref vdd 0 mimbiq\n"
     )
+    names = spicedeck.schematic_names(spicedeck.netlist_text(), "xdut", "mimbiq")
     devices = [
         device
         for device in spicedeck.mos_devices(spicedeck.netlist_text(), "xdut", "mimbiq")
-        if PEAK_DEVICES.search(device)
+        if PEAK_DEVICES.search(spicedeck.renamed(device, names))
     ]
     if not devices:
         raise spicedeck.BenchError("no follower, Z or DDA output device found in the netlist")
@@ -83,7 +84,7 @@ echo "done = 1"
         for index, device in enumerate(devices)
     }
     device = min(margins, key=margins.get)
-    print(f"peak_margin_device: {device}", file=sys.stderr)
+    print(f"peak_margin_device: {spicedeck.renamed(device, names)}", file=sys.stderr)
     print(f"peak_margin_mv = {1000 * margins[device]:.2f}")
     value = thd_pct(wave["x"], wave["bp"], FREQUENCY_HZ, harmonics=9, periods=WINDOW_PERIODS)
     print(f"thd_pct = {value:.4f}")

@@ -36,6 +36,12 @@ proc mcon {x y} {
     rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
 }
 
+# keep the farthest x that a track must reach
+proc extend {var key x} {
+    upvar $var end
+    if {![info exists end($key)] || $end($key) < $x} { set end($key) $x }
+}
+
 # place a generated device with its lower-left corner at x y and return its bounding box
 set count 0
 proc device {kind x y args} {
@@ -113,6 +119,7 @@ proc row {base kind groups sd gates {tapnets {}}} {
                 if {[lsearch $sd $net] < 0} { error "no track for $net" }
                 rect m1 [expr {$sx - 0.115}] $ty [expr {$sx + 0.115}] [expr {$diff_lo + 0.5}]
                 via1 $sx $ty
+                extend end sd,$net [expr {$sx + 0.3}]
             }
             # gates strapped above the fingers and up to their track
             set gy [expr {$gate_y + [lsearch $gates $gate] * $pitch}]
@@ -124,6 +131,7 @@ proc row {base kind groups sd gates {tapnets {}}} {
             }
             rect m1 [expr {$cx - 0.115}] [expr {$y2 - 0.2}] [expr {$cx + 0.115}] $gy
             via1 $cx $gy
+            extend end gate,$gate [expr {$cx + 0.3}]
             set x [expr {$x2 + 0.6}]
             set top [expr {max($top, $y2)}]
         }
@@ -150,24 +158,29 @@ proc row {base kind groups sd gates {tapnets {}}} {
         set ty [expr {$base + 0.4 + [lsearch $sd $net] * $pitch}]
         rect m1 [expr {$tx2 - 0.365}] $ty [expr {$tx2 - 0.135}] $upper
         via1 [expr {$tx2 - 0.25}] $ty
+        extend end sd,$net [expr {$tx2 + 0.05}]
         incr i
     }
 
     # tracks
     foreach net $sd k [lsort -integer [lmap n $sd {lsearch $sd $n}]] {
-        track $net [expr {$base + 0.4 + $k * $pitch}] [expr {$x - 0.5}]
+        track $net [expr {$base + 0.4 + $k * $pitch}] $end(sd,$net)
     }
     foreach net $gates k [lsort -integer [lmap n $gates {lsearch $gates $n}]] {
-        track $net [expr {$gate_y + $k * $pitch}] [expr {$x - 0.5}]
+        track $net [expr {$gate_y + $k * $pitch}] $end(gate,$net)
     }
     return [expr {$gate_y + [llength $gates] * $pitch + 1.0}]
 }
 
 # one row of poly resistors, each a list of segments joined in series
-# resistors: {width length segments first last dummies}
-proc resistors {base list sd} {
+# resistors: {width length segments first last dummies}; a resistor with an odd count
+# ends at the top, on the tracks above the row
+proc resistors {base list below above} {
     global pitch block_x
-    set res_y [expr {$base + [llength $sd] * $pitch + 1.5}]
+    set res_y [expr {$base + [llength $below] * $pitch + 1.5}]
+    set high 0
+    foreach res $list { set high [expr {max($high, [lindex $res 1])}] }
+    set top_y [expr {$res_y + $high + 6.0}]
     set x $block_x
     foreach res $list {
         lassign $res width length segments first last dummies
@@ -181,35 +194,43 @@ proc resistors {base list sd} {
         for {set k 0} {$k < $total} {incr k} {
             set sx [expr {$cx + ($k - ($total - 1) / 2.0) * $step}]
             set active [expr {$k - $dummies}]
+            set ends {}
             if {$active < 0 || $active >= $segments} {
                 # a dummy, both ends tied to the substrate net
                 rect m1 [expr {$sx - 0.115}] $pad_lo [expr {$sx + 0.115}] $pad_hi
-                set net vss
-            } elseif {$active == 0} {
-                set net $first
-            } elseif {$active == $segments - 1} {
-                set net $last
+                lappend ends vss bottom
             } else {
-                set net ""
+                if {$active == 0} { lappend ends $first bottom }
+                if {$active == $segments - 1} { lappend ends $last [expr {$segments % 2 ? "top" : "bottom"}] }
             }
             # joins alternate between the top and bottom ends
             if {$active >= 0 && $active < $segments - 1} {
                 set pad [expr {$active % 2 ? $pad_lo : $pad_hi}]
                 rect m1 [expr {$sx - 0.115}] [expr {$pad - 0.115}] [expr {$sx + $step + 0.115}] [expr {$pad + 0.115}]
             }
-            if {$net ne ""} {
-                set ty [expr {$base + 0.4 + [lsearch $sd $net] * $pitch}]
-                if {[lsearch $sd $net] < 0} { error "no track for $net" }
-                rect m1 [expr {$sx - 0.115}] $ty [expr {$sx + 0.115}] $pad_lo
+            foreach {net side} $ends {
+                set tracks [expr {$side eq "top" ? $above : $below}]
+                if {[lsearch $tracks $net] < 0} { error "no $side track for $net" }
+                if {$side eq "top"} {
+                    set ty [expr {$top_y + [lsearch $above $net] * $pitch}]
+                    rect m1 [expr {$sx - 0.115}] $pad_hi [expr {$sx + 0.115}] $ty
+                } else {
+                    set ty [expr {$base + 0.4 + [lsearch $below $net] * $pitch}]
+                    rect m1 [expr {$sx - 0.115}] $ty [expr {$sx + 0.115}] $pad_lo
+                }
                 via1 $sx $ty
+                extend end $side,$net [expr {$sx + 0.3}]
             }
         }
         set x [expr {$x2 + 1.5}]
     }
-    foreach net $sd k [lsort -integer [lmap n $sd {lsearch $sd $n}]] {
-        track $net [expr {$base + 0.4 + $k * $pitch}] [expr {$x - 0.5}]
+    foreach net $below k [lsort -integer [lmap n $below {lsearch $below $n}]] {
+        track $net [expr {$base + 0.4 + $k * $pitch}] $end(bottom,$net)
     }
-    return [expr {$y2 + 2.0}]
+    foreach net $above k [lsort -integer [lmap n $above {lsearch $above $n}]] {
+        track $net [expr {$top_y + $k * $pitch}] $end(top,$net)
+    }
+    return [expr {$top_y + [llength $above] * $pitch + 1.0}]
 }
 
 # one row of MIM units, with top-plate bars above and bottom-plate bars below
@@ -265,7 +286,7 @@ foreach net {vbpd vbp vsnd vsn vbqd vbq sq pa pb zs vpd ng nsd ns ibo to po lp v
 }
 set block_x [expr {$spine_x + 3.0}]
 
-# capacitors: C1 with its dummy ring, then the reference filters, the compensation and the lead
+# capacitors: C1 with its dummy ring, the reference filters and the lead
 set y 0.0
 set ring [lrepeat 13 {30 - vss}]
 set c1_row [concat {{30 - vss}} [lrepeat 11 {30 bp vss}] {{30 - vss}}]
@@ -275,24 +296,22 @@ set y [capacitors $y $c1_row]
 set y [capacitors $y $ring]
 set y [capacitors $y [lrepeat 11 {30 vbp vdd}]]
 set y [capacitors $y [lrepeat 11 {30 vsn vss}]]
-set y [capacitors $y [concat [lrepeat 6 {30 vbq vdd}] {{14.5 gf vss} {16 xp vr}}]]
+set y [capacitors $y [concat [lrepeat 6 {30 vbq vdd}] {{16 xp vr}}]]
 
-# resistors: R1 in unit segments with a dummy at each end, then the references and degeneration
+# reference and degeneration resistors, one segment each where the contacts would add to a short one
 set y [resistors $y {
-    {2.85 7.512 6 x vr 1}
-    {1.41 21.105 2 x xp 0}
-    {1.41 1.518 2 vdd pa 0}
-    {1.41 1.518 2 vdd pb 0}
-    {1.41 1.7925 2 vdd zs 0}
-    {1.41 2.921 2 ns vss 0}
-    {1.41 36.1 2 vdd sq 0}
-    {1.41 18.05 2 vdd vpd 0}
-    {1.41 36.628 6 ng vss 0}
-    {1.41 36.628 6 nsd vss 0}
+    {1.41 3.036 1 pa vdd 0}
+    {1.41 3.036 1 pb vdd 0}
+    {1.41 3.585 1 zs vdd 0}
+    {1.41 5.842 1 ns vss 0}
+    {1.41 72.2 1 sq vdd 0}
+    {1.41 36.1 1 vpd vdd 0}
+    {1.41 109.885 2 ng vss 0}
+    {1.41 109.885 2 nsd vss 0}
     {0.35 50.2425 4 vbpd vbp 0}
     {0.35 50.2425 4 vsnd vsn 0}
     {0.35 50.2425 4 vbqd vbq 0}
-} {vss x vr xp vdd pa pb zs ns sq vpd ng nsd vbpd vbp vsnd vsn vbqd vbq}]
+} {vss pa pb zs ns sq vpd ng nsd vbpd vbp vsnd vsn vbqd vbq} {vdd vss}]
 
 # ibx mirror family: XMNB, XMNC, XMNQ, XMNVP and the two tails, interleaved, L = 2
 set t1 {2 2 1 t1 ibx vss}
@@ -300,7 +319,8 @@ set t2 {2 2 1 t2 ibx vss}
 set dn {2 2 1 vss vss vss}
 set pairs {}
 for {set i 0} {$i < 7} {incr i} { lappend pairs $t1 $t2 }
-set mirror [concat [list $dn] $pairs {{2 2 1 ibx ibx vss} {2 2 1 vbpd ibx vss} {2 2 1 vcp ibx vss} {2 2 1 vbqd ibx vss} {2 2 1 ibx ibx vss}} [lreverse $pairs] [list $t1 $t2 $dn]]
+set references {{2 2 1 ibx ibx vss} {2 2 1 vbpd ibx vss} {2 2 1 vcp ibx vss} {2 2 1 vbqd ibx vss} {2 2 1 ibx ibx vss}}
+set mirror [concat [list $dn] $pairs $references [lreverse $pairs] [list $t1 $t2 $dn]]
 set y [row $y nfet_01v8_lvt [list $mirror] {vss t1 t2 ibx vbpd vbqd vcp} {ibx vss}]
 
 # input pairs, common centroid, and the OTA pair
@@ -312,24 +332,10 @@ set dp {1 5.75 1 vss vss vss}
 set o1 {1.2 6 1 po bp to}
 set o2 {1.2 6 1 lp vcm to}
 set dm {1.2 6 1 vss vss vss}
-set y [row $y nfet_01v8_lvt [list     [list $dp $m1 $m2 $m3 $m4 $m4 $m3 $m2 $m1 $dp]     [list $dm $o1 $o2 $o2 $o1 $o1 $o2 $o2 $o1 $dm]]     {vss na nb t1 t2 po lp to} {bp y1 xs vr vcm vss}]
-
-# ibo mirror, output mirror and cascodes, bias diodes, Z sink and common gate
-set ot {2 2 1 to ibo vss}
-set dn {2 2 1 vss vss vss}
-set ca {0.5 3 1 ma vcn sa}
-set cb {0.5 3 1 gf vcn sb}
-set dc {0.5 3 1 vss vss vss}
-set na_ {1 1.5 1 sa ma vss}
-set nb_ {1 1.5 1 sb ma vss}
-set dl {1 1.5 1 vss vss vss}
-set y [row $y nfet_01v8_lvt [list     [concat [list $dn] [lrepeat 6 $ot] {{2 2 1 ibo ibo vss}} [lrepeat 6 $ot] [list $dn]]     [list $dc $ca $cb $cb $ca $dc]     [list $dl $na_ $nb_ $nb_ $na_ $dl]     {{5 1 1 vcn vcn vss} {3 1 1 vcg vcg ng} {2 4 1 vsnd vsnd nsd}}     {{2 16 8 d vsn ns} {0.5 10 8 bp vcg d}}]     {vss to ibo ma gf sa sb vcn vcg ng vsnd nsd d ns bp} {ibo vcn ma vcg vsnd vsn vss}]
-
-# vbp family and the Z source, L = 4
-set xb {4 12 1 x vbp vdd}
-set zs {4 12 1 bp vbq zs}
-set dq {4 12 1 vdd vdd vdd}
-set y [row $y pfet_01v8_lvt [list     [concat [list $dq] [lrepeat 8 $xb] {{4 12.5 1 vbpd vbpd vdd} {4 12 1 vcn vbp vdd} {4 12 1 vcg vbp vdd} {4 12 1 vsnd vbp vdd}} [lrepeat 8 $xb] [list $dq]]     [concat [list $dq] [lrepeat 8 $zs] {{4 12.5 1 vbqd vbqd sq}} [lrepeat 8 $zs] [list $dq]]]     {vdd x vbpd vcn vcg vsnd bp zs vbqd sq} {vbp vbpd vbq vbqd vdd}]
+set y [row $y nfet_01v8_lvt [list \
+    [list $dp $m1 $m2 $m3 $m4 $m4 $m3 $m2 $m1 $dp] \
+    [list $dm $o1 $o2 $o2 $o1 $o1 $o2 $o2 $o1 $dm]] \
+    {vss na nb t1 t2 po lp to} {bp y1 xs vr vcm vss}]
 
 # folding sources, interleaved
 set pa_ {4 15.5 1 na vbq pa}
@@ -340,7 +346,23 @@ for {set i 0} {$i < 7} {incr i} { lappend folding $pa_ $pb_ $pb_ $pa_ }
 lappend folding $dq
 set y [row $y pfet_01v8_lvt [list $folding] {vdd na nb pa pb} {vbq vdd}]
 
-# cascodes, OTA load, vcp diode and the X follower in its own well at x
+# vbp family and the Z source, L = 4
+set xb {4 12 1 x vbp vdd}
+set zs {4 12 1 bp vbq zs}
+set dq {4 12 1 vdd vdd vdd}
+set vbp_refs {{4 12.5 1 vbpd vbpd vdd} {4 12 1 vcn vbp vdd} {4 12 1 vcg vbp vdd} {4 12 1 vsnd vbp vdd}}
+set y [row $y pfet_01v8_lvt [list \
+    [concat [list $dq] [lrepeat 8 $xb] $vbp_refs [lrepeat 8 $xb] [list $dq]] \
+    [concat [list $dq] [lrepeat 8 $zs] {{4 12.5 1 vbqd vbqd sq}} [lrepeat 8 $zs] [list $dq]]] \
+    {vdd x vbpd vcn vcg vsnd bp zs vbqd sq} {vbp vbpd vbq vbqd vdd}]
+
+# R1 in unit segments with a dummy at each end, and the lead resistor, beside the X node's devices
+set y [resistors $y {
+    {2.85 7.512 6 x vr 1}
+    {1.41 42.21 1 x xp 0}
+} {vss x vr} {xp}]
+
+# cascodes, the X follower in its own well at x, OTA load and the vcp diode
 set ca {0.5 10 1 ma vcp na}
 set cb {0.5 10 1 gf vcp nb}
 set dc {0.5 10 1 vdd vdd vdd}
@@ -350,7 +372,32 @@ set dl {2 15 1 vdd vdd vdd}
 set load [list $dl]
 for {set i 0} {$i < 4} {incr i} { lappend load $l1 $l2 $l2 $l1 }
 lappend load $dl
-set y [row $y pfet_01v8_lvt [list     [list $dc $ca $cb $cb $ca $dc]     $load     {{2 1 1 vcp vcp vpd}}     {{0.5 10 8 d gf x}}]     {vdd ma gf na nb po lp vcp vpd d x} {vcp po gf vdd} {vdd vdd vdd x}]
+set y [row $y pfet_01v8_lvt [list \
+    [list $dc $ca $cb $cb $ca $dc] \
+    {{0.5 10 8 d gf x}} \
+    $load \
+    {{2 1 1 vcp vcp vpd}}] \
+    {vdd x ma gf na nb d po lp vcp vpd} {vcp gf po vdd} {vdd x vdd vdd}]
+
+# X-loop compensation between the cascodes and the output mirror
+set y [capacitors $y {{14.5 gf vss}}]
+
+# output mirror and cascodes, Z sink and common gate, ibo mirror and bias diodes
+set ot {2 2 1 to ibo vss}
+set dn {2 2 1 vss vss vss}
+set ca {0.5 3 1 ma vcn sa}
+set cb {0.5 3 1 gf vcn sb}
+set dc {0.5 3 1 vss vss vss}
+set na_ {1 1.5 1 sa ma vss}
+set nb_ {1 1.5 1 sb ma vss}
+set dl {1 1.5 1 vss vss vss}
+set y [row $y nfet_01v8_lvt [list \
+    [list $dc $ca $cb $cb $ca $dc] \
+    [list $dl $na_ $nb_ $nb_ $na_ $dl] \
+    {{2 16 8 d vsn ns} {0.5 10 8 bp vcg d}} \
+    [concat [list $dn] [lrepeat 6 $ot] {{2 2 1 ibo ibo vss}} [lrepeat 6 $ot] [list $dn]] \
+    {{5 1 1 vcn vcn vss} {3 1 1 vcg vcg ng} {2 4 1 vsnd vsnd nsd}}] \
+    {vss ma gf sa sb d ns bp to ibo vcn vcg ng vsnd nsd} {ma vcn vsn vcg ibo vsnd vss}]
 
 # spines and port labels
 foreach net [dict keys $spines] {

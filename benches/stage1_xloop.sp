@@ -1,0 +1,42 @@
+* X-follower loop gain of stage1 alone
+.include ../cells/dvccta.spice
+.include ../cells/stage1.spice
+.include ../cells/bias.spice
+.include ../cells/vref.spice
+.param vdd=1.8 code=8
+
+* supply, reference and trim code
+Vdd vdd 0 {vdd}
+Viref_src iref_src 0 10.7
+Riref iref_src iref 1meg
+Vtrim3 trim3 0 {vdd*(floor(code/8) - 2*floor(code/16))}
+Vtrim2 trim2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
+Vtrim1 trim1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+Vtrim0 trim0 0 {vdd*(code - 2*floor(code/2))}
+
+* bias and references as in the filter
+Xbias iref trim3 trim2 trim1 trim0 ib1 ib2 ibx1 ibx2 ibv ibc iagc vdd 0 bias
+Xvref ibv vcm vcmf vr vr vdd 0 vref
+Vib2 ib2 0 0.6
+Vibx2 ibx2 0 0.6
+Vibc ibc 0 0.6
+Viagc iagc 0 0.6
+
+* stage1 driven and loaded from the buffered vcm pin, with stage2's loads
+Rin vcm y1 1k
+Xdut y1 bp x xs lp vr vcmf ibx1 ib1 vdd 0 stage1
+Cbp bp 0 200f
+Clp lp 0 49p
+Rlp lp vcm 10k
+
+* loop break at the sense input, closed at DC
+Vbreak xs x dc 0 ac 1
+
+.control
+set num_threads=1
+save x xs bp lp vr
+ac dec 100 30meg 3g
+let loop_gain = -v(x)/v(xs)
+wrdata loop_x1.txt loop_gain
+.endc
+.end
