@@ -7,6 +7,7 @@
 drc off
 units microns
 set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
+file delete -force $out/stage1.gds
 cellname rename (UNNAMED) stage1
 
 # drawing helpers
@@ -87,7 +88,7 @@ proc bar {net y x2} {
 
 # one row of transistors
 # units: {kind l w nf drain gate source}, groups: lists of units that share a well and tap
-set pitch 0.8
+set pitch 1.0
 proc row {base kind groups sd gates {tapnets {}}} {
     global pitch block_x
     set well [string match pfet* $kind]
@@ -335,37 +336,21 @@ set dm {1.2 6 1 vss vss vss}
 set y [row $y nfet_01v8_lvt [list \
     [list $dp $m1 $m2 $m3 $m4 $m4 $m3 $m2 $m1 $dp] \
     [list $dm $o1 $o2 $o2 $o1 $o1 $o2 $o2 $o1 $dm]] \
-    {vss na nb t1 t2 po lp to} {bp y1 xs vr vcm vss}]
+    {na nb vss t1 t2 po lp to} {bp y1 xs vr vcm vss}]
 
-# folding sources, interleaved
+# folding sources, interleaved, and their cascodes
 set pa_ {4 15.5 1 na vbq pa}
 set pb_ {4 15.5 1 nb vbq pb}
 set dq {4 15.5 1 vdd vdd vdd}
 set folding [list $dq]
 for {set i 0} {$i < 7} {incr i} { lappend folding $pa_ $pb_ $pb_ $pa_ }
 lappend folding $dq
-set y [row $y pfet_01v8_lvt [list $folding] {vdd na nb pa pb} {vbq vdd}]
-
-# vbp family and the Z source, L = 4
-set xb {4 12 1 x vbp vdd}
-set zs {4 12 1 bp vbq zs}
-set dq {4 12 1 vdd vdd vdd}
-set vbp_refs {{4 12.5 1 vbpd vbpd vdd} {4 12 1 vcn vbp vdd} {4 12 1 vcg vbp vdd} {4 12 1 vsnd vbp vdd}}
-set y [row $y pfet_01v8_lvt [list \
-    [concat [list $dq] [lrepeat 8 $xb] $vbp_refs [lrepeat 8 $xb] [list $dq]] \
-    [concat [list $dq] [lrepeat 8 $zs] {{4 12.5 1 vbqd vbqd sq}} [lrepeat 8 $zs] [list $dq]]] \
-    {vdd x vbpd vcn vcg vsnd bp zs vbqd sq} {vbp vbpd vbq vbqd vdd}]
-
-# R1 in unit segments with a dummy at each end, and the lead resistor, beside the X node's devices
-set y [resistors $y {
-    {2.85 7.512 6 x vr 1}
-    {1.41 42.21 1 x xp 0}
-} {vss x vr} {xp}]
-
-# cascodes, the X follower in its own well at x, OTA load and the vcp diode
 set ca {0.5 10 1 ma vcp na}
 set cb {0.5 10 1 gf vcp nb}
 set dc {0.5 10 1 vdd vdd vdd}
+set y [row $y pfet_01v8_lvt [list [list $dc $ca $cb $cb $ca $dc] $folding] {na nb vdd ma gf pa pb} {vcp vbq vdd}]
+
+# the X follower in its own well at x, OTA load and the vcp diode
 set l1 {2 15 1 po po vdd}
 set l2 {2 15 1 lp po vdd}
 set dl {2 15 1 vdd vdd vdd}
@@ -373,13 +358,12 @@ set load [list $dl]
 for {set i 0} {$i < 4} {incr i} { lappend load $l1 $l2 $l2 $l1 }
 lappend load $dl
 set y [row $y pfet_01v8_lvt [list \
-    [list $dc $ca $cb $cb $ca $dc] \
     {{0.5 10 8 d gf x}} \
     $load \
     {{2 1 1 vcp vcp vpd}}] \
-    {vdd x ma gf na nb d po lp vcp vpd} {vcp gf po vdd} {vdd x vdd vdd}]
+    {x d vdd po lp vcp vpd} {gf po vcp vdd} {x vdd vdd}]
 
-# X-loop compensation between the cascodes and the output mirror
+# X-loop compensation between the follower and the output mirror
 set y [capacitors $y {{14.5 gf vss}}]
 
 # output mirror and cascodes, Z sink and common gate, ibo mirror and bias diodes
@@ -398,6 +382,22 @@ set y [row $y nfet_01v8_lvt [list \
     [concat [list $dn] [lrepeat 6 $ot] {{2 2 1 ibo ibo vss}} [lrepeat 6 $ot] [list $dn]] \
     {{5 1 1 vcn vcn vss} {3 1 1 vcg vcg ng} {2 4 1 vsnd vsnd nsd}}] \
     {vss ma gf sa sb d ns bp to ibo vcn vcg ng vsnd nsd} {ma vcn vsn vcg ibo vsnd vss}]
+
+# vbp family and the Z source, L = 4
+set xb {4 12 1 x vbp vdd}
+set zs {4 12 1 bp vbq zs}
+set dq {4 12 1 vdd vdd vdd}
+set vbp_refs {{4 12.5 1 vbpd vbpd vdd} {4 12 1 vcn vbp vdd} {4 12 1 vcg vbp vdd} {4 12 1 vsnd vbp vdd}}
+set y [row $y pfet_01v8_lvt [list \
+    [concat [list $dq] [lrepeat 8 $xb] $vbp_refs [lrepeat 8 $xb] [list $dq]] \
+    [concat [list $dq] [lrepeat 8 $zs] {{4 12.5 1 vbqd vbqd sq}} [lrepeat 8 $zs] [list $dq]]] \
+    {vdd x vbpd vcn vcg vsnd bp zs vbqd sq} {vbp vbpd vbq vbqd vdd}]
+
+# R1 in unit segments with a dummy at each end, and the lead resistor, beside the X node's devices
+set y [resistors $y {
+    {2.85 7.512 6 x vr 1}
+    {1.41 42.21 1 x xp 0}
+} {vss x vr} {xp}]
 
 # spines and port labels
 foreach net [dict keys $spines] {
