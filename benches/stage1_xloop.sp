@@ -35,7 +35,10 @@ Vbreak xs x dc 0 ac 1
 .control
 set num_threads=1
 save x xs bp lp vr
-ac dec 100 30meg 3g
+
+* Below about 10 MHz the stage's own loop through C1 winds the phase of the
+* broken loop, so the sweep starts above it.
+ac dec 100 15meg 3g
 let loop_gain = -v(x)/v(xs)
 wrdata loop_x1.txt loop_gain
 .endc

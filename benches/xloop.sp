@@ -14,10 +14,12 @@ Vbreak2 x2_sense x2 dc 0 ac 0
 set num_threads=1
 save notch notch_sense x2 x2_sense lp vr vin
 
-* Each sweep starts at 30 MHz. Below about 20 MHz the outer biquad loop,
-* which nulls the X error near the centre, winds the phase of the broken
-* loop through 180 degrees, so the phase reference is taken above it.
-ac dec 100 30meg 3g
+* Below about 20 MHz the outer biquad loop, which nulls the X error near the
+* centre, winds the phase of the broken loop through 180 degrees, so each sweep
+* starts above it. The X1 loop crosses over near 30 MHz with its drawn
+* folding nodes, so its sweep starts at 15 MHz, where its phase is still
+* clear of that winding; the X2 sweep starts at 30 MHz.
+ac dec 100 15meg 3g
 let loop_gain = -v(notch)/v(notch_sense)
 wrdata loop_x1.txt loop_gain
 

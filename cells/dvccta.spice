@@ -84,7 +84,7 @@ XMNCB gf vcn sb vss sky130_fd_pr__nfet_01v8_lvt W=3 L=0.5 nf=1 ad=0.87 as=0.87 p
 XMNB2 sb ma vss vss sky130_fd_pr__nfet_01v8_lvt W=1.5 L=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=2 m=2 $ mirror, 1 ibx, matched to XMNA
 
 * loop compensation
-XCC gf vss sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5 $ about 0.43 pF, sets the X-loop crossover
+XCC gf vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ about 0.8 pF, sets the X-loop crossover below the drawn folding-node pole
 
 * X follower
 XMXB x vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 mult=16 m=16 $ 8 ibx, class-A limit above the X2 peak

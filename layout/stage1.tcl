@@ -364,7 +364,7 @@ set y [row $y pfet_01v8_lvt [list \
     {x d vdd po lp vcp vpd} {gf po vcp vdd} {x vdd vdd}]
 
 # X-loop compensation between the follower and the output mirror
-set y [capacitors $y {{14.5 gf vss}}]
+set y [capacitors $y {{20 gf vss}}]
 
 # output mirror and cascodes, Z sink and common gate, ibo mirror and bias diodes
 set ot {2 2 1 to ibo vss}
