@@ -78,30 +78,30 @@ XMCA ma vcp na vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=
 XMCB gf vcp nb vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=2 m=2 $ cascode, low vdsat
 
 * output mirror, wide swing
-XMNCA ma vcn sa vss sky130_fd_pr__nfet_01v8_lvt W=3 L=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=2 m=2 $ cascode, splits the headroom between XMNA and XMNCB
-XMNA sa ma vss vss sky130_fd_pr__nfet_01v8_lvt W=1.5 L=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=2 m=2 $ mirror, 1 ibx, small gates keep its pole above the X-loop crossover
-XMNCB gf vcn sb vss sky130_fd_pr__nfet_01v8_lvt W=3 L=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=2 m=2 $ cascode, matched to XMNCA
-XMNB2 sb ma vss vss sky130_fd_pr__nfet_01v8_lvt W=1.5 L=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=2 m=2 $ mirror, 1 ibx, matched to XMNA
+XMNCA ma vcn sa vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ cascode, splits the headroom between XMNA and XMNCB
+XMNA sa ma vss vss sky130_fd_pr__nfet_01v8_lvt W=3 L=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ mirror, 1 ibx, small gates keep its pole above the X-loop crossover
+XMNCB gf vcn sb vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ cascode, matched to XMNCA
+XMNB2 sb ma vss vss sky130_fd_pr__nfet_01v8_lvt W=3 L=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ mirror, 1 ibx, matched to XMNA
 
 * loop compensation
 XCC gf vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ about 0.8 pF, sets the X-loop crossover below the drawn folding-node pole
 
 * X follower
 XMXB x vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 mult=16 m=16 $ 8 ibx, class-A limit above the X2 peak
-XMF d gf x x sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=8 m=8 $ own well at x, wide so the gate stays above the DDA floor at ss_cold
+XMF d gf x x sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=5 m=5 $ own well at x, wide so the gate stays above the DDA floor at ss_cold
 
 * Z copy, folded
 XMNS d vsn ns vss sky130_fd_pr__nfet_01v8_lvt W=16 L=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 mult=8 m=8 $ 16 ibx sink, wide for a low vdsat
 XRS ns vss vss sky130_fd_pr__res_high_po_1p41 l=5.842 $ 1.62 kOhm, 0.31 V at 192 uA, lowers sink noise
-XMCG z vcg d vss sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=8 m=8 $ common gate, carries sink minus follower, wide for a low vgs
+XMCG z vcg d vss sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=4 m=4 $ common gate, carries sink minus follower, wide for a low vgs
 XMZS z vbq zs vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 mult=16 m=16 $ 8 ibx, sink minus follower bias
 XRZS vdd zs vss sky130_fd_pr__res_high_po_1p41 l=3.585 $ 1.1 kOhm, XRQ over 15.36, the 0.1 V drop is all that the bp peak leaves
 
 * OTA
 XMOB ibo ibo vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ibo diode
 XMOT to ibo vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=12 m=12 $ tail, 12 ibo
-XMO1 po z to vss sky130_fd_pr__nfet_01v8_lvt W=6 L=1.2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 mult=4 m=4 $ W/L sets gm1 for 2.00 MHz at the mid code
-XMO2 o vcm to vss sky130_fd_pr__nfet_01v8_lvt W=6 L=1.2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 mult=4 m=4 $ matched to MO1
+XMO1 po z to vss sky130_fd_pr__nfet_01v8_lvt W=12 L=1.2 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 mult=2 m=2 $ W/L sets gm1 for 2.00 MHz at the mid code
+XMO2 o vcm to vss sky130_fd_pr__nfet_01v8_lvt W=12 L=1.2 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 mult=2 m=2 $ matched to MO1
 XMOP1 po po vdd vdd sky130_fd_pr__pfet_01v8_lvt W=15 L=2 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 mult=8 m=8 $ mirror load, long for low output conductance on lp
 XMOP2 o po vdd vdd sky130_fd_pr__pfet_01v8_lvt W=15 L=2 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 mult=8 m=8 $ matched to the mirror load
 .ends

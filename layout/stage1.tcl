@@ -297,7 +297,7 @@ set y [capacitors $y $c1_row]
 set y [capacitors $y $ring]
 set y [capacitors $y [lrepeat 11 {30 vbp vdd}]]
 set y [capacitors $y [lrepeat 11 {30 vsn vss}]]
-set y [capacitors $y [concat [lrepeat 6 {30 vbq vdd}] {{16 xp vr}}]]
+set y [capacitors $y [concat [lrepeat 6 {30 vbq vdd}] {{21 xp vr}}]]
 
 # reference and degeneration resistors, one segment each where the contacts would add to a short one
 set y [resistors $y {
@@ -330,12 +330,12 @@ set m2 {1 5.75 1 nb y1 t1}
 set m3 {1 5.75 1 nb xs t2}
 set m4 {1 5.75 1 na vr t2}
 set dp {1 5.75 1 vss vss vss}
-set o1 {1.2 6 1 po bp to}
-set o2 {1.2 6 1 lp vcm to}
-set dm {1.2 6 1 vss vss vss}
+set o1 {1.2 12 1 po bp to}
+set o2 {1.2 12 1 lp vcm to}
+set dm {1.2 12 1 vss vss vss}
 set y [row $y nfet_01v8_lvt [list \
     [list $dp $m1 $m2 $m3 $m4 $m4 $m3 $m2 $m1 $dp] \
-    [list $dm $o1 $o2 $o2 $o1 $o1 $o2 $o2 $o1 $dm]] \
+    [list $dm $o1 $o2 $o2 $o1 $dm]] \
     {na nb vss t1 t2 po lp to} {bp y1 xs vr vcm vss}]
 
 # folding sources, interleaved, and their cascodes
@@ -358,7 +358,7 @@ set load [list $dl]
 for {set i 0} {$i < 4} {incr i} { lappend load $l1 $l2 $l2 $l1 }
 lappend load $dl
 set y [row $y pfet_01v8_lvt [list \
-    {{0.5 10 8 d gf x}} \
+    {{0.5 20 5 d gf x}} \
     $load \
     {{2 1 1 vcp vcp vpd}}] \
     {x d vdd po lp vcp vpd} {gf po vcp vdd} {x vdd vdd}]
@@ -369,16 +369,16 @@ set y [capacitors $y {{20 gf vss}}]
 # output mirror and cascodes, Z sink and common gate, ibo mirror and bias diodes
 set ot {2 2 1 to ibo vss}
 set dn {2 2 1 vss vss vss}
-set ca {0.5 3 1 ma vcn sa}
-set cb {0.5 3 1 gf vcn sb}
-set dc {0.5 3 1 vss vss vss}
-set na_ {1 1.5 1 sa ma vss}
-set nb_ {1 1.5 1 sb ma vss}
-set dl {1 1.5 1 vss vss vss}
+set ca {0.5 6 1 ma vcn sa}
+set cb {0.5 6 1 gf vcn sb}
+set dc {0.5 6 1 vss vss vss}
+set na_ {1 3 1 sa ma vss}
+set nb_ {1 3 1 sb ma vss}
+set dl {1 3 1 vss vss vss}
 set y [row $y nfet_01v8_lvt [list \
-    [list $dc $ca $cb $cb $ca $dc] \
-    [list $dl $na_ $nb_ $nb_ $na_ $dl] \
-    {{2 16 8 d vsn ns} {0.5 10 8 bp vcg d}} \
+    [list $dc $ca $cb $dc] \
+    [list $dl $na_ $nb_ $dl] \
+    {{2 16 8 d vsn ns} {0.5 20 4 bp vcg d}} \
     [concat [list $dn] [lrepeat 6 $ot] {{2 2 1 ibo ibo vss}} [lrepeat 6 $ot] [list $dn]] \
     {{5 1 1 vcn vcn vss} {3 1 1 vcg vcg ng} {2 4 1 vsnd vsnd nsd}}] \
     {vss ma gf sa sb d ns bp to ibo vcn vcg ng vsnd nsd} {ma vcn vsn vcg ibo vsnd vss}]
