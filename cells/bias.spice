@@ -50,9 +50,9 @@ XTGN3 gate3 trim3 vbp vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 ad=0.29 as=0.29 
 XTGP3 gate3 trim3_n vbp vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XOFF3 gate3 trim3 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* ib1, 29 + 4 x code quarter-microamp steps
-XPIB1F ib1_fixed vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=116 m=116 $ 29 steps keep the code 0 to 1 step under 4 %
-XPIB1FC ib1 vcp ib1_fixed vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=116 m=116
+* ib1, 33 + 4 x code quarter-microamp steps
+XPIB1F ib1_fixed vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=132 m=132 $ 33 steps keep the code 0 to 1 step under 4 % with stage1 drawn
+XPIB1FC ib1 vcp ib1_fixed vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=132 m=132
 XPIB1B0 ib1_bit0 gate0 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=16 m=16 $ bit 0
 XPIB1B0C ib1 vcp ib1_bit0 vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=16 m=16
 XPIB1B1 ib1_bit1 gate1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=32 m=32 $ bit 1
@@ -63,8 +63,8 @@ XPIB1B3 ib1_bit3 gate3 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=8 ad=0.29 as=0.
 XPIB1B3C ib1 vcp ib1_bit3 vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=128 m=128
 
 * ib2, about an eighth of ib1, for the ibp output alone
-XPIB2F ib2_fixed vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=15 m=15 $ half of 29 rounded up
-XPIB2FC ib2 vcp ib2_fixed vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=15 m=15
+XPIB2F ib2_fixed vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=17 m=17 $ half of 33 rounded up
+XPIB2FC ib2 vcp ib2_fixed vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=17 m=17
 XPIB2B0 ib2_bit0 gate0 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=2 m=2 $ bit 0, eighth
 XPIB2B0C ib2 vcp ib2_bit0 vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=2 m=2
 XPIB2B1 ib2_bit1 gate1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=4 m=4 $ bit 1, eighth

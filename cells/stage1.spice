@@ -5,7 +5,7 @@
 Xcore bp y1 x xs vr bp lp vcm ibx ibo vdd vss dvccta
 
 * C1
-XC1_1 bp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.82 pF unit at the largest drawn size, 22 make C1
+XC1_1 bp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.82 pF unit at the largest drawn size, 21 make C1 with the 2 pF that the drawn array adds to bp
 XC1_2 bp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XC1_3 bp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XC1_4 bp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -26,7 +26,6 @@ XC1_18 bp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XC1_19 bp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XC1_20 bp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XC1_21 bp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XC1_22 bp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * R1
 XR1_1 x r1n1 vss sky130_fd_pr__res_high_po_2p85 l=7.512 $ 1 kOhm unit, 6 make R1

@@ -287,17 +287,20 @@ foreach net {vbpd vbp vsnd vsn vbqd vbq sq pa pb zs vpd ng nsd ns ibo to po lp v
 }
 set block_x [expr {$spine_x + 3.0}]
 
-# capacitors: C1 with its dummy ring, the reference filters and the lead
+# capacitors: C1 as 7 by 3 units inside a ring of dummies, then the reference filters and the lead
 set y 0.0
-set ring [lrepeat 13 {30 - vss}]
-set c1_row [concat {{30 - vss}} [lrepeat 11 {30 bp vss}] {{30 - vss}}]
+set ring [lrepeat 9 {30 - vss}]
+set c1_row [concat {{30 - vss}} [lrepeat 7 {30 bp vss}] {{30 - vss}}]
 set y [capacitors $y $ring]
-set y [capacitors $y $c1_row]
-set y [capacitors $y $c1_row]
+for {set i 0} {$i < 3} {incr i} { set y [capacitors $y $c1_row] }
 set y [capacitors $y $ring]
-set y [capacitors $y [lrepeat 11 {30 vbp vdd}]]
-set y [capacitors $y [lrepeat 11 {30 vsn vss}]]
-set y [capacitors $y [concat [lrepeat 6 {30 vbq vdd}] {{21 xp vr}}]]
+set cfp {30 vbp vdd}
+set cfs {30 vsn vss}
+set cfq {30 vbq vdd}
+set y [capacitors $y [lrepeat 9 $cfp]]
+set y [capacitors $y [concat [lrepeat 2 $cfp] [lrepeat 7 $cfs]]]
+set y [capacitors $y [concat [lrepeat 4 $cfs] [lrepeat 5 $cfq]]]
+set y [capacitors $y [list $cfq {21 xp vr}]]
 
 # reference and degeneration resistors, one segment each where the contacts would add to a short one
 set y [resistors $y {
