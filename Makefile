@@ -6,7 +6,7 @@ SIGNOFF := PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff
 CORNERS := tt ss_cold ff_hot
 CROSSING_BENCHES := ac osc thd xloop vrloop
 
-.PHONY: all deps filter test corners crossings mismatch osc-codes
+.PHONY: all deps layout filter test corners crossings mismatch osc-codes
 
 all: filter
 
@@ -18,21 +18,32 @@ $(VENV)/.installed: requirements.txt
 
 deps: $(VENV)/.installed
 
+# draw stage1 in batch Magic; the script deletes its old GDS first, so a failed run leaves none
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+build/layout/stage1.gds: layout/stage1.tcl
+	mkdir -p build/layout
+	$(MAGIC) layout/stage1.tcl > build/layout/stage1.log 2>&1 < /dev/null
+	@if grep -q "^Error" build/layout/stage1.log || [ ! -s $@ ]; then \
+	    echo "stage1 layout failed, see build/layout/stage1.log"; rm -f $@; exit 1; fi
+
+layout: build/layout/stage1.gds
+
 # run the filter at typical and print its response
-filter: deps
+filter: deps layout
 	$(SIGNOFF) sim $(CONFIG) ac --corner tt --samples 0
 
-# run the measurement tests and the whole sign-off
-test: deps
+# run the measurement tests and the whole sign-off, the drawn stage1 first
+test: deps layout
 	$(PYTHON) -m pytest -q tests
+	$(SIGNOFF) run signoff/stage1.toml
 	$(SIGNOFF) run $(CONFIG)
 
 # run every bench at every corner, outside CI
-corners: deps
+corners: deps layout
 	$(SIGNOFF) sim $(CONFIG) ac trim noise thd osc power xloop vrloop --samples 0 --out build/corners
 
 # run the oscillator at codes 0, 8 and 15 at each corner, outside CI
-osc-codes: deps
+osc-codes: deps layout
 	status=0; \
 	for corner in $(CORNERS); do \
 	    for code in 0 8 15; do \
@@ -46,7 +57,7 @@ osc-codes: deps
 # Every crossing runs even when an earlier one misses a row, and the target fails at the end.
 CROSSINGS := ff_hot:vdd=1.62:ff_hot-vdd1.62 ss_cold:vdd=1.98:ss_cold-vdd1.98 \
 	ss_cold:temp=85:ss_cold-85C ff_hot:temp=-40:ff_hot-m40C
-crossings: deps
+crossings: deps layout
 	status=0; \
 	for crossing in $(CROSSINGS); do \
 	    corner=$${crossing%%:*}; rest=$${crossing#*:}; \
@@ -57,5 +68,5 @@ crossings: deps
 	exit $$status
 
 # run ac and vrloop on the eight fixed mismatch seeds at typical, outside CI
-mismatch: deps
+mismatch: deps layout
 	$(SIGNOFF) sim $(CONFIG) ac vrloop --corner tt --samples 8 --out build/mismatch
