@@ -6,7 +6,7 @@ SIGNOFF := PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff
 CORNERS := tt ss_cold ff_hot
 CROSSING_BENCHES := ac osc thd xloop vrloop
 
-.PHONY: all deps layout filter test corners crossings mismatch osc-codes
+.PHONY: all deps layout layout-plot filter test corners crossings mismatch osc-codes
 
 all: filter
 
@@ -27,6 +27,11 @@ build/layout/stage1.gds: layout/stage1.tcl
 	    echo "stage1 layout failed, see build/layout/stage1.log"; rm -f $@; exit 1; fi
 
 layout: build/layout/stage1.gds
+
+# plot the drawn stage1 for the documents, with KLayout's Python module
+KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
+layout-plot: layout
+	$(KLAYOUT_PYTHON) layout/plot.py build/layout/stage1.gds doc/stage1_layout.png
 
 # run the filter at typical and print its response
 filter: deps layout

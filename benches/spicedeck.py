@@ -65,7 +65,8 @@ def _subcircuits(text):
         words = line.split()
         keyword = words[0].lower()
         if keyword == ".subckt":
-            current = bodies.setdefault(words[1].lower(), [])
+            # ngspice keeps the first definition of a subcircuit and ignores the rest
+            current = None if words[1].lower() in bodies else bodies.setdefault(words[1].lower(), [])
         elif keyword == ".ends":
             current = None
         elif current is not None and keyword.startswith("x"):
@@ -102,7 +103,7 @@ def _definitions(text):
     for line in _statements(text):
         words = [word.lower() for word in line.split()]
         if words[0] == ".subckt":
-            current = definitions.setdefault(words[1], (words[2:], []))[1]
+            current = None if words[1] in definitions else definitions.setdefault(words[1], (words[2:], []))[1]
         elif words[0] == ".ends":
             current = None
         elif current is not None and words[0].startswith("x"):
