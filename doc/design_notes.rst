@@ -1,7 +1,7 @@
 Design notes
 ============
 
-These notes record where the transistor design departs from the plan's values, how the filter was closed at its corners, crossings and mismatch samples, the three noise attempts, and each failure met on the way, with its cause and fix. Every figure is from the schematic with estimated wire loads, run on 2026-12-25 with ``signoff sim signoff/mimbiq.toml BENCH --corner CORNER --samples 0`` unless a make target is named. No figure here comes from an extracted layout or from the model.
+These notes record where the transistor design departs from the plan's values, how the filter was closed at its corners, crossings and mismatch samples, the three noise attempts, the drawn stage1, and each failure met on the way, with its cause and fix. The sections up to Noise attempts give the schematic with estimated wire loads before stage1 was drawn, run on 2026-12-25 with ``signoff sim signoff/mimbiq.toml BENCH --corner CORNER --samples 0`` unless a make target is named. Drawing stage1 changed some devices and values afterwards (see Drawn stage1), so those sections are the record of that stage and not the final figures. Drawn stage1 gives the final figures, with stage1 extracted and each one's run named. No figure here comes from the model.
 
 Departures from the plan
 ------------------------
@@ -18,6 +18,10 @@ Departures from the plan
      - 5.97 kOhm
      - 6 x 1 kOhm units
      - Unit segments match R2 and R1T and can be drawn with dummies. Q at typical is 3.10.
+   * - C1
+     - 40 pF
+     - 21 units of 1.82 pF (38.2 pF)
+     - The drawn array and its wiring add 1.96 pF to bp, so 21 units give about 40 pF once drawn (see Drawn stage1).
    * - C2
      - 40 pF, equal to C1
      - 27 units of 1.82 pF (49.1 pF)
@@ -411,6 +415,75 @@ Noise attempt 3
 
 The best figure is 69.19 uV at tt, 54.09 uV at ss_cold and 86.39 uV at ff_hot against 50 uV. At ff_hot R1, R2, OTA1 and the Z copies with their sink resistors still come to 26.2 times R1's power, which alone is 59 uV. The next levers are C1 raised with R1T scaled to match, and vr raised into the X2 window so that rho can rise.
 
+Drawn stage1
+------------
+
+stage1 is drawn by ``layout/stage1.tcl``, one Magic script that places the kit's generated devices (``magic::gencell``) and wires them, and ``make layout`` runs it in batch Magic into ``build/layout/stage1.gds``. The cell is 350 by 734 um (0.257 mm2). It is clean in the kit's KLayout deck and in Magic's full rules, matches its schematic in LVS (108 devices after merging, 11 ports), and its capacitance-only extraction adds 7.99 pF of wiring (``signoff run signoff/stage1.toml``, 2026-12-25). ``doc/stage1_layout.png`` is the plot that ``make layout-plot`` draws from it.
+
+.. image:: stage1_layout.png
+
+The capacitors fill the lower half. C1 is 21 cap_mim_m3_1 units of 30 by 30 um in a 7 by 3 array, inside a ring of 24 dummy units whose plates are tied to vss, and the reference filter capacitors, the lead capacitor XCP and (between the follower and the output mirror) the compensation capacitor XCC lie in their own rows. Each row of units is joined by metal4 bars, the top plates above the row and the bottom plates below it. Above the capacitors are the resistors and seven rows of transistors, each row in one well with a tap strip below and above every group of devices. Sources and drains drop to metal2 tracks below their row and gates rise to tracks above it, and every track ends on a metal3 spine of its net in a channel along the left edge. vdd and vss have the outer spines, and bp, x and the follower gate the spines next to the devices, away from vdd. Every port is labelled on its spine. vss is the one substrate net, and the resistor bodies sit on it.
+
+The matching follows the plan. The Y and X pairs are four devices in two units each, placed M1 M2 M3 M4 M4 M3 M2 M1 between dummies, so that each device's centroid is the row's centre. The tails and the references of the ibx mirror are interleaved (T1 T2 repeated, with the reference units in the middle), the folding sources PA and PB are placed A B B A seven times, the OTA load and the Z source units are interleaved in the same way, and the OTA pair is O1 O2 O2 O1. Each row ends in a dummy. R1 is six res_high_po_2p85 units of l = 7.512 um with a dummy at each end, and the follower XMF has its own n-well, tapped to x. The output mirror (XMNA, XMNB2) and its cascodes (XMNCA, XMNCB) are single units side by side between dummies, because split into units of half the width they lost 7 mV of saturation margin to the narrow-width shift of the kit's model.
+
+The schematic carries the drawn units (W and m of each device as drawn) and no estimated wire loads, so that LVS and the simulations compare the same devices. stage2 keeps its estimates, with the follower well's 20 fF now in ``stage2.spice``.
+
+Schematic against extracted
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Both columns are the final cells. The extracted figures come from ``signoff run signoff/mimbiq.toml`` on 2026-12-25, with the extracted stage1 inside the whole filter and every other block as its schematic. The schematic figures come from ``signoff sim signoff/mimbiq.toml ac trim noise xloop --schematic`` the same day. The centre and Q are at the mid code, the noise at the best code of each run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt schematic
+     - tt extracted
+     - ff_hot schematic
+     - ff_hot extracted
+   * - Centre at code 8 (MHz)
+     - 2.069
+     - 2.015
+     - 2.374
+     - 2.305
+   * - Q at code 8
+     - 3.12
+     - 3.17
+     - 2.96
+     - 3.02
+   * - Phase of bp at its peak (deg)
+     - -0.57
+     - -0.13
+     - -1.52
+     - -1.11
+   * - Best trim code, its error (%)
+     - 6, 0.09
+     - 8, 0.75
+     - 0, 1.48
+     - 1, 1.06
+   * - X1 loop margin in the filter (deg)
+     - 57.9
+     - 49.5
+     - 56.8
+     - 48.1
+   * - Output noise (uV)
+     - 72.49
+     - 70.82
+     - 90.17
+     - 88.15
+   * - Noise terms: DDA2, OTA1, Z2, Z1, DDA1
+     - 14.58, 9.03, 8.68, 6.23, 6.34
+     - 14.57, 9.58, 8.67, 6.23, 6.46
+     - 19.13, 9.09, 7.75, 5.62, 8.20
+     - 19.10, 9.65, 7.74, 5.62, 8.34
+   * - Noise terms: R2, R1, the rest
+     - 2.02, 1.00, 2.31
+     - 2.01, 1.00, 2.25
+     - 2.02, 1.00, 2.34
+     - 2.02, 1.00, 2.28
+
+The drawing lowers the centre by 2.6 % at tt and 2.9 % at ff_hot. Most of it is bp's 1.96 pF of wiring and array parasitics, 4.9 % of C1, and the schematic's C1 of 21 units is sized for it, which is why the schematic alone runs high and has no spare code below its best at ff_hot. The trim code moves up by one or two codes, and ss_cold keeps one spare code above its code 14 (``trim``). The X1 loop loses about 8 degrees to the drawn folding nodes (na and nb carry 103 fF each) and the mirror node, and keeps 48.1 degrees at ff_hot in the filter and 47.6 to 51.9 degrees alone with its own loads (``signoff run signoff/stage1.toml``). The noise terms barely move, since the drawing adds no resistance (capacitance-only extraction) and the total follows the trim code.
+
 Failures and fixes
 ------------------
 
@@ -488,3 +561,24 @@ Amplitude latch at low supply
 
 Fold cascode margin at low supply
    Noise attempt 1 degenerated the folding sources and lowered the fold cascode level (vcp) by the whole source drop, 0.1 V in DVCCTA2. The folding sources kept more than 200 mV of margin, but DVCCTA2's fold cascode XMCB, whose drain sits at the follower's gate, fell to 38 mV at ff_hot and 1.62 V. vcp is now lowered by half the drop (XRVP at half of XRQ). XMCB keeps 79 mV there, and the folding sources keep 148 mV or more at ss_cold.
+
+Contacts of series resistor segments
+   The first drawing split every long resistor into two to six segments to keep the rows short. Each segment has two contact heads (about 195 Ohm each for res_high_po_1p41 in the generator's figures), so the 974 Ohm folding-source resistors in two segments drew near 1.36 kOhm, and the cascode current, the small difference of the folding source and the tails, fell with the mirror ratio. The X1 loop margin of the extracted stage1 fell to 26 degrees, against 49 on the schematic. Short resistors are now one segment, and only the 200 kOhm filter resistors and the 51 kOhm pair XRG and XRD stay in series segments, where the contacts add under 1 %.
+
+Loop bench loading vcmf
+   The first stage1 loop bench returned lp to vcmf through 10 kOhm. OTA1's output current then flowed into vcmf's 9 MOhm filter, and vcmf sat at 1.49 V or 0.86 V depending on how the operating point converged, against 1.28 V. The bench now drives y1 and loads lp from the buffered vcm pin, and vcmf feeds only the stage's vcm input, as in the filter.
+
+X loop with the drawn folding nodes
+   With the wiring of the drawing the X1 loop crossed over at 35 MHz with 39 degrees, against 43 MHz and 49 degrees on the schematic. Removing the wiring capacitance of na and nb alone from the extracted netlist gave back 9 degrees, and most of the rest was the mirror node. Shorter tracks (each stops at its last via), the cascodes beside the folding sources and rows ordered by the loop nets brought it to 39 degrees. XCC was then raised from 14.5 to 20 um (about 0.8 pF), which puts the crossover near 27 MHz, below the folding-node pole, with 48.1 degrees or more in the filter. The lag of X1 grew from 1.7 to 2.8 ns, and XCP was raised from 16 to 21 um to keep bp's phase at its peak within -1.11 to +0.73 degrees. The X1 loop sweep now starts at 15 MHz, since the crossover lies below the former 30 MHz start.
+
+Saturation margin with drawn units
+   Writing the schematic with the drawn units moved two devices. The output mirror and its cascodes split into half-width units lost 7 mV (45.1 mV at ff_hot and -40 C). With the follower drawn as eight 10 um fingers, and again as four 20 um fingers, DVCCTA2's output cascode, whose drain is the follower's gate, kept only 43 mV at ss_cold. The mirror and cascodes are single units again, and the follower is five 20 um fingers (W = 100), whose lower overdrive lifts its gate. The smallest quiescent margin is 66.3, 59.3 and 50.25 mV at tt, ss_cold and ff_hot with stage1 extracted.
+
+Trim step with stage1 drawn
+   With stage1 extracted and IB1 = (29 + 4 code) units the code 0 to 1 step was 4.13 % at tt and 4.27 % at ss_cold, and the mid-code centre fell 3.1 % at tt, which left ss_cold without a spare code above. The fixed part is now 33 units (and ib2's 17), and C1 is 21 units. The largest step is 3.55, 3.68 and 3.45 % at tt, ss_cold and ff_hot, with codes 8, 14 and 1 chosen and a spare code at each end (``trim``).
+
+Capacitor placement from the abutment box
+   The first script stepped the capacitor units by the generator's abutment box, which for cap_mim_m3_1 is smaller than the drawn plates. The bottom plates of neighbouring units overlapped, so every row shared one floating bottom plate and LVS found 11 capacitor groups where the schematic has 6. Units are now stepped by their drawn bounding box.
+
+Failed layout runs
+   Magic reports an error in the script and exits normally, and a failed run once left the previous GDS in place, which the checks then read. The script now deletes its GDS first, and ``make layout`` fails when the log holds an error or no GDS comes out.

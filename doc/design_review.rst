@@ -162,3 +162,43 @@ The plan was reviewed a second time against the netlists and waveforms of the fi
      - risks test_correlation
      - See the design notes (envelope settling).
      - ``envelope_settled`` at every corner, ``make osc-codes``
+
+Review of the drawn stage1
+--------------------------
+
+The extracted stage1 was run inside the whole filter at every corner and held against the schematic of the same cells. These cases failed on the first drawing and changed the cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 12 24 18
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The X1 loop of the extracted stage1 kept 39 degrees at 35 MHz, against 49 degrees on the schematic, because the drawn folding nodes na and nb carry about 100 fF each.
+     - blocks x_loop_stability
+     - Shorter tracks and rows ordered by the loop nets, XCC raised to 20 um (about 0.8 pF) and XCP to 21 um for the added lag.
+     - ``x_loop_stability`` in both configurations, ``bp_phase_at_peak`` at every corner
+   * - L2
+     - Resistors drawn in two to six series segments gained two contact heads a segment, and the folding-source resistors drew about 40 % high.
+     - blocks x_loop_stability
+     - Short resistors drawn as one segment.
+     - LVS sizes, ``x_loop_stability``
+   * - L3
+     - The drawn C1 array and its wiring added 1.96 pF to bp, lowered the mid-code centre 3.1 % at tt, left ss_cold with no spare code above and raised the code 0 to 1 step to 4.13 %.
+     - blocks the trim law
+     - C1 of 21 units and a fixed part of 33 units in IB1.
+     - ``trim_centre``, ``trim_step``, ``trim_spare_below`` and ``trim_spare_above`` with stage1 extracted
+   * - L4
+     - Devices split into narrower drawn units moved in the kit's model. The output mirror kept 45.1 mV at ff_hot and -40 C, and DVCCTA2's output cascode 43 mV at ss_cold.
+     - blocks saturation_margin
+     - Output mirror and cascodes as single units, follower as five 20 um fingers.
+     - ``saturation_margin`` and its crossing rows
+   * - L5
+     - A finger of the tail XMT1 tied to the dummy net, a slip the row lists allow, would still simulate as a slightly weaker pair.
+     - would pass unseen in simulation
+     - None needed in the cell. The slip is planted on a copy of the layout script.
+     - ``tests/faults/tail_finger_tied_off.patch``, caught by LVS in ``signoff run signoff/stage1.toml``

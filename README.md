@@ -34,67 +34,76 @@ DVCCTA1 is a lossy integrator: its X terminal drives R1 and its Z current charge
 |---|---|
 | Centre frequency | 2.00 MHz after trim |
 | Q | 3 (set by R1) |
-| C1, C2 | 40 pF and 49.1 pF, 22 and 27 units of cap_mim_m3_1 |
+| C1, C2 | 38.2 pF (40 pF with its drawn array) and 49.1 pF, 21 and 27 units of cap_mim_m3_1 |
 | R1, R2 | 6 kOhm and 3 kOhm, units of res_high_po |
 | Supply | 1.62 to 1.98 V, -40 to 85 C |
 
 ## Results
 
-Every figure below is from the schematic (transistors with junction areas and estimated wire loads). The per-corner figures come from `make corners` and `make osc-codes` on 2026-12-25, and `signoff run signoff/mimbiq.toml` (the CI command) judged the same runs that day with the same values. No layout is extracted yet and no model exists yet. The trim-dependent rows are taken at the best code of each corner (tt 7, ss_cold 11, ff_hot 2), the others at the mid code 8.
+stage1 (DVCCTA1 with C1, R1 and the lead network) is drawn in Magic, clean in DRC and LVS, and every figure below comes from the whole filter with the extracted stage1 inside and every other block as its schematic (transistors with junction areas and estimated wire loads). They are the values that `signoff run signoff/mimbiq.toml` judged on 2026-12-25, the CI command. No model exists yet. The trim-dependent rows are taken at the best code of each corner (tt 8, ss_cold 14, ff_hot 1), the others at the mid code 8.
 
-| Row | Limit | tt (schematic) | ss_cold (schematic) | ff_hot (schematic) |
+| Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Q (function_tt) | 2.7 to 3.3, at tt alone | 3.10 | 3.39 | 2.88 |
-| Band-pass gain at centre | -1 to 1 dB | -0.15 | -0.62 | +0.30 |
-| Phase of bp at its peak | -2 to 2 deg | -0.52 | -0.07 | -1.05 |
-| bp at 100 kHz | at most -33.6 dB | -34.87 | -35.40 | -34.82 |
-| Smallest quiescent saturation margin | at least 50 mV | 63.8 | 54.5 | 50.25 |
-| Centre error at the best code | at most 3 % | 0.35 | 0.33 | 0.76 |
-| Centre error at the mid code | reported | +2.08 | -4.48 | +15.06 |
-| Largest trim step | at most 4 % | 3.91 | 3.89 | 3.90 |
-| Spare codes below, above the best code | at least 1 each | 7, 8 | 11, 4 | 2, 13 |
-| Test-mode error | at most 4 % | 0.91 | 0.83 | 1.26 |
-| Test-mode error, 8 mismatch samples | at most 4 % | 0.75 to 1.47 | | |
-| Start-up to the first full-swing cycle | at most 15 us | 1.05 | 1.58 | 0.14 |
-| Quadrature | 84 to 96 deg | 89.4 | 88.9 | 90.0 |
-| Test-mode amplitude at bp | | 72 mV | 68 mV | 81 mV |
-| Envelope ripple | at most 10 % | 0.04 | 0.06 | 0.05 |
-| Envelope from its final value at the count | at most 1 % | 0.06 | 0.05 | 0.07 |
-| Output noise, 10 kHz to 20 MHz | at most 50 uV | **69.2** | **54.1** | **86.4** |
-| THD at 200 mVpp | at most 1 % | 0.26 | 0.48 | 0.34 |
-| Supply current, filter mode, settled | at most 1.0 mA (0.97 mA design target) | 0.951 | | |
-| X-loop phase margin | at least 45 deg | 50.4 | 53.8 | 47.6 |
-| vr-loop phase margin | at least 45 deg | 63.5 | 50.2 | 68.0 |
-| vr buffer capability over the DC return | at least 2 | 583 | 4163 | 396 |
+| Q (function_tt) | 2.7 to 3.3, at tt alone | 3.17 | 3.38 | 3.02 |
+| Band-pass gain at centre | -1 to 1 dB | +0.29 | -0.16 | +0.75 |
+| Phase of bp at its peak | -2 to 2 deg | -0.13 | +0.73 | -1.11 |
+| bp at 100 kHz | at most -33.6 dB | -34.73 | -35.01 | -34.84 |
+| Smallest quiescent saturation margin | at least 50 mV | 66.3 | 59.3 | 50.25 |
+| Centre error at the best code | at most 3 % | 0.75 | 0.28 | 1.06 |
+| Centre error at the mid code | reported | +0.75 | -7.80 | +15.24 |
+| Largest trim step | at most 4 % | 3.55 | 3.68 | 3.45 |
+| Spare codes below, above the best code | at least 1 each | 8, 7 | 14, 1 | 1, 14 |
+| Test-mode error | at most 4 % | 0.71 | 0.74 | 0.87 |
+| Test-mode error, 8 mismatch samples | at most 4 % | 0.29 to 1.39 | | |
+| Start-up to the first full-swing cycle | at most 15 us | 1.06 | 1.09 | 0.14 |
+| Quadrature | 84 to 96 deg | 89.6 | 89.1 | 90.1 |
+| Test-mode amplitude at bp | | 74 mV | 70 mV | 84 mV |
+| Envelope ripple | at most 10 % | 0.04 | 0.19 | 0.11 |
+| Envelope from its final value at the count | at most 1 % | 0.03 | 0.09 | 0.01 |
+| Output noise, 10 kHz to 20 MHz | at most 50 uV | **70.8** | **55.5** | **88.1** |
+| THD at 200 mVpp | at most 1 % | 0.32 | 0.59 | 0.37 |
+| Supply current, filter mode, settled | at most 1.0 mA (0.97 mA design target) | 0.956 | | |
+| X-loop phase margin, both DVCCTAs | at least 45 deg | 49.5 | 53.8 | 48.1 |
+| X-loop phase margin, extracted stage1 alone | at least 45 deg | 51.7 | 47.6 | 51.9 |
+| vr-loop phase margin | at least 45 deg | 61.1 | 48.0 | 65.8 |
+| vr buffer capability over the DC return | at least 2 | 331 | 339 | 378 |
 
-Figures in bold miss their limit and stand in `signoff/pending`, with three recorded noise attempts in `doc/design_notes.rst`. Q is held to 2.7 to 3.3 at tt alone. It runs from 2.88 to 3.39 over the corners and from 2.64 to 3.57 at the crossings outside the corner table.
+Figures in bold miss their limit and stand in `signoff/pending`, with three recorded noise attempts in `doc/design_notes.rst`. Q is held to 2.7 to 3.3 at tt alone, and it runs from 3.02 to 3.38 over the corners. The stage1-alone margins come from `signoff run signoff/stage1.toml`, which ends in SIGNOFF PASS. The design notes hold the schematic against the extracted stage1 at tt and ff_hot.
 
-At those crossings (`make crossings`) the trim misses with high MIM and resistor values at 85 C, 15.7 % at code 15 (1.685 MHz), and with low values at -40 C, 14.3 % at code 0 (2.285 MHz). bp at 100 kHz reads -32.66 dB with high passives at 85 C, where the mid-code centre is 1.559 MHz. Every other crossing row holds. The design notes list each crossing's figures.
+At the crossings outside the corner table, which the configuration runs as rows of their own, the trim misses with high MIM and resistor values at 85 C, 16.6 % at code 15 (1.669 MHz), and with low values at -40 C, 12.6 % at code 0 (2.253 MHz). bp at 100 kHz reads -32.58 dB with high passives at 85 C, where the mid-code centre is 1.547 MHz. Every other crossing row holds.
 
-Output noise terms at tt, from `.noise` at the best code (`make corners`), relative to R1's own noise power:
+Output noise terms at tt, from `.noise` at the best code, relative to R1's own noise power:
 
 | Source | Term |
 |---|---|
-| DDA of DVCCTA2 | 14.58 |
-| OTA1 | 9.63 |
-| Z copy of DVCCTA2, with its sink resistor | 8.75 |
-| Z copy of DVCCTA1, with its sink resistor | 6.28 |
-| DDA of DVCCTA1 | 6.17 |
-| R2 | 2.02 |
+| DDA of DVCCTA2 | 14.57 |
+| OTA1 | 9.58 |
+| Z copy of DVCCTA2, with its sink resistor | 8.67 |
+| DDA of DVCCTA1 | 6.46 |
+| Z copy of DVCCTA1, with its sink resistor | 6.23 |
+| R2 | 2.01 |
 | R1 | 1.00 |
-| DVCCTA bias, modes, references and the rest | 2.05 |
-| Total | 50.49 |
+| DVCCTA bias, modes, references and the rest | 2.25 |
+| Total | 50.77 |
 
-X2 headroom at ss_cold, with 200 mVpp at bp at the best code (`thd` bench): X2 swings from 0.965 V to 1.316 V, the follower gate falls to 0.177 V at the low peak, and DVCCTA2's output cascode leaves saturation there by 138 mV. THD is 0.48 %.
+X2 headroom at ss_cold, with 200 mVpp at bp at the best code (`thd` bench): X2 swings from 0.955 V to 1.309 V, the follower gate falls to 0.183 V at the low peak, and DVCCTA2's output cascode leaves saturation there by 133 mV. THD is 0.59 %.
+
+## Layout
+
+![stage1 layout](doc/stage1_layout.png)
+
+`layout/stage1.tcl` draws stage1 from the kit's device generators in batch Magic (`make layout`, into `build/layout/stage1.gds`), and `make layout-plot` draws the plot above from that GDS. The cell is 350 by 734 um. C1 is 21 units of 30 by 30 um inside a ring of dummies, R1 is six unit resistors with a dummy at each end, the DDA pairs are common-centroid and the mirrors and current sources are interleaved, each row ending in dummies. The follower sits in its own n-well, tied to x. The design notes describe the floorplan and list what the drawing changed.
 
 ## Set-up
 
-You need `signoff`, the project's sign-off command, with ngspice 45, the sky130A PDK under `PDK_ROOT`, Python 3 with its `venv` module, and make. The Makefile installs the Python packages into a virtual environment under `build/venv`, because the system Python of Debian and Ubuntu refuses pip installs. Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off. Until every row is met, the run ends in SIGNOFF OPEN and `signoff/pending` lists what is missed or not built.
+You need `signoff`, the project's sign-off command, with ngspice 45, Magic, Netgen and KLayout, the sky130A PDK under `PDK_ROOT`, Python 3 with its `venv` module, and make. The Makefile installs the Python packages into a virtual environment under `build/venv`, because the system Python of Debian and Ubuntu refuses pip installs. Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off. Until every row is met, the run ends in SIGNOFF OPEN and `signoff/pending` lists what is missed or not built.
 
 | Command | What it does |
 |---|---|
-| `make` | Creates the virtual environment and runs the filter at typical, printing its centre, Q, gain, phase at the peak, rejection at 100 kHz and smallest saturation margin. |
-| `make test` | Creates the virtual environment, runs the measurement tests and `signoff run signoff/mimbiq.toml`. `.ci/run` calls it, after it installs make, python3 and python3-venv where they are missing. |
+| `make` | Creates the virtual environment, draws stage1 and runs the filter at typical with it extracted, printing its centre, Q, gain, phase at the peak, rejection at 100 kHz and smallest saturation margin. |
+| `make test` | Creates the virtual environment, draws stage1, runs the measurement tests, `signoff run signoff/stage1.toml` and `signoff run signoff/mimbiq.toml`. `.ci/run` calls it, after it installs make, python3 and python3-venv where they are missing. |
+| `make layout` | Draws stage1 into `build/layout/stage1.gds`. |
+| `make layout-plot` | Plots the drawn stage1 into `doc/stage1_layout.png`. |
 | `make corners` | Runs every bench at every corner without judging, into `build/corners`. |
 | `make crossings` | Runs ac, osc, thd, xloop and vrloop at the four crossings outside the corner table, into `build/crossings`. |
 | `make mismatch` | Runs ac and vrloop on the eight fixed mismatch seeds at typical, into `build/mismatch`. |
@@ -113,7 +122,7 @@ The whole `.ci/run` took 9 minutes 45 seconds on 8 cores, on a clean clone with 
 | ibp | output | Band-pass current, terminated in 2 kOhm at 0.71 VDD |
 | vcm | output | Common-mode level (0.71 VDD) for the stage ahead, from its own buffer, for DC loads only |
 | test_en | input | 1 selects the oscillator |
-| trim3 to trim0 | input | Centre-frequency trim, binary, IB1 = (29 + 4 code) units |
+| trim3 to trim0 | input | Centre-frequency trim, binary, IB1 = (33 + 4 code) units |
 | osc_out | output | Comparator output, full swing, test mode only |
 
 ## Operation
@@ -131,8 +140,9 @@ When `test_en` rises, Y1 of DVCCTA1 goes to vcm, Y1 of DVCCTA2 goes to bp and R1
 | Path | Contents |
 |---|---|
 | `cells/` | One subcircuit a block: `dvccta`, `stage1`, `stage2`, `bias`, `vref`, `modes`, `comparator`, and the top level `mimbiq` |
+| `layout/` | The stage1 layout script and its plot script |
 | `benches/` | ngspice decks and command benches, with their fixture |
 | `mimbiq_meas/` | Measurement code (frequency, phase, THD, start-up, envelope) |
 | `tests/` | Tests of the measurement code, with their cases |
-| `signoff/` | Sign-off configuration, locked limits and the pending list |
-| `doc/` | Design review and design notes |
+| `signoff/` | Sign-off configurations (the whole filter, and the drawn stage1), locked limits and the pending list |
+| `doc/` | Design review, design notes and the layout plot |
