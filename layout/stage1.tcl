@@ -1,8 +1,4 @@
 # stage1 layout
-# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/stage1.tcl
-# The devices come from the kit's generators. Each row of devices is wired on two sets of
-# metal2 tracks, source and drain below it and gates above it, and every track runs left
-# to a metal3 spine of its net. The capacitor units are joined on metal4 bars between their rows.
 
 drc off
 units microns
@@ -16,26 +12,16 @@ proc rect {layer x1 y1 x2 y2} {
     box [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
     paint $layer
 }
-proc via1 {x y} {
-    rect m1 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect via1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+proc via {cut lower upper x y pad half} {
+    foreach layer [list $lower $upper] {
+        rect $layer [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
+    }
+    rect $cut [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
-proc via2 {x y} {
-    rect m2 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    rect via2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-}
-proc via3 {x y} {
-    rect m3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    rect m4 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    rect via3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-}
-proc mcon {x y} {
-    rect li [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
-    rect m1 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
-    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-}
+proc via1 {x y} { via via1 m1 m2 $x $y 0.2 0.15 }
+proc via2 {x y} { via via2 m2 m3 $x $y 0.25 0.2 }
+proc via3 {x y} { via via3 m3 m4 $x $y 0.3 0.2 }
+proc mcon {x y} { via mcon li m1 $x $y 0.17 0.085 }
 
 # keep the farthest x that a track must reach
 proc extend {var key x} {
@@ -58,10 +44,9 @@ proc device {kind x y args} {
 }
 
 # spines and tracks
-# Every net gets one metal3 spine. Its tracks and bars note their ends here, and their
-# vias go in after the spines, since painting metal3 over a via takes the via out.
+# Every net gets one metal3 spine, drawn at the end from the lowest to the highest of
+# the tracks and bars that land on it.
 set spines {}
-set landings {}
 set spine_x 0.0
 proc spine {net {width 0.5}} {
     global spines spine_x spine_w reach
@@ -72,18 +57,18 @@ proc spine {net {width 0.5}} {
     set spine_x [expr {$spine_x + $width / 2.0}]
 }
 proc track {net y x2} {
-    global spines reach landings
+    global spines reach
     set x [dict get $spines $net]
     rect m2 [expr {$x - 0.25}] [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
+    via2 $x $y
     lappend reach($net) $y
-    lappend landings [list via2 $x $y]
 }
 proc bar {net y x2} {
-    global spines reach landings
+    global spines reach
     set x [dict get $spines $net]
     rect m4 [expr {$x - 0.3}] [expr {$y - 0.4}] $x2 [expr {$y + 0.4}]
+    via3 $x $y
     lappend reach($net) $y
-    lappend landings [list via3 $x $y]
 }
 
 # one row of transistors
@@ -92,14 +77,13 @@ set pitch 1.0
 proc row {base kind groups sd gates {tapnets {}}} {
     global pitch block_x
     set well [string match pfet* $kind]
-    set gap_n [expr {$well ? 0.205 : 0.16}]
+    set pad_gap [expr {$well ? 0.205 : 0.16}]
     set tap_y [expr {$base + [llength $sd] * $pitch + 0.5}]
     set dev_y [expr {$tap_y + 1.2}]
     set wmax 0
     foreach group $groups { foreach unit $group { set wmax [expr {max($wmax, [lindex $unit 1])}] } }
     set gate_y [expr {$dev_y + $wmax + 2.2}]
     set x $block_x
-    set ends {}
     set taps {}
     foreach group $groups {
         set gx1 $x
@@ -110,7 +94,7 @@ proc row {base kind groups sd gates {tapnets {}}} {
             set below [expr {$well ? 0.31 : 0.18}]
             lassign [device $kind $x [expr {$dev_y - $below}] w $w l $l nf $nf guard 0 botc 0] name x1 y1 x2 y2
             set cx [expr {($x1 + $x2) / 2.0}]
-            set diff_lo [expr {$y2 - 0.3 - $gap_n - $w}]
+            set diff_lo [expr {$y2 - 0.3 - $pad_gap - $w}]
             set finger [expr {$l + 0.29}]
             # sources and drains down to their tracks
             for {set k 0} {$k <= $nf} {incr k} {
@@ -164,11 +148,11 @@ proc row {base kind groups sd gates {tapnets {}}} {
     }
 
     # tracks
-    foreach net $sd k [lsort -integer [lmap n $sd {lsearch $sd $n}]] {
-        track $net [expr {$base + 0.4 + $k * $pitch}] $end(sd,$net)
+    foreach net $sd {
+        track $net [expr {$base + 0.4 + [lsearch $sd $net] * $pitch}] $end(sd,$net)
     }
-    foreach net $gates k [lsort -integer [lmap n $gates {lsearch $gates $n}]] {
-        track $net [expr {$gate_y + $k * $pitch}] $end(gate,$net)
+    foreach net $gates {
+        track $net [expr {$gate_y + [lsearch $gates $net] * $pitch}] $end(gate,$net)
     }
     return [expr {$gate_y + [llength $gates] * $pitch + 1.0}]
 }
@@ -225,11 +209,11 @@ proc resistors {base list below above} {
         }
         set x [expr {$x2 + 1.5}]
     }
-    foreach net $below k [lsort -integer [lmap n $below {lsearch $below $n}]] {
-        track $net [expr {$base + 0.4 + $k * $pitch}] $end(bottom,$net)
+    foreach net $below {
+        track $net [expr {$base + 0.4 + [lsearch $below $net] * $pitch}] $end(bottom,$net)
     }
-    foreach net $above k [lsort -integer [lmap n $above {lsearch $above $n}]] {
-        track $net [expr {$top_y + $k * $pitch}] $end(top,$net)
+    foreach net $above {
+        track $net [expr {$top_y + [lsearch $above $net] * $pitch}] $end(top,$net)
     }
     return [expr {$top_y + [llength $above] * $pitch + 1.0}]
 }
@@ -271,11 +255,11 @@ proc capacitors {base list} {
         }
         set x [expr {$x2 + 1.2}]
     }
-    foreach net $bottom_nets k [lsort -integer [lmap n $bottom_nets {lsearch $bottom_nets $n}]] {
-        bar $net [expr {$cap_y - 1.0 - $k * 1.4}] $right($net,bottom)
+    foreach net $bottom_nets {
+        bar $net [expr {$cap_y - 1.0 - [lsearch $bottom_nets $net] * 1.4}] $right($net,bottom)
     }
-    foreach net $top_nets k [lsort -integer [lmap n $top_nets {lsearch $top_nets $n}]] {
-        bar $net [expr {$top_y + $k * 1.4}] $right($net,top)
+    foreach net $top_nets {
+        bar $net [expr {$top_y + [lsearch $top_nets $net] * 1.4}] $right($net,top)
     }
     return [expr {$top_y + [llength $top_nets] * 1.4 + 0.6}]
 }
@@ -409,7 +393,6 @@ foreach net [dict keys $spines] {
     set ys [lsort -real $reach($net)]
     rect m3 [expr {$x - $half}] [expr {[lindex $ys 0] - 0.3}] [expr {$x + $half}] [expr {[lindex $ys end] + 0.3}]
 }
-foreach landing $landings { {*}$landing }
 foreach port {y1 bp x xs lp vr vcm ibx ibo vdd vss} {
     set x [dict get $spines $port]
     set y0 [lindex [lsort -real $reach($port)] 0]
