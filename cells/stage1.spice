@@ -36,7 +36,7 @@ XR1_5 r1n4 r1n5 vss sky130_fd_pr__res_high_po_2p85 l=7.512
 XR1_6 r1n5 vr vss sky130_fd_pr__res_high_po_2p85 l=7.512
 
 * lead across R1
-* The X loop and the Z copy lag R1's current by about 3.5 ns, which tilts bp's phase at its peak.
+* The X loop and the Z copy lag R1's current by a few ns, which tilts bp's phase at its peak.
 * XCP's current passes through the Z copy beside R1's, so its lead cancels that lag.
 XRP x xp vss sky130_fd_pr__res_high_po_1p41 l=42.21 $ 10 kOhm, keeps XCP off the X node near the loop crossover
 XCP xp vr sky130_fd_pr__cap_mim_m3_1 w=21 l=21 $ 0.9 pF, sized for the lag of the drawn X loop
