@@ -109,7 +109,7 @@ You need `signoff`, the project's sign-off command, with ngspice 45, Magic, Netg
 | `make mismatch` | Runs ac and vrloop on the eight fixed mismatch seeds at typical, into `build/mismatch`. |
 | `make osc-codes` | Runs the oscillator at codes 0, 8 and 15 at every corner, into `build/osc-codes`. |
 
-The whole `.ci/run` took 9 minutes 45 seconds on 8 cores, on a clean clone with an empty HOME on 2026-12-25, and ended in SIGNOFF OPEN with only the rows of `signoff/pending` open.
+The whole `.ci/run` took 18 minutes 43 seconds on 8 cores, on a clean clone with an empty HOME on 2026-12-25. It ended in SIGNOFF PASS for the drawn stage1 and in SIGNOFF OPEN for the filter, with only the rows of `signoff/pending` open.
 
 ## Pins
 
