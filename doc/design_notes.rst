@@ -484,6 +484,64 @@ Both columns are the final cells. The extracted figures come from ``signoff run 
 
 The drawing lowers the centre by 2.6 % at tt and 2.9 % at ff_hot. Most of it is bp's 1.96 pF of wiring and array parasitics, 4.9 % of C1, and the schematic's C1 of 21 units is sized for it, which is why the schematic alone runs high and has no spare code below its best at ff_hot. The trim code moves up by one or two codes, and ss_cold keeps one spare code above its code 14 (``trim``). The X1 loop loses about 8 degrees to the drawn folding nodes (na and nb carry 103 fF each) and the mirror node, and keeps 48.1 degrees at ff_hot in the filter and 47.6 to 51.9 degrees alone with its own loads (``signoff run signoff/stage1.toml``). The noise terms barely move, since the drawing adds no resistance (capacitance-only extraction) and the total follows the trim code.
 
+Oscillator codes and crossings with stage1 drawn
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make osc-codes`` and ``make crossings`` were run again on the final cells with stage1 extracted, on 2026-12-25.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code 0 error, start-up
+     - Code 8 error, start-up
+     - Code 15 error, start-up
+   * - tt
+     - 1.67 %, 0.12 us
+     - 0.71 %, 1.06 us
+     - 0.51 %, 0.97 us
+   * - ss_cold
+     - 1.68 %, 1.34 us
+     - 0.74 %, 1.09 us
+     - 0.58 %, 1.50 us
+   * - ff_hot
+     - 1.91 %, 0.66 us
+     - 0.87 %, 0.14 us
+     - 0.64 %, 0.12 us
+
+Quadrature stays within 88.6 to 90.7 degrees and the envelope within 0.23 % of its final value when the count opens. Code 0 misses the 1.5 % stretch goal at every corner, as before.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Q, bp gain (dB), phase at peak (deg)
+     - Test-mode error
+     - THD
+     - X-loop, vr-loop margin (deg)
+   * - ff_hot at 1.62 V
+     - 2.75, +0.10, -1.77
+     - 1.05 %
+     - 0.82 %
+     - 47.3, 61.8
+   * - ss_cold at 1.98 V
+     - 3.56, +0.09, +1.16
+     - 0.60 %
+     - 0.62 %
+     - 52.7, 60.5
+   * - ss_cold at 85 C
+     - 2.86, -0.55, -0.36
+     - 0.85 %
+     - 0.74 %
+     - 51.8, 60.7
+   * - ff_hot at -40 C
+     - 3.42, +0.73, +0.09
+     - 0.68 %
+     - 0.75 %
+     - 47.7, 61.5
+
+Q runs from 2.75 to 3.56 at the crossings, outside the 2.7 to 3.3 that function_tt holds at tt alone. bp at 100 kHz reads -32.58 dB at ss_cold and 85 C (-33.08 dB there at 1.98 V), the listed miss, and every other crossing row holds.
+
 Failures and fixes
 ------------------
 
