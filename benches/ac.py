@@ -86,7 +86,8 @@ def operating_points(log_text):
 
 def bench():
     code = int(float(os.environ.get("SIGNOFF_CODE", 8)))
-    devices = spicedeck.mos_devices(spicedeck.netlist_text(), "xdut", "mimbiq")
+    text = spicedeck.netlist_text()
+    devices = spicedeck.mos_devices(text, "xdut", "mimbiq")
     prints = "\n".join(f"print @{device}[vds] @{device}[vdsat] @{device}[id]" for device in devices)
     deck = spicedeck.write_deck(
         "ac", {"code": code, "test_at": 1, "vdd_start": 1}, spicedeck.DUT, CONTROL.format(prints=prints)
@@ -103,7 +104,7 @@ def bench():
         (abs(vds) - abs(vdsat), device) for device, (vds, vdsat, current) in points.items()
         if abs(current) >= MIN_CURRENT_A
     )
-    names = spicedeck.schematic_names(spicedeck.netlist_text(), "xdut", "mimbiq")
+    names = spicedeck.schematic_names(text, "xdut", "mimbiq")
     for margin, device in margins[:5]:
         print(f"margin {1000 * margin:8.1f} mV  {spicedeck.renamed(device, names)}", file=sys.stderr)
     device, margin = saturation_margin(points, MIN_CURRENT_A)

@@ -58,21 +58,8 @@ def _statements(text):
 
 
 def _subcircuits(text):
-    """Each subcircuit's instances as (instance, subcircuit) pairs."""
-    bodies = {}
-    current = None
-    for line in _statements(text):
-        words = line.split()
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            # ngspice keeps the first definition of a subcircuit and ignores the rest
-            current = None if words[1].lower() in bodies else bodies.setdefault(words[1].lower(), [])
-        elif keyword == ".ends":
-            current = None
-        elif current is not None and keyword.startswith("x"):
-            nodes = [word.lower() for word in words[1:] if "=" not in word]
-            current.append((keyword, nodes[-1], nodes[:-1]))
-    return bodies
+    """Each subcircuit's instances as (instance, subcircuit, nodes)."""
+    return {name: body for name, (_, body) in _definitions(text).items()}
 
 
 def _kit_devices(text, instance, subcircuit, kind):

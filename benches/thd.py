@@ -42,10 +42,11 @@ echo "gain = $&gain"
         f"Vsig sig 0 dc 0 sin(0 {{amplitude}} {FREQUENCY_HZ})\n"
         "Xdut vin bp lp notch ibp vcm osc_out test_en trim3 trim2 trim1 trim0 iref vdd 0 mimbiq\n"
     )
-    names = spicedeck.schematic_names(spicedeck.netlist_text(), "xdut", "mimbiq")
+    text = spicedeck.netlist_text()
+    names = spicedeck.schematic_names(text, "xdut", "mimbiq")
     devices = [
         device
-        for device in spicedeck.mos_devices(spicedeck.netlist_text(), "xdut", "mimbiq")
+        for device in spicedeck.mos_devices(text, "xdut", "mimbiq")
         if PEAK_DEVICES.search(spicedeck.renamed(device, names))
     ]
     if not devices:
