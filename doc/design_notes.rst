@@ -640,3 +640,15 @@ Capacitor placement from the abutment box
 
 Failed layout runs
    Magic reports an error in the script and exits normally, and a failed run once left the previous GDS in place, which the checks then read. The script now deletes its GDS first, and ``make layout`` fails when the log holds an error or no GDS comes out.
+
+Generator calls broken by a script procedure
+   The first layout script defined its own ``snap`` procedure for rounding to the grid. Magic has a ``snap`` command that the kit's generators call, so every generated device failed and the script went on drawing wires alone. The procedure is now called ``grid``.
+
+Rows drawn over each other
+   The row procedure took the tallest device from the finger count in place of the width, so each row started inside the one below and LVS found shorts between bp, x, lp and vdd. It now takes the width, and each tap group records its own tallest device for its well.
+
+DRC of the first drawing
+   The first clean LVS still had eight DRC findings. Wells of neighbouring groups sat 0.9 um apart (nwell.2a), and are now 1.7 um apart, with the follower's own well as far from the rest. Tap contacts lacked 0.12 um of enclosure (licon.7), and the strips are now 0.41 um tall. Gate straps drawn over the generator's pads made 5 nm notches (m1.2), so multi-finger straps now sit above the pads and reach past them. Tall devices were more than 15 um from a tap (LU.2, LU.3), so every group has a tap strip above its devices as well as below, and the upper strip sits 0.6 um above the gate pads to clear the poly contacts (licon.9).
+
+Subcircuits defined twice
+   With ``--schematic`` the netlist holds stage1's copy of the DVCCTA and the DVCCTA cell itself. ngspice keeps the first definition, but the benches' netlist reader appended the second to the first, counted each DVCCTA device twice and stopped the ``ac`` bench (249 of 325 devices printed an operating point). The reader now keeps the first definition, as ngspice does.

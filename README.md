@@ -72,7 +72,7 @@ Figures in bold miss their limit and stand in `signoff/pending`, with three reco
 
 At the crossings outside the corner table, which the configuration runs as rows of their own, the trim misses with high MIM and resistor values at 85 C, 16.6 % at code 15 (1.669 MHz), and with low values at -40 C, 12.6 % at code 0 (2.253 MHz). bp at 100 kHz reads -32.58 dB with high passives at 85 C, where the mid-code centre is 1.547 MHz. Every other crossing row holds.
 
-Output noise terms at tt, from `.noise` at the best code, relative to R1's own noise power:
+Output noise terms at tt, from `.noise` at the best code in the same run with stage1 extracted, relative to R1's own noise power:
 
 | Source | Term |
 |---|---|
@@ -86,7 +86,7 @@ Output noise terms at tt, from `.noise` at the best code, relative to R1's own n
 | DVCCTA bias, modes, references and the rest | 2.25 |
 | Total | 50.77 |
 
-X2 headroom at ss_cold, with 200 mVpp at bp at the best code (`thd` bench): X2 swings from 0.955 V to 1.309 V, the follower gate falls to 0.183 V at the low peak, and DVCCTA2's output cascode leaves saturation there by 133 mV. THD is 0.59 %.
+X2 headroom at ss_cold, with 200 mVpp at bp at the best code (`thd` bench in the same run): X2 swings from 0.955 V to 1.309 V, the follower gate falls to 0.183 V at the low peak, and DVCCTA2's output cascode leaves saturation there by 133 mV. THD is 0.59 %.
 
 ## Layout
 
