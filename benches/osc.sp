@@ -1,6 +1,7 @@
 * Mimbiq test-mode oscillation
 .include ../cells/mimbiq.spice
 .param code=8 test_at=1u vdd_start=1
+.include pins.sp
 .include fixture.sp
 
 Vsig sig 0 dc 0 ac 1

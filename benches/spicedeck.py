@@ -222,11 +222,15 @@ def resistor_currents(text, instance, subcircuit, node):
     return currents
 
 
+def pins():
+    return (ROOT / "benches" / "pins.sp").read_text()
+
+
 def fixture():
-    return (ROOT / "benches" / "fixture.sp").read_text()
+    return pins() + "\n" + (ROOT / "benches" / "fixture.sp").read_text()
 
 
-def write_deck(name, params, body, control):
+def write_deck(name, params, body, control, bench_fixture=None):
     """Write a deck into the run folder and return its path."""
     folder = Path(os.environ["SIGNOFF_DIR"])
     deck = folder / f"{name}.sp"
@@ -236,7 +240,7 @@ def write_deck(name, params, body, control):
         f".include {os.environ['SIGNOFF_NETLIST']}",
         upper_levels(),
         ".param " + " ".join(f"{key}={value}" for key, value in params.items()),
-        fixture(),
+        fixture() if bench_fixture is None else bench_fixture,
         body,
         ".control",
         control,

@@ -1,6 +1,7 @@
 * X-follower loop gain of both DVCCTAs
 .include ../cells/mimbiq.spice
 .param code=8 test_at=1 vdd_start=1
+.include pins.sp
 .include fixture.sp
 
 Vsig sig 0 dc 0 ac 0

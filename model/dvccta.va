@@ -1,0 +1,94 @@
+// DVCCTA behavioural model
+`include "disciplines.vams"
+
+module dvccta_va(y1, y2, x, xs, ref, z, o, vcm, ibx, ibo, vss);
+    inout y1, y2, x, xs, ref, z, o, vcm, ibx, ibo, vss;
+    electrical y1, y2, x, xs, ref, z, o, vcm, ibx, ibo, vss;
+
+    // X terminal: offset, tracking gains and the DDA curvature over its fitted span
+    parameter real vx0 = 0.0;
+    parameter real beta1 = 1.0 from (0:inf);
+    parameter real beta2 = 1.0 from (0:inf);
+    parameter real b2 = 0.0;
+    parameter real b3 = 0.0;
+    parameter real vd_span = 0.3 from (0:inf);
+    parameter real rx = 10.0 from (0:inf);
+    parameter real tau_x = 0.0 from [0:inf);
+
+    // Z terminal: inverting copy of the X current
+    parameter real iz0 = 0.0;
+    parameter real alpha = 1.0 from (0:inf);
+    parameter real a2 = 0.0;
+    parameter real a3 = 0.0;
+    parameter real ix_span = 50e-6 from (0:inf);
+    parameter real rz = 1e7 from (0:inf);
+    parameter real cz = 0.0 from [0:inf);
+    parameter real tau_z = 0.0 from [0:inf);
+
+    // O terminal: OTA driven by Z against vcm
+    parameter real io0 = 0.0;
+    parameter real gm = 100e-6 from (0:inf);
+    parameter real g2 = 0.0;
+    parameter real g3 = 0.0;
+    parameter real vi_span = 0.3 from (0:inf);
+    parameter real ro = 1e7 from (0:inf);
+    parameter real co = 0.0 from [0:inf);
+    parameter real tau_o = 0.0 from [0:inf);
+
+    // inputs and bias pins
+    parameter real cy = 0.0 from [0:inf);
+    parameter real cxs = 0.0 from [0:inf);
+    parameter real rbx = 1e5 from (0:inf);
+    parameter real rbo = 1e5 from (0:inf);
+
+    // Each internal node lags its drive by one time constant, on a 1 S scale.
+    electrical follow, copy, drive;
+
+    real u, uc, target, ix, ixc, iz, vi, vic, io;
+
+    analog begin
+        // X follows beta1 Y1 - beta2 Y2 about vcm, on top of ref
+        u = beta1 * V(y1, vcm) - beta2 * V(y2, vcm);
+        uc = u;
+        if (uc > vd_span) uc = vd_span;
+        if (uc < -vd_span) uc = -vd_span;
+        target = V(ref, vss) + vx0 + u + b2 * uc * uc + b3 * uc * uc * uc
+                 + (u - uc) * (2.0 * b2 * uc + 3.0 * b3 * uc * uc);
+        I(follow) <+ V(follow) - target;
+        I(follow) <+ ddt(tau_x * V(follow));
+        ix = (V(follow) - V(xs, vss)) / rx;
+        I(x, vss) <+ -ix;
+
+        // Z sinks alpha times the X current
+        ixc = ix;
+        if (ixc > ix_span) ixc = ix_span;
+        if (ixc < -ix_span) ixc = -ix_span;
+        iz = iz0 + alpha * ix + a2 * ixc * ixc + a3 * ixc * ixc * ixc
+             + (ix - ixc) * (2.0 * a2 * ixc + 3.0 * a3 * ixc * ixc);
+        I(copy) <+ V(copy) - iz;
+        I(copy) <+ ddt(tau_z * V(copy));
+        I(z, vss) <+ V(copy);
+        I(z, vss) <+ V(z, vcm) / rz;
+        I(z, vss) <+ cz * ddt(V(z, vss));
+
+        // O sources gm times Z against vcm
+        vi = V(z, vcm);
+        vic = vi;
+        if (vic > vi_span) vic = vi_span;
+        if (vic < -vi_span) vic = -vi_span;
+        io = io0 + gm * vi + g2 * vic * vic + g3 * vic * vic * vic
+             + (vi - vic) * (2.0 * g2 * vic + 3.0 * g3 * vic * vic);
+        I(drive) <+ V(drive) - io;
+        I(drive) <+ ddt(tau_o * V(drive));
+        I(o, vss) <+ -V(drive);
+        I(o, vss) <+ V(o, vcm) / ro;
+        I(o, vss) <+ co * ddt(V(o, vss));
+
+        // input capacitance and the bias pins' DC load
+        I(y1, vss) <+ cy * ddt(V(y1, vss));
+        I(y2, vss) <+ cy * ddt(V(y2, vss));
+        I(xs, vss) <+ cxs * ddt(V(xs, vss));
+        I(ibx, vss) <+ V(ibx, vss) / rbx;
+        I(ibo, vss) <+ V(ibo, vss) / rbo;
+    end
+endmodule
