@@ -75,3 +75,8 @@ crossings: deps layout
 # run ac and vrloop on the eight fixed mismatch seeds at typical, outside CI
 mismatch: deps layout
 	$(SIGNOFF) sim $(CONFIG) ac vrloop --corner tt --samples 8 --out build/mismatch
+
+# run the period counter through the stock OpenROAD flow and time it at the slow and fast corners
+.PHONY: flow
+flow:
+	python3 flow/run.py

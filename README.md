@@ -108,6 +108,7 @@ You need `signoff`, the project's sign-off command, with ngspice 45, Magic, Netg
 | `make crossings` | Runs ac, osc, thd, xloop and vrloop at the four crossings outside the corner table, into `build/crossings`. |
 | `make mismatch` | Runs ac and vrloop on the eight fixed mismatch seeds at typical, into `build/mismatch`. |
 | `make osc-codes` | Runs the oscillator at codes 0, 8 and 15 at every corner, into `build/osc-codes`. |
+| `make flow` | Runs the period counter through the stock OpenROAD flow for sky130hd, into `build/flow`, times the routed design at the slow and fast Liberty corners with a 5 % derate and prints slack_slow_ns, slack_fast_ns and drc_violations. It takes about a minute and a half. |
 
 The whole `.ci/run` took 18 minutes 43 seconds on 8 cores, on a clean clone with an empty HOME on 2026-12-25. It ended in SIGNOFF PASS for the drawn stage1 and in SIGNOFF OPEN for the filter, with only the rows of `signoff/pending` open.
 
@@ -144,5 +145,6 @@ When `test_en` rises, Y1 of DVCCTA1 goes to vcm, Y1 of DVCCTA2 goes to bp and R1
 | `benches/` | ngspice decks and command benches, with their fixture |
 | `mimbiq_meas/` | Measurement code (frequency, phase, THD, start-up, envelope) |
 | `tests/` | Tests of the measurement code, with their cases |
+| `flow/` | The period counter's OpenROAD flow configuration, constraints, flow hooks and run script |
 | `signoff/` | Sign-off configurations (the whole filter, and the drawn stage1), locked limits and the pending list |
 | `doc/` | Design review, design notes and the layout plot |
