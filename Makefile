@@ -6,7 +6,7 @@ SIGNOFF := PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff
 CORNERS := tt ss_cold ff_hot
 CROSSING_BENCHES := ac osc thd xloop vrloop
 
-.PHONY: all deps layout layout-plot filter test corners crossings mismatch osc-codes
+.PHONY: all deps layout layout-plot filter test corners crossings mismatch osc-codes counter
 
 all: filter
 
@@ -75,3 +75,7 @@ crossings: deps layout
 # run ac and vrloop on the eight fixed mismatch seeds at typical, outside CI
 mismatch: deps layout
 	$(SIGNOFF) sim $(CONFIG) ac vrloop --corner tt --samples 8 --out build/mismatch
+
+# run the period counter bench: the Icarus cases, the reset test and the counter in d_cosim
+counter:
+	python3 benches/counter.py
