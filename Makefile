@@ -6,7 +6,7 @@ SIGNOFF := PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff
 CORNERS := tt ss_cold ff_hot
 CROSSING_BENCHES := ac osc thd xloop vrloop
 
-.PHONY: all deps layout layout-plot filter test corners crossings mismatch osc-codes
+.PHONY: all deps layout layout-plot filter test corners crossings mismatch osc-codes counter
 
 all: filter
 
@@ -76,7 +76,3 @@ crossings: deps layout
 mismatch: deps layout
 	$(SIGNOFF) sim $(CONFIG) ac vrloop --corner tt --samples 8 --out build/mismatch
 
-# run the period counter through the stock OpenROAD flow and time it at the slow and fast corners
-.PHONY: flow
-flow:
-	python3 flow/run.py
