@@ -7,6 +7,9 @@ import subprocess
 import sys
 from pathlib import Path
 
+import dvcctamodel
+import spicedeck
+
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl" / "period_counter.sv"
 BENCHES = ROOT / "benches"
@@ -21,7 +24,7 @@ COSIM_FAULT = re.compile(r"co-simulator|unable to open", re.I)
 ICARUS_MAJOR = 13
 IVERILOG = os.environ.get("IVERILOG", "iverilog")
 VVP = os.environ.get("VVP", "vvp")
-TIMEOUT_S = 120
+TIMEOUT_S = 1800
 
 CLOCK_HZ = 20e6
 WINDOW_PERIODS = 16
@@ -30,14 +33,14 @@ COUNT_HIGH = 168
 VDD = 1.8
 RESET_S = 200e-9
 ENABLE_S = 1.0137e-6
-HOLD_S = 2.6e-6
 # Start-up may take 15 us after enable, and 33 periods at 1.9 MHz take 17.4 us more.
 STOP_S = 40e-6
 # Done rises on the third clock edge after the rise that closes the window, 100 to
 # 150 ns later plus the bridge delays, so the closing rise is the last one more than
 # 90 ns before done.
 DONE_LAG_S = 90e-9
-CASES = ("mid", "out")
+# The mid code lands inside the window at tt, and code 15 about 9 % above the mid-code centre.
+CODES = {"mid": 8, "out": 15}
 
 
 class BenchError(RuntimeError):
@@ -121,60 +124,41 @@ def icarus_unknown_outputs(folder):
     return one_figure(text, "unknown_outputs", folder / "counter_reset_tb.log")
 
 
-def oscillator_netlist(case):
-    """ngspice lines that drive node osc_out in one case, "mid" or "out".
-
-    PLACEHOLDER: a cosine into a behavioural comparator stands in for the test-mode
-    oscillator until the Verilog-A DVCCTA model exists. Replace the body of this function
-    with the oscillator netlist, its .include and .osdi lines, and a trim code or other
-    setting that puts "mid" inside 1.90 to 2.10 MHz and "out" outside it. The deck gives
-    it vdd, and enable, which rises at ENABLE_S. The stand-in copies the enable pulse
-    (osc_out high for 2.6 us after enable) and nothing else of the oscillator.
-    """
-    frequency = {"mid": 1.99366e6, "out": 2.25e6}[case]
-    start = ENABLE_S + HOLD_S
-    return [
-        f"* placeholder for the test-mode oscillator: a {frequency / 1e6:.5f} MHz cosine into a behavioural comparator",
-        f"Bstand stand 0 V = v(enable) < 0.9 ? -1 : (time < {start:.6e} ? 1 : cos(2 * pi * {frequency:.6e} * (time - {start:.6e})))",
-        f"Bcompare compared 0 V = {VDD / 2} + {VDD / 2} * tanh(40 * v(stand))",
-        "Rcompare compared osc_out 1k",
-        "Ccompare osc_out 0 1p",
-    ]
-
-
 COUNT_BITS = [f"count{bit}" for bit in range(7, -1, -1)]
 INPUTS = ["osc_out", "enable", "rst_n", "clk"]
+NODES = ["osc_out", "test_en", "rst_n", "clk"]
 OUTPUTS = ["pass", "done"] + COUNT_BITS
 
 
-def cosim_deck(case, model):
-    """A deck in which the compiled counter counts osc_out against a 20 MHz clock with real edges."""
+def cosim_body(model):
+    """The counter on the filter's test enable and osc_out, against a 20 MHz clock with real edges."""
     digital_in = " ".join(f"d_{name}" for name in INPUTS)
     digital_out = " ".join(f"d_{name}" for name in OUTPUTS)
-    end = STOP_S - 10e-9
-    finals = [f"meas tran {name}_end find v({name}) at={end:.6e}" for name in OUTPUTS]
     lines = [
-        f"* period counter in d_cosim, {case}",
-        f"Vdd vdd 0 {VDD}",
         "* 20 MHz clock, 2 ns edges, through 1 kOhm into 20 fF",
         f"Vclock clock_source 0 PULSE(0 {VDD} 0 2n 2n 23n 50n)",
         "Rclock clock_source clk 1k",
         "Cclock clk 0 20f",
         f"Vreset rst_n 0 PWL(0 0 {RESET_S:.6e} 0 {RESET_S + 2e-9:.6e} {VDD})",
-        f"Venable enable 0 PWL(0 0 {ENABLE_S:.6e} 0 {ENABLE_S + 2e-9:.6e} {VDD})",
-        *oscillator_netlist(case),
         "",
         "* one input vector {osc_out, enable, rst_n, clk} and one output vector {pass, done, count}",
-        f"abridge [{' '.join(INPUTS)}] [{digital_in}] threshold",
+        f"abridge [{' '.join(NODES)}] [{digital_in}] threshold",
         f".model threshold adc_bridge in_low={VDD / 2} in_high={VDD / 2}",
         f"acounter [{digital_in}] [{digital_out}] counter",
         f'.model counter d_cosim simulation="ivlng" sim_args=["{model.name}"]',
         f"aback [{digital_out}] [{' '.join(OUTPUTS)}] level",
         f".model level dac_bridge out_low=0 out_high={VDD} out_undef={VDD / 2} t_rise=1n t_fall=1n",
-        "",
-        ".control",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def cosim_control():
+    end = STOP_S - 10e-9
+    finals = [f"meas tran {name}_end find v({name}) at={end:.6e}" for name in OUTPUTS]
+    lines = [
         "set num_threads=1",
-        f"tran 0.5n {STOP_S:.6e} 0 1n",
+        f"save osc_out test_en bp lp {' '.join(OUTPUTS)}",
+        f"tran 1n {STOP_S:.6e} 0 2n",
         *finals,
         # the counted window, walked back from done over 16 periods of osc_out
         f"if done_end > {VDD / 2}",
@@ -187,9 +171,8 @@ def cosim_deck(case, model):
         f"    meas tran window_edge when v(osc_out)={VDD / 2} rise=last to=$&before",
         "  end",
         "end",
+        "wrdata counter_wave.txt v(bp) v(lp) v(osc_out) v(done)",
         "echo cosim finished",
-        ".endc",
-        ".end",
     ]
     return "\n".join(lines) + "\n"
 
@@ -207,11 +190,14 @@ def shown(value):
     return "unknown" if value is None else str(value)
 
 
-def cosim_failures(folder, model, case):
-    """Run one case and return the number of failed checks."""
-    print(f"counter: cosim {case}", flush=True)
-    deck = folder / f"counter_cosim_{case}.sp"
-    deck.write_text(cosim_deck(case, model))
+def cosim_failures(folder, model, case, params):
+    """Run one case on the oscillator built from the model and return the number of failed checks."""
+    code = CODES[case]
+    print(f"counter: cosim {case}, code {code}", flush=True)
+    deck = dvcctamodel.write_model_deck(
+        f"counter_cosim_{case}", params[code], {"code": code, "test_at": ENABLE_S, "vdd_start": 1},
+        spicedeck.DUT + cosim_body(model), cosim_control(),
+    )
     log = deck.with_suffix(".log")
     text = run(["ngspice", "-b", deck.name], folder, log.name)
     full = log.read_text()
@@ -281,8 +267,10 @@ def bench():
     failures = icarus_failures(folder)
     unknown = icarus_unknown_outputs(folder)
     model = compile_sv(folder, BENCHES / "counter_cosim.sv", "counter_cosim")
-    for case in CASES:
-        failures += cosim_failures(folder, model, case)
+    print("counter: model blocks", flush=True)
+    params = dvcctamodel.block_parameters(sorted(CODES.values()))
+    for case in CODES:
+        failures += cosim_failures(folder, model, case, params)
     print(f"failures = {failures}")
     print(f"unknown_outputs = {unknown}")
 
@@ -290,7 +278,7 @@ def bench():
 def main():
     try:
         bench()
-    except BenchError as error:
+    except (BenchError, spicedeck.BenchError) as error:
         print(f"counter bench failed: {error}", file=sys.stderr)
         sys.exit(1)
 
