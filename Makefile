@@ -6,7 +6,8 @@ SIGNOFF := PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff
 CORNERS := tt ss_cold ff_hot
 CROSSING_BENCHES := ac osc thd xloop vrloop
 
-.PHONY: all deps layout layout-plot filter test corners crossings mismatch osc-codes counter
+.PHONY: all deps layout layout-plot model filter test corners crossings mismatch osc-codes \
+	counter flow model-sweeps plots
 
 all: filter
 
@@ -33,12 +34,19 @@ KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 layout-plot: layout
 	$(KLAYOUT_PYTHON) layout/plot.py build/layout/stage1.gds doc/stage1_layout.png
 
+# compile the DVCCTA model for ngspice
+build/model/dvccta.osdi: model/dvccta.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
+model: build/model/dvccta.osdi
+
 # run the filter at typical and print its response
 filter: deps layout
 	$(SIGNOFF) sim $(CONFIG) ac --corner tt --samples 0
 
 # run the measurement tests and the whole sign-off, the drawn stage1 first
-test: deps layout
+test: deps layout model
 	$(PYTHON) -m pytest -q tests
 	$(SIGNOFF) run signoff/stage1.toml
 	$(SIGNOFF) run $(CONFIG)
@@ -76,3 +84,19 @@ crossings: deps layout
 mismatch: deps layout
 	$(SIGNOFF) sim $(CONFIG) ac vrloop --corner tt --samples 8 --out build/mismatch
 
+# run the period counter bench alone: the Icarus cases, the reset test and the counter in d_cosim
+counter: deps layout model
+	$(SIGNOFF) sim $(CONFIG) counter --samples 0 --out build/counter
+
+# run the period counter through the stock OpenROAD flow and time it at the slow and fast corners
+flow:
+	python3 flow/run.py
+
+# run the model's 16-code trim sweep and THD against amplitude at each corner, outside CI
+model-sweeps: deps layout model
+	status=0; \
+	for corner in $(CORNERS); do \
+	    $(SIGNOFF) sim $(CONFIG) model --corner $$corner --at sweep=1 --samples 0 \
+	        --out build/model-sweeps/$$corner > build/model-sweeps-$$corner.txt 2>&1 || status=1; \
+	done; \
+	exit $$status

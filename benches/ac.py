@@ -10,6 +10,14 @@ sys.path.insert(0, str(spicedeck.ROOT))
 from mimbiq_meas import saturation_margin  # noqa: E402
 
 MIN_CURRENT_A = 0.5e-6
+
+# With plot = 1 the bench also writes the three responses from 100 kHz to 20 MHz for the datasheet.
+PLOT = float(os.environ.get("SIGNOFF_PLOT", "0")) != 0
+RESPONSE = """
+* responses for the datasheet
+ac dec 100 100k 20meg
+wrdata response.txt v(bp)/v(vin) v(lp)/v(vin) v(notch)/v(vin)
+"""
 OPERATING = re.compile(r"^@(\S+)\[(vds|vdsat|id)\]\s*=\s*(\S+)$")
 
 CONTROL = """set num_threads=1
@@ -89,9 +97,8 @@ def bench():
     text = spicedeck.netlist_text()
     devices = spicedeck.mos_devices(text, "xdut", "mimbiq")
     prints = "\n".join(f"print @{device}[vds] @{device}[vdsat] @{device}[id]" for device in devices)
-    deck = spicedeck.write_deck(
-        "ac", {"code": code, "test_at": 1, "vdd_start": 1}, spicedeck.DUT, CONTROL.format(prints=prints)
-    )
+    control = CONTROL.format(prints=prints) + (RESPONSE if PLOT else "")
+    deck = spicedeck.write_deck("ac", {"code": code, "test_at": 1, "vdd_start": 1}, spicedeck.DUT, control)
     figures = spicedeck.run(deck, FIGURES)
     for name in FIGURES:
         print(f"{name} = {figures[name]:.6g}")

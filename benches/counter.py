@@ -1,4 +1,4 @@
-"""Period counter bench: the Icarus cases, the reset test and a d_cosim run in ngspice"""
+"""Period counter bench"""
 
 import os
 import re
@@ -268,7 +268,7 @@ def bench():
     unknown = icarus_unknown_outputs(folder)
     model = compile_sv(folder, BENCHES / "counter_cosim.sv", "counter_cosim")
     print("counter: model blocks", flush=True)
-    params = dvcctamodel.block_parameters(sorted(CODES.values()))
+    params = dvcctamodel.block_parameters(sorted(CODES.values()), workers=len(CODES))
     for case in CODES:
         failures += cosim_failures(folder, model, case, params)
     print(f"failures = {failures}")

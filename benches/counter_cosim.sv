@@ -1,10 +1,8 @@
-// Period counter in ngspice's d_cosim
-//
-// ivlng connects the ports of the one top-level module in port order, inputs first,
-// each vector from its most significant bit, so the instance line lists
-// [osc_out enable rst_n clk] into inputs and [pass done count7 ... count0] out of outputs.
+// Period counter for d_cosim
 `timescale 1ns / 1ps
 
+// ivlng maps the ports in order, inputs first and each vector from its top bit, so the
+// instance line lists [osc_out enable rst_n clk] and [pass done count7 ... count0].
 module counter_cosim (
     input  logic [3:0] inputs,
     output logic [9:0] outputs

@@ -1,10 +1,4 @@
 // Period counter reset test
-//
-// While rst_n is low the outputs must be known whatever clk, enable and osc_out do,
-// X and Z included, since the reset is asynchronous. After release, with enable and
-// osc_out driven low, they must be known from the first clock edge on, through a whole
-// measurement and a reset in the middle of one. unknown_outputs counts (sample, bit)
-// events: each sample adds the number of the ten output bits that are X or Z.
 `timescale 1ns / 1ps
 
 module counter_reset_tb;
@@ -21,6 +15,7 @@ module counter_reset_tb;
 
     bit  clock_on = 1'b0;
     bit  osc_on   = 1'b0;
+    // one count for each output bit found X or Z at each sample
     int  unknown_outputs = 0;
     int  samples = 0;
 
@@ -44,6 +39,8 @@ module counter_reset_tb;
         #250.795 osc_out = 1'b0;
     end
 
+    // The reset is asynchronous, so the outputs must be known while rst_n is low
+    // whatever clk and the inputs do, and from the first clock edge after release.
     task automatic sample(input string where);
         logic [9:0] outputs;
         outputs = {pass, done, count};

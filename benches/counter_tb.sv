@@ -1,11 +1,4 @@
-// Period counter bench
-//
-// Every case raises enable, drives osc_out with a period in real nanoseconds and checks
-// done, pass and count. A window of 16 periods of T holds 16 T / 50 ns clock cycles, the
-// ideal count, and the synchroniser moves each edge to a later clock edge, so the count
-// is the ideal rounded down or up. The count is exact only when the window is a whole
-// number of clock periods, which the 2.000 MHz and band-edge cases use. The last line
-// is the number of failed checks.
+// Period counter testbench
 `timescale 1ns / 1ps
 
 module counter_tb;
@@ -81,6 +74,9 @@ module counter_tb;
     // and at least 200 ns after enable. hold_ns > 0 is the enable pulse: osc_out rises
     // 3 ns after enable (before it when early is set) and stays high until hold_ns
     // after enable. rises > 0 stops the oscillator after that many rises.
+    // The synchroniser moves each edge to a later clock edge, so a window of 16 periods
+    // reads its ideal count rounded either way. Only a window of a whole number of clock
+    // periods gives one exact count, which the 2.000 MHz and band-edge cases use.
     task automatic measure(input string name, input ending_t ending, input real period_ns,
                            input real phase_ns, input real hold_ns = 0.0,
                            input bit early = 1'b0, input int rises = 0);

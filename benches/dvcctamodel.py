@@ -3,6 +3,7 @@
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy
@@ -258,15 +259,26 @@ def operating_values(log_text):
     return runs
 
 
-def block_parameters(codes):
-    """Run the DVCCTA blocks at each code and return {code: {role: parameters}}."""
-    control = "set num_threads=1\n" + block_control(codes)
-    deck = spicedeck.write_deck(
-        "model_blocks", {"code": codes[0], "test_at": 1, "vdd_start": 1},
-        block_netlist(), control, bench_fixture=spicedeck.pins(),
-    )
-    spicedeck.run(deck, [])
-    return fit_codes(deck.parent, deck.with_suffix(".log").read_text(), codes)
+def block_parameters(codes, workers=1):
+    """Run the DVCCTA blocks at each code and return {code: {role: parameters}}.
+
+    The codes are shared among workers, each running its own deck in its own folder.
+    """
+    groups = [codes[start::workers] for start in range(min(workers, len(codes)))]
+    decks = []
+    for number, group in enumerate(groups):
+        folder = Path(os.environ["SIGNOFF_DIR"]) / f"blocks{number}"
+        decks.append(spicedeck.write_deck(
+            "model_blocks", {"code": group[0], "test_at": 1, "vdd_start": 1},
+            block_netlist(), "set num_threads=1\n" + block_control(group),
+            bench_fixture=spicedeck.pins(), folder=folder,
+        ))
+    with ThreadPoolExecutor(max_workers=len(decks)) as pool:
+        list(pool.map(lambda deck: spicedeck.run(deck, []), decks))
+    fitted = {}
+    for deck, group in zip(decks, groups):
+        fitted.update(fit_codes(deck.parent, deck.with_suffix(".log").read_text(), group))
+    return fitted
 
 
 def fit_codes(folder, log_text, codes):
@@ -362,9 +374,10 @@ def model_netlist():
     return "\n".join(output) + "\n" + upper
 
 
-def write_model_deck(name, params, deck_params, body, control):
-    """A deck of the filter built on the model, in the run folder."""
-    folder = Path(os.environ["SIGNOFF_DIR"])
+def write_model_deck(name, params, deck_params, body, control, folder=None):
+    """A deck of the filter built on the model, in the run folder or a worker's folder."""
+    folder = Path(folder or os.environ["SIGNOFF_DIR"])
+    folder.mkdir(parents=True, exist_ok=True)
     if not OSDI.exists():
         raise spicedeck.BenchError(f"{OSDI} is missing, run make model")
     deck = folder / f"{name}.sp"

@@ -3,49 +3,125 @@
 import math
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy
 
 import dvcctamodel
 import spicedeck
 
-TRIM_SWEEP = os.environ.get("SIGNOFF_TRIM_SWEEP", "0") not in ("0", "0.0")
+sys.path.insert(0, str(spicedeck.ROOT))
+from mimbiq_meas import best_code, read_wrdata, thd_pct  # noqa: E402
+
+# With sweep = 1 the bench also runs the 16-code trim sweep and THD against amplitude
+# at the model's own best code. These take minutes a corner and no row reads them.
+SWEEP = float(os.environ.get("SIGNOFF_SWEEP", "0")) != 0
+WORKERS = 4
+TARGET_HZ = 2.00e6
+THD_HZ = 2.00e6
+THD_STOP = 14e-6
+THD_PERIODS = 12
+AMPLITUDES_MVPP = [50, 100, 150, 200, 250, 300, 350, 400]
+
+
+def centre_control(prefix):
+    return "set num_threads=1\nsave vin bp\n" + dvcctamodel.CENTRE.format(prefix=prefix)
+
+
+def model_centre(fitted, code):
+    folder = Path(os.environ["SIGNOFF_DIR"]) / f"code{code}_filter"
+    deck = dvcctamodel.write_model_deck(
+        f"model_code{code}", fitted[code], {"code": code, "test_at": 1, "vdd_start": 1},
+        spicedeck.DUT, centre_control("model_"), folder=folder,
+    )
+    return spicedeck.run(deck, ["model_centre_hz", "model_peak", "model_phase_deg"])
+
+
+def trim_sweep(fitted):
+    """Model centre at each code, and the code nearest 2.00 MHz."""
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        results = dict(zip(fitted, pool.map(lambda code: model_centre(fitted, code), fitted)))
+    errors = {}
+    for code in sorted(results):
+        centre = results[code]["model_centre_hz"]
+        errors[code] = 100.0 * (centre - TARGET_HZ) / TARGET_HZ
+        print(f"model_centre_mhz_code{code} = {centre / 1e6:.5f}")
+    code, error = best_code(errors)
+    centres = [results[code]["model_centre_hz"] for code in sorted(results)]
+    steps = [100.0 * abs(high / low - 1.0) for low, high in zip(centres, centres[1:])]
+    print(f"model_best_code = {code}")
+    print(f"model_best_error_pct = {abs(error):.4f}")
+    print(f"model_largest_step_pct = {max(steps):.4f}")
+    return code
+
+
+def thd_sweep(fitted, code):
+    """THD of bp at 2 MHz against its swing, at one code."""
+    params = {"code": code, "test_at": 1, "vdd_start": 1, "amplitude": 0.01}
+    body = (
+        f"Vsig sig 0 dc 0 ac 1 sin(0 {{amplitude}} {THD_HZ})\n"
+        "Xdut vin bp lp notch ibp vcm osc_out test_en trim3 trim2 trim1 trim0 iref vdd 0 mimbiq\n"
+    )
+
+    # set each input amplitude from the small-signal gain at 2 MHz
+    control = f"set num_threads=1\nsave vin bp\nac lin 1 {THD_HZ} {THD_HZ}\nlet gain = abs(v(bp)/v(vin))\necho \"gain = $&gain\"\n"
+    deck = dvcctamodel.write_model_deck("model_thd_gain", fitted[code], params, body, control)
+    gain = spicedeck.run(deck, ["gain"])["gain"]
+
+    # run one sine for each amplitude in a single deck
+    lines = ["set num_threads=1", "save bp"]
+    for index, swing in enumerate(AMPLITUDES_MVPP):
+        lines += [
+            f"alterparam amplitude = {swing / 2000 / gain:.6g}",
+            "reset",
+            f"tran 1n {THD_STOP} 0 2n",
+            f"wrdata model_thd{index}.txt v(bp)",
+        ]
+    lines.append('echo "done = 1"')
+    deck = dvcctamodel.write_model_deck("model_thd", fitted[code], params, body, "\n".join(lines))
+    spicedeck.run(deck, ["done"])
+    for index, swing in enumerate(AMPLITUDES_MVPP):
+        wave = read_wrdata(deck.parent / f"model_thd{index}.txt", ["bp"])
+        window = wave["x"] >= THD_STOP - THD_PERIODS / THD_HZ
+        measured = 1000 * numpy.ptp(wave["bp"][window])
+        value = thd_pct(wave["x"], wave["bp"], THD_HZ, harmonics=9, periods=THD_PERIODS)
+        print(f"model_swing_mvpp_{swing} = {measured:.2f}")
+        print(f"model_thd_pct_{swing} = {value:.4f}")
 
 
 def bench():
-    codes = list(range(16)) if TRIM_SWEEP else [dvcctamodel.MID_CODE]
     mid = dvcctamodel.MID_CODE
 
     # read the transistor filter's centre at the mid code
-    control = "set num_threads=1\nsave vin bp\n" + dvcctamodel.CENTRE.format(prefix="transistor_")
-    deck = spicedeck.write_deck("model_transistor", {"code": mid, "test_at": 1, "vdd_start": 1}, spicedeck.DUT, control)
+    deck = spicedeck.write_deck(
+        "model_transistor", {"code": mid, "test_at": 1, "vdd_start": 1}, spicedeck.DUT, centre_control("transistor_")
+    )
     figures = spicedeck.run(deck, ["transistor_centre_hz"])
 
     # fit the model to the DVCCTA blocks
-    fitted = dvcctamodel.block_parameters(codes)
+    codes = list(range(16)) if SWEEP else [mid]
+    fitted = dvcctamodel.block_parameters(codes, WORKERS)
     for role in dvcctamodel.ROLES:
         for name, value in fitted[mid][role].items():
             print(f"{name}_{role} = {value:.6g}")
 
-    # run the filter on the model at each code
-    centres = {}
-    for code in codes:
-        model_deck = dvcctamodel.write_model_deck(
-            f"model_code{code}", fitted[code], {"code": code, "test_at": 1, "vdd_start": 1},
-            spicedeck.DUT, "set num_threads=1\nsave vin bp\n" + dvcctamodel.CENTRE.format(prefix="model_"),
-        )
-        centres[code] = spicedeck.run(model_deck, ["model_centre_hz"])
-        print(f"model code {code:2d}: {centres[code]['model_centre_hz'] / 1e6:.4f} MHz", file=sys.stderr)
-    if TRIM_SWEEP:
-        for code in codes:
-            print(f"model_centre_mhz_code{code} = {centres[code]['model_centre_hz'] / 1e6:.5f}")
-
+    # compare the model's centre with the transistors'
+    model = model_centre(fitted, mid)
     transistor = figures["transistor_centre_hz"]
-    model = centres[mid]["model_centre_hz"]
+    centre = model["model_centre_hz"]
     print(f"transistor_centre_mhz = {transistor / 1e6:.5f}")
-    print(f"model_centre_mhz = {model / 1e6:.5f}")
-    print(f"model_peak_db = {20 * math.log10(centres[mid]['model_peak']):.3f}")
-    print(f"model_phase_at_peak_deg = {centres[mid]['model_phase_deg']:.3f}")
-    print(f"model_offset_pct = {100 * (model - transistor) / transistor:.4f}")
-    print(f"centre_error_pct = {100 * abs(model - transistor) / transistor:.4f}")
+    print(f"transistor_peak_db = {20 * math.log10(figures['transistor_peak']):.3f}")
+    print(f"transistor_phase_at_peak_deg = {figures['transistor_phase_deg']:.3f}")
+    print(f"model_centre_mhz = {centre / 1e6:.5f}")
+    print(f"model_peak_db = {20 * math.log10(model['model_peak']):.3f}")
+    print(f"model_phase_at_peak_deg = {model['model_phase_deg']:.3f}")
+    print(f"model_offset_pct = {100 * (centre - transistor) / transistor:.4f}")
+    print(f"centre_error_pct = {100 * abs(centre - transistor) / transistor:.4f}")
+
+    if SWEEP:
+        code = trim_sweep(fitted)
+        thd_sweep(fitted, code)
 
 
 spicedeck.main(bench)

@@ -230,9 +230,10 @@ def fixture():
     return pins() + "\n" + (ROOT / "benches" / "fixture.sp").read_text()
 
 
-def write_deck(name, params, body, control, bench_fixture=None):
-    """Write a deck into the run folder and return its path."""
-    folder = Path(os.environ["SIGNOFF_DIR"])
+def write_deck(name, params, body, control, bench_fixture=None, folder=None):
+    """Write a deck into the run folder, or a worker's folder under it, and return its path."""
+    folder = Path(folder or os.environ["SIGNOFF_DIR"])
+    folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
     text = [
         f"* {name}",
