@@ -1,6 +1,6 @@
 # Mimbiq
 
-Mimbiq is a trimmed band-pass filter IP on SKY130 that picks the 2.00 MHz supervisory pilot tone out of the monitor-photodiode path of an optical-link receiver. It is a DVCCTA biquad with two MIM capacitors (40 pF and 49 pF) and two poly resistors, and a 4-bit trim pin sets its centre frequency. For production test, `test_en` turns the same circuit into a quadrature oscillator, and a tester counts the comparator output `osc_out` in place of the band-pass centre, so no analog stimulus is needed.
+Mimbiq is a trimmed band-pass filter IP on SKY130 that picks the 2.00 MHz supervisory pilot tone out of the monitor-photodiode path of an optical-link receiver. It is a DVCCTA biquad with two MIM capacitors (40 pF and 49 pF) and two poly resistors, and a 4-bit trim pin sets its centre frequency. For production test, `test_en` turns the same circuit into a quadrature oscillator, and a period counter on the tester's 20 MHz clock (`rtl/period_counter.sv`) counts the comparator output `osc_out` in place of the band-pass centre, so no analog stimulus is needed. A Verilog-A model of the DVCCTA, fitted to block runs of the transistors at each corner, carries the long sweeps. The datasheet is `doc/datasheet.md`.
 
 ## Block diagram
 
@@ -96,7 +96,7 @@ X2 headroom at ss_cold, with 200 mVpp at bp at the best code (`thd` bench in the
 
 ## Set-up
 
-You need `signoff`, the project's sign-off command, with ngspice 45, Magic, Netgen and KLayout, the sky130A PDK under `PDK_ROOT`, Python 3 with its `venv` module, and make. The Makefile installs the Python packages into a virtual environment under `build/venv`, because the system Python of Debian and Ubuntu refuses pip installs. Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off. Until every row is met, the run ends in SIGNOFF OPEN and `signoff/pending` lists what is missed or not built.
+You need `signoff`, the project's sign-off command, with ngspice 45 (with its d_cosim and ivlng libraries), Magic, Netgen, KLayout, OpenVAF, Icarus Verilog 13, Yosys and OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, the sky130A PDK under `PDK_ROOT`, Python 3 with its `venv` module, and make. The Makefile installs the Python packages into a virtual environment under `build/venv`, because the system Python of Debian and Ubuntu refuses pip installs. Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off. Until every row is met, the run ends in SIGNOFF OPEN and `signoff/pending` lists what is missed or not built.
 
 | Command | What it does |
 |---|---|
@@ -108,7 +108,11 @@ You need `signoff`, the project's sign-off command, with ngspice 45, Magic, Netg
 | `make crossings` | Runs ac, osc, thd, xloop and vrloop at the four crossings outside the corner table, into `build/crossings`. |
 | `make mismatch` | Runs ac and vrloop on the eight fixed mismatch seeds at typical, into `build/mismatch`. |
 | `make osc-codes` | Runs the oscillator at codes 0, 8 and 15 at every corner, into `build/osc-codes`. |
+| `make model` | Compiles `model/dvccta.va` with OpenVAF into `build/model/dvccta.osdi`. |
+| `make counter` | Runs the period counter bench alone at typical: the Icarus cases, the reset test and the counter in d_cosim on the oscillator built from the model, into `build/counter`. |
 | `make flow` | Runs the period counter through the stock OpenROAD flow for sky130hd, into `build/flow`, times the routed design at the slow and fast Liberty corners with a 5 % derate and prints slack_slow_ns, slack_fast_ns and drc_violations. It takes about a minute and a half. |
+| `make model-sweeps` | Runs the model's 16-code trim sweep and THD against output swing at each corner, into `build/model-sweeps`. |
+| `make plots` | Draws the datasheet plots into `doc/plots` from the runs under `build`. |
 
 The whole `.ci/run` took 18 minutes 43 seconds on 8 cores, on a clean clone with an empty HOME on 2026-12-25. It ended in SIGNOFF PASS for the drawn stage1 and in SIGNOFF OPEN for the filter, with only the rows of `signoff/pending` open.
 
@@ -142,9 +146,11 @@ When `test_en` rises, Y1 of DVCCTA1 goes to vcm, Y1 of DVCCTA2 goes to bp and R1
 |---|---|
 | `cells/` | One subcircuit a block: `dvccta`, `stage1`, `stage2`, `bias`, `vref`, `modes`, `comparator`, and the top level `mimbiq` |
 | `layout/` | The stage1 layout script and its plot script |
-| `benches/` | ngspice decks and command benches, with their fixture |
+| `benches/` | ngspice decks and command benches with their fixture, and the counter's testbenches |
 | `mimbiq_meas/` | Measurement code (frequency, phase, THD, start-up, envelope) |
 | `tests/` | Tests of the measurement code, with their cases |
+| `rtl/` | The period counter in SystemVerilog |
+| `model/` | The DVCCTA model in Verilog-A |
 | `flow/` | The period counter's OpenROAD flow configuration, constraints, flow hooks and run script |
 | `signoff/` | Sign-off configurations (the whole filter, and the drawn stage1), locked limits and the pending list |
-| `doc/` | Design review, design notes and the layout plot |
+| `doc/` | Datasheet with its plots and their generators, design review, design notes and the layout plot |
