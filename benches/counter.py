@@ -5,6 +5,7 @@ import re
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import dvcctamodel
@@ -157,7 +158,7 @@ def cosim_control():
     finals = [f"meas tran {name}_end find v({name}) at={end:.6e}" for name in OUTPUTS]
     lines = [
         "set num_threads=1",
-        f"save osc_out test_en bp lp {' '.join(OUTPUTS)}",
+        f"save osc_out {' '.join(OUTPUTS)}",
         f"tran 1n {STOP_S:.6e} 0 2n",
         *finals,
         # the counted window, walked back from done over 16 periods of osc_out
@@ -171,7 +172,6 @@ def cosim_control():
         f"    meas tran window_edge when v(osc_out)={VDD / 2} rise=last to=$&before",
         "  end",
         "end",
-        "wrdata counter_wave.txt v(bp) v(lp) v(osc_out) v(done)",
         "echo cosim finished",
     ]
     return "\n".join(lines) + "\n"
@@ -269,8 +269,8 @@ def bench():
     model = compile_sv(folder, BENCHES / "counter_cosim.sv", "counter_cosim")
     print("counter: model blocks", flush=True)
     params = dvcctamodel.block_parameters(sorted(CODES.values()), workers=len(CODES))
-    for case in CODES:
-        failures += cosim_failures(folder, model, case, params)
+    with ThreadPoolExecutor(max_workers=len(CODES)) as pool:
+        failures += sum(pool.map(lambda case: cosim_failures(folder, model, case, params), CODES))
     print(f"failures = {failures}")
     print(f"unknown_outputs = {unknown}")
 
