@@ -9,8 +9,8 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-BEGIN = "<!-- results: written by doc/datasheet_table.py -->"
-END = "<!-- end of results -->"
+TRIM_RE = re.compile(r"^code\s+(\d+): ([0-9.]+) MHz$", re.M)
+FIGURE_RE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$", re.M)
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 SOURCES = {
     "model": "model against transistors",
@@ -108,30 +108,101 @@ def table(config, values, name, pending):
     return lines
 
 
+def figures(path):
+    if not path.is_file():
+        sys.exit(f"datasheet table: {path} is missing")
+    return {name: float(value) for name, value in FIGURE_RE.findall(path.read_text())}
+
+
+def sweeps(build, sweep_folder, run):
+    """Tables of the model's trim sweep and THD against swing, beside the transistors' trim search."""
+    model = {
+        corner: figures(sweep_folder / corner / "spec" / "model" / f"{corner}_sweep_1.0" / "command.log")
+        for corner in CORNERS
+    }
+    transistors = {}
+    for corner in CORNERS:
+        log = build / "signoff" / "mimbiq" / "spec" / "trim" / corner / "command.log"
+        if not log.is_file():
+            sys.exit(f"datasheet table: {log} is missing")
+        transistors[corner] = {int(code): float(value) for code, value in TRIM_RE.findall(log.read_text())}
+    lines = [f"Model figures from {run}. The transistor centres come from the trim bench of the results run.", ""]
+    lines += ["| Code | " + " | ".join(f"{corner} model | {corner} transistors" for corner in CORNERS) + " |"]
+    lines += ["|---" * (1 + 2 * len(CORNERS)) + "|"]
+    for code in range(16):
+        cells = []
+        for corner in CORNERS:
+            cells.append(f"{model[corner][f'model_centre_mhz_code{code}']:.4f}")
+            cells.append(f"{transistors[corner][code]:.4f}")
+        lines.append(f"| {code} | " + " | ".join(cells) + " |")
+    lines += ["", "| Model figure (trim law limits) | " + " | ".join(CORNERS) + " |", "|---" * (1 + len(CORNERS)) + "|"]
+    for name, label, limit in (
+        ("model_best_code", "Code nearest 2.00 MHz", None),
+        ("model_best_error_pct", "Centre error at that code, %", 3.0),
+        ("model_largest_step_pct", "Largest step, %", 4.0),
+        ("centre_error_pct", "Mid-code centre against the transistors, %", 3.0),
+    ):
+        cells = []
+        for corner in CORNERS:
+            value = model[corner][name]
+            verdict = "" if limit is None else (" (met)" if value <= limit else " (missed)")
+            cells.append(f"{value:.4g}{verdict}")
+        lines.append(f"| {label} | " + " | ".join(cells) + " |")
+    lines += ["", "| Target swing, mVpp | " + " | ".join(f"{corner} swing, mVpp | {corner} THD, %" for corner in CORNERS) + " |"]
+    lines += ["|---" * (1 + 2 * len(CORNERS)) + "|"]
+    for swing in (50, 100, 150, 200, 250, 300, 350, 400):
+        cells = []
+        for corner in CORNERS:
+            cells.append(f"{model[corner][f'model_swing_mvpp_{swing}']:.1f}")
+            value = model[corner][f"model_thd_pct_{swing}"]
+            cells.append(f"{value:.3f}" + (" (over 1 %)" if value > 1.0 else ""))
+        lines.append(f"| {swing} | " + " | ".join(cells) + " |")
+    return lines
+
+
+def open_rows():
+    lines = ["| Key | Reason and best figure |", "|---|---|"]
+    for key, reason in pending_keys().items():
+        lines.append(f"| `{key}` | {reason} |")
+    return lines
+
+
+def replace(text, name, lines):
+    begin = f"<!-- {name}: written by doc/datasheet_table.py -->"
+    end = f"<!-- end of {name} -->"
+    pattern = re.compile(re.escape(begin) + ".*?" + re.escape(end), re.S)
+    if not pattern.search(text):
+        sys.exit(f"datasheet table: no {name} markers in the datasheet")
+    block = begin + "\n" + "\n".join(lines) + "\n" + end
+    return pattern.sub(lambda _: block, text)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("build", type=Path, help="the build folder of the signoff run")
-    parser.add_argument("run", help="words that name the run, for the table's caption")
+    parser.add_argument("run", help="words that name the signoff run")
+    parser.add_argument("sweeps", type=Path, help="the folder of make model-sweeps")
+    parser.add_argument("sweeps_run", help="words that name the model-sweeps run")
     parser.add_argument("--datasheet", type=Path, default=ROOT / "doc" / "datasheet.md")
     options = parser.parse_args()
     pending = pending_keys()
 
     # write the filter's rows, then stage1's
     print("datasheet table: reading the filter's values", flush=True)
-    lines = [f"Figures from {options.run}.", ""]
-    lines += table("signoff/mimbiq.toml", read_values(options.build / "signoff/mimbiq/spec/values.csv"), "mimbiq", pending)
+    results = [f"Figures from {options.run}.", ""]
+    results += table("signoff/mimbiq.toml", read_values(options.build / "signoff/mimbiq/spec/values.csv"), "mimbiq", pending)
     print("datasheet table: reading stage1's values", flush=True)
-    lines += ["", "The drawn stage1 alone, with its own loads:", ""]
-    lines += table("signoff/stage1.toml", read_values(options.build / "signoff/stage1/spec/values.csv"), "stage1", pending)
+    results += ["", "The drawn stage1 alone, with its own loads:", ""]
+    results += table("signoff/stage1.toml", read_values(options.build / "signoff/stage1/spec/values.csv"), "stage1", pending)
 
-    # replace the block between the markers
+    # write the model sweeps and the open rows
+    print("datasheet table: reading the model sweeps", flush=True)
     text = options.datasheet.read_text()
-    pattern = re.compile(re.escape(BEGIN) + ".*?" + re.escape(END), re.S)
-    if not pattern.search(text):
-        sys.exit(f"datasheet table: no results markers in {options.datasheet}")
-    block = BEGIN + "\n" + "\n".join(lines) + "\n" + END
-    options.datasheet.write_text(pattern.sub(lambda _: block, text))
-    print(f"datasheet table: wrote {len(lines)} lines into {options.datasheet}")
+    text = replace(text, "results", results)
+    text = replace(text, "sweeps", sweeps(options.build, options.sweeps, options.sweeps_run))
+    text = replace(text, "pending", open_rows())
+    options.datasheet.write_text(text)
+    print(f"datasheet table: wrote {options.datasheet}")
 
 
 main()

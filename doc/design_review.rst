@@ -202,3 +202,58 @@ The extracted stage1 was run inside the whole filter at every corner and held ag
      - would pass unseen in simulation
      - None needed in the cell. The slip is planted on a copy of the layout script.
      - ``tests/faults/tail_finger_tied_off.patch``, caught by LVS in ``signoff run signoff/stage1.toml``
+
+Review of the model and the period counter
+------------------------------------------
+
+The model was held against the transistor filter at each corner, and the counter's sequences were worked through cycle by cycle, before either joined CI. These cases failed or needed a guard.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 12 24 18
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The model's Z and O node conductances returned to the vcm pin, which in the filter is vcmf behind 9 MOhm. The model's centre read 3.9 % above the transistors at tt.
+     - blocks model_agreement
+     - The conductances return to vss, driven by the node voltage against vcm.
+     - ``model_agreement`` at every corner
+   * - M2
+     - Without terminal lags the model read +3.3 degrees at the band-pass peak against -0.13 degrees, because the lead across R1 cancels a lag that the model lacked.
+     - misleads the model's phase and test-mode figures
+     - One lag a terminal, from the block's phase at 2.00 MHz.
+     - ``model`` prints its peak and phase beside the transistors'
+   * - M3
+     - A schematic edit that the drawn stage1 does not carry leaves every filter row unchanged, because the filter runs the extracted stage1, while the model is fitted to the schematic DVCCTA.
+     - would pass unseen in the filter rows
+     - None needed in the cells. The slip is planted on a copy of the DVCCTA schematic.
+     - ``tests/faults/ota_tail_halved.patch``, caught by ``model_agreement``
+   * - C1
+     - osc_out can stay high for 2.6 us after enable, so its first rising edge carries no period information, and the amplitude is still settling.
+     - would misread test_correlation
+     - The first 16 periods are skipped before the window opens.
+     - ``counter`` (Icarus enable-pulse cases)
+   * - C2
+     - An oscillator that never starts leaves the counter waiting for an edge forever.
+     - hangs the test
+     - A watchdog ends the measurement after 1024 cycles without an edge, with count 0 and no pass.
+     - ``counter`` (Icarus stall cases)
+   * - C3
+     - Next to a band edge the synchroniser's phase can give either of two counts.
+     - misleads pass at the edges
+     - None in the counter. The bench checks pass against the count reported there, and checks exact counts where the window is a whole number of clock periods.
+     - ``counter`` (edge cases at four phases)
+   * - C4
+     - A window whose period count starts at 0 counts 17 periods, 170 at 2.000 MHz.
+     - would pass parts outside the window
+     - None needed in the RTL. The slip is planted on a copy.
+     - ``tests/faults/counter_window_off_by_one.patch``, caught by ``counter_bench``
+   * - C5
+     - The stock flow passed the 50 ns period to ABC as 50 ps.
+     - oversizes the counter
+     - ``ABC_CLOCK_PERIOD_IN_PS`` set in ``flow/config.mk``.
+     - ``counter_slack_slow``, ``counter_slack_fast``
