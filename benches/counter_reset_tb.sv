@@ -19,15 +19,7 @@ module counter_reset_tb;
     int  unknown_outputs = 0;
     int  samples = 0;
 
-    period_counter dut (
-        .clk(clk),
-        .rst_n(rst_n),
-        .enable(enable),
-        .osc_out(osc_out),
-        .count(count),
-        .done(done),
-        .pass(pass)
-    );
+    period_counter dut (.*);
 
     // 20 MHz once started, from whatever level clk had
     always #(CLOCK_NS / 2.0) if (clock_on) clk = (clk === 1'b1) ? 1'b0 : 1'b1;

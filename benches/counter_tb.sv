@@ -22,15 +22,7 @@ module counter_tb;
     int  osc_run  = 0;
     real clock_edge;
 
-    period_counter dut (
-        .clk(clk),
-        .rst_n(rst_n),
-        .enable(enable),
-        .osc_out(osc_out),
-        .count(count),
-        .done(done),
-        .pass(pass)
-    );
+    period_counter dut (.*);
 
     // 20 MHz, rising edges at 25 ns + k 50 ns
     always #(CLOCK_NS / 2.0) clk = ~clk;
