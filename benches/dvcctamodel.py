@@ -302,7 +302,7 @@ def model_cards(params):
         lines += [
             f".model dvccta_{role}_card {MODEL} {values}",
             f".subckt dvccta_{role} {PORTS}",
-            f"Ncore y1 y2 x xs ref z o vcm ibx ibo vss dvccta_{role}_card",
+            f"Ncore y1 y2 x xs ref z o vcm ibx ibo vdd vss dvccta_{role}_card",
             ".ends",
         ]
     return "\n".join(lines)

@@ -1,9 +1,9 @@
 // DVCCTA behavioural model
 `include "disciplines.vams"
 
-module dvccta_va(y1, y2, x, xs, ref, z, o, vcm, ibx, ibo, vss);
-    inout y1, y2, x, xs, ref, z, o, vcm, ibx, ibo, vss;
-    electrical y1, y2, x, xs, ref, z, o, vcm, ibx, ibo, vss;
+module dvccta_va(y1, y2, x, xs, ref, z, o, vcm, ibx, ibo, vdd, vss);
+    inout y1, y2, x, xs, ref, z, o, vcm, ibx, ibo, vdd, vss;
+    electrical y1, y2, x, xs, ref, z, o, vcm, ibx, ibo, vdd, vss;
 
     // X terminal: offset, tracking gains and the DDA curvature over its fitted span
     parameter real vx0 = 0.0;
@@ -41,10 +41,29 @@ module dvccta_va(y1, y2, x, xs, ref, z, o, vcm, ibx, ibo, vss);
     parameter real rbx = 1e5 from (0:inf);
     parameter real rbo = 1e5 from (0:inf);
 
+    // rail guard on the X, Z and O currents
+    parameter real rail_margin = 0.05 from (0:inf);
+    parameter real rail_width = 0.01 from (0:inf);
+
     // Each internal node lags its drive by one time constant, on a 1 S scale.
     electrical follow, copy, drive;
 
     real u, uc, target, ix, ixc, iz, vi, vic, io;
+
+    // Without it the model has no supply, and an operating point can settle with bp
+    // under vss, where the mode switches' junctions hold it. The guard only acts
+    // within about 0.1 V of a rail.
+    analog function real inside;
+        input v, low, high, margin, width;
+        real v, low, high, margin, width, under, over;
+        begin
+            under = (low + margin - v) / width;
+            over = (v - high + margin) / width;
+            if (under > 40.0) under = 40.0;
+            if (over > 40.0) over = 40.0;
+            inside = 1.0 / (1.0 + exp(under)) / (1.0 + exp(over));
+        end
+    endfunction
 
     analog begin
         // X follows beta1 Y1 - beta2 Y2 about vcm, on top of ref
@@ -56,7 +75,8 @@ module dvccta_va(y1, y2, x, xs, ref, z, o, vcm, ibx, ibo, vss);
                  + (u - uc) * (2.0 * b2 * uc + 3.0 * b3 * uc * uc);
         I(follow) <+ V(follow) - target;
         I(follow) <+ ddt(tau_x * V(follow));
-        ix = (V(follow) - V(xs, vss)) / rx;
+        ix = (V(follow) - V(xs, vss)) / rx
+             * inside(V(x), V(vss), V(vdd), rail_margin, rail_width);
         I(x, vss) <+ -ix;
 
         // Z sinks alpha times the X current
@@ -67,7 +87,7 @@ module dvccta_va(y1, y2, x, xs, ref, z, o, vcm, ibx, ibo, vss);
              + (ix - ixc) * (2.0 * a2 * ixc + 3.0 * a3 * ixc * ixc);
         I(copy) <+ V(copy) - iz;
         I(copy) <+ ddt(tau_z * V(copy));
-        I(z, vss) <+ V(copy);
+        I(z, vss) <+ V(copy) * inside(V(z), V(vss), V(vdd), rail_margin, rail_width);
         I(z, vss) <+ V(z, vcm) / rz;
         I(z, vss) <+ cz * ddt(V(z, vss));
 
@@ -80,7 +100,7 @@ module dvccta_va(y1, y2, x, xs, ref, z, o, vcm, ibx, ibo, vss);
              + (vi - vic) * (2.0 * g2 * vic + 3.0 * g3 * vic * vic);
         I(drive) <+ V(drive) - io;
         I(drive) <+ ddt(tau_o * V(drive));
-        I(o, vss) <+ -V(drive);
+        I(o, vss) <+ -V(drive) * inside(V(o), V(vss), V(vdd), rail_margin, rail_width);
         I(o, vss) <+ V(o, vcm) / ro;
         I(o, vss) <+ co * ddt(V(o, vss));
 
