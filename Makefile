@@ -100,3 +100,9 @@ model-sweeps: deps layout model
 	        --out build/model-sweeps/$$corner > build/model-sweeps-$$corner.txt 2>&1 || status=1; \
 	done; \
 	exit $$status
+
+# draw the datasheet plots into doc/plots from the results under PLOT_DATA
+PLOT_DATA ?= build
+plots: deps
+	$(PYTHON) -m pip install --quiet -r doc/requirements.txt
+	$(PYTHON) doc/plots/plot.py $(PLOT_DATA) doc/plots
