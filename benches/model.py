@@ -93,15 +93,15 @@ def thd_sweep(fitted, code):
 def bench():
     mid = dvcctamodel.MID_CODE
 
-    # read the transistor filter's centre at the mid code
+    # read the transistor filter's centre at the mid code while the blocks run
     deck = spicedeck.write_deck(
         "model_transistor", {"code": mid, "test_at": 1, "vdd_start": 1}, spicedeck.DUT, centre_control("transistor_")
     )
-    figures = spicedeck.run(deck, ["transistor_centre_hz"])
-
-    # fit the model to the DVCCTA blocks
     codes = list(range(16)) if SWEEP else [mid]
-    fitted = dvcctamodel.block_parameters(codes, WORKERS)
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        transistor_run = pool.submit(spicedeck.run, deck, ["transistor_centre_hz"])
+        fitted = dvcctamodel.block_parameters(codes, WORKERS)
+        figures = transistor_run.result()
     for role in dvcctamodel.ROLES:
         for name, value in fitted[mid][role].items():
             print(f"{name}_{role} = {value:.6g}")
