@@ -152,11 +152,13 @@ def _local_slope(x, y):
 
 
 def _curvature(x, y, offset, slope):
-    """Second and third order terms over the whole sweep, with the offset and slope held."""
+    """Second- to fifth-order terms over the whole sweep, with the offset and slope held."""
     rest = y - offset - slope * x
-    matrix = numpy.column_stack([x**2, x**3])
-    (second, third), *_ = numpy.linalg.lstsq(matrix, rest, rcond=None)
-    return float(second), float(third)
+    scale = float(numpy.max(numpy.abs(x)))
+    unit = x / scale
+    matrix = numpy.column_stack([unit**2, unit**3, unit**4, unit**5])
+    terms, *_ = numpy.linalg.lstsq(matrix, rest, rcond=None)
+    return [float(term) / scale**order for order, term in zip(range(2, 6), terms)]
 
 
 def _value_at_zero(x, y):
@@ -193,15 +195,16 @@ def fit_role(folder, role, operating):
     follow = wave["vx"] - wave["vr"] + wave["ix"] * rx
     offset = _value_at_zero(vd, follow)
     beta1 = _local_slope(vd, follow)
-    second, third = _curvature(vd, follow, offset, beta1)
-    params.update(vx0=offset, beta1=beta1, b2=second / beta1**2, b3=third / beta1**3, vd_span=VD_SPAN * beta1)
+    terms = _curvature(beta1 * vd, follow, offset, 1.0)
+    params.update(vx0=offset, beta1=beta1, vd_span=VD_SPAN * beta1)
+    params.update(zip(("b2", "b3", "b4", "b5"), terms))
     ix = wave["ix"]
     sink = -wave["iz"]
     alpha = _local_slope(vd, sink) / _local_slope(vd, ix)
     iz0 = _value_at_zero(vd, sink) - alpha * _value_at_zero(vd, ix)
-    second, third = _curvature(ix, sink, iz0, alpha)
-    ix_scale = float(numpy.max(numpy.abs(ix)))
-    params.update(iz0=iz0, alpha=alpha, a2=second, a3=third, ix_span=ix_scale)
+    terms = _curvature(ix, sink, iz0, alpha)
+    params.update(iz0=iz0, alpha=alpha, ix_span=float(numpy.max(numpy.abs(ix))))
+    params.update(zip(("a2", "a3", "a4", "a5"), terms))
 
     # Y2 gain, read about the same operating point
     wave = read_wrdata(folder / f"y2_{role}.txt", ["vx", "vr", "ix", "iz"])
@@ -212,8 +215,9 @@ def fit_role(folder, role, operating):
     vi = wave["x"]
     io0 = _value_at_zero(vi, wave["io"])
     gm = _local_slope(vi, wave["io"])
-    second, third = _curvature(vi, wave["io"], io0, gm)
-    params.update(io0=io0, gm=gm, g2=second, g3=third, vi_span=VI_SPAN)
+    terms = _curvature(vi, wave["io"], io0, gm)
+    params.update(io0=io0, gm=gm, vi_span=VI_SPAN)
+    params.update(zip(("g2", "g3", "g4", "g5"), terms))
     z_conductance = _local_slope(vi, -wave["iz"])
     params["rz"] = 1.0 / z_conductance if z_conductance > 1e-9 else 1e9
 

@@ -5,12 +5,14 @@ module dvccta_va(y1, y2, x, xs, ref, z, o, vcm, ibx, ibo, vdd, vss);
     inout y1, y2, x, xs, ref, z, o, vcm, ibx, ibo, vdd, vss;
     electrical y1, y2, x, xs, ref, z, o, vcm, ibx, ibo, vdd, vss;
 
-    // X terminal: offset, tracking gains and the DDA curvature over its fitted span
+    // X terminal: offset, tracking gains, and the DDA curvature up to fifth order
     parameter real vx0 = 0.0;
     parameter real beta1 = 1.0 from (0:inf);
     parameter real beta2 = 1.0 from (0:inf);
     parameter real b2 = 0.0;
     parameter real b3 = 0.0;
+    parameter real b4 = 0.0;
+    parameter real b5 = 0.0;
     parameter real vd_span = 0.3 from (0:inf);
     parameter real rx = 10.0 from (0:inf);
     parameter real tau_x = 0.0 from [0:inf);
@@ -20,6 +22,8 @@ module dvccta_va(y1, y2, x, xs, ref, z, o, vcm, ibx, ibo, vdd, vss);
     parameter real alpha = 1.0 from (0:inf);
     parameter real a2 = 0.0;
     parameter real a3 = 0.0;
+    parameter real a4 = 0.0;
+    parameter real a5 = 0.0;
     parameter real ix_span = 50e-6 from (0:inf);
     parameter real rz = 1e7 from (0:inf);
     parameter real cz = 0.0 from [0:inf);
@@ -30,6 +34,8 @@ module dvccta_va(y1, y2, x, xs, ref, z, o, vcm, ibx, ibo, vdd, vss);
     parameter real gm = 100e-6 from (0:inf);
     parameter real g2 = 0.0;
     parameter real g3 = 0.0;
+    parameter real g4 = 0.0;
+    parameter real g5 = 0.0;
     parameter real vi_span = 0.3 from (0:inf);
     parameter real ro = 1e7 from (0:inf);
     parameter real co = 0.0 from [0:inf);
@@ -48,11 +54,28 @@ module dvccta_va(y1, y2, x, xs, ref, z, o, vcm, ibx, ibo, vdd, vss);
     // Each internal node lags its drive by one time constant, on a 1 S scale.
     electrical follow, copy, drive;
 
-    real u, uc, target, ix, ixc, iz, vi, vic, io;
+    real u, target, ix, iz, vi, io;
 
     // Without it the model has no supply, and an operating point can settle with bp
     // under vss, where the mode switches' junctions hold it. The guard only acts
     // within about 0.1 V of a rail.
+    // Curvature terms of a transfer over its fitted span, and the tangent beyond it
+    // from the end of the span.
+    analog function real bend;
+        input w, span, c2, c3, c4, c5;
+        real w, span, c2, c3, c4, c5, rim, value, slope;
+        begin
+            rim = w;
+            if (rim > span) rim = span;
+            if (rim < -span) rim = -span;
+            value = c2 * rim * rim + c3 * rim * rim * rim
+                    + c4 * rim * rim * rim * rim + c5 * rim * rim * rim * rim * rim;
+            slope = 2.0 * c2 * rim + 3.0 * c3 * rim * rim
+                    + 4.0 * c4 * rim * rim * rim + 5.0 * c5 * rim * rim * rim * rim;
+            bend = value + (w - rim) * slope;
+        end
+    endfunction
+
     analog function real inside;
         input v, low, high, margin, width;
         real v, low, high, margin, width, under, over;
@@ -68,11 +91,7 @@ module dvccta_va(y1, y2, x, xs, ref, z, o, vcm, ibx, ibo, vdd, vss);
     analog begin
         // X follows beta1 Y1 - beta2 Y2 about vcm, on top of ref
         u = beta1 * V(y1, vcm) - beta2 * V(y2, vcm);
-        uc = u;
-        if (uc > vd_span) uc = vd_span;
-        if (uc < -vd_span) uc = -vd_span;
-        target = V(ref, vss) + vx0 + u + b2 * uc * uc + b3 * uc * uc * uc
-                 + (u - uc) * (2.0 * b2 * uc + 3.0 * b3 * uc * uc);
+        target = V(ref, vss) + vx0 + u + bend(u, vd_span, b2, b3, b4, b5);
         I(follow) <+ V(follow) - target;
         I(follow) <+ ddt(tau_x * V(follow));
         ix = (V(follow) - V(xs, vss)) / rx
@@ -80,11 +99,7 @@ module dvccta_va(y1, y2, x, xs, ref, z, o, vcm, ibx, ibo, vdd, vss);
         I(x, vss) <+ -ix;
 
         // Z sinks alpha times the X current
-        ixc = ix;
-        if (ixc > ix_span) ixc = ix_span;
-        if (ixc < -ix_span) ixc = -ix_span;
-        iz = iz0 + alpha * ix + a2 * ixc * ixc + a3 * ixc * ixc * ixc
-             + (ix - ixc) * (2.0 * a2 * ixc + 3.0 * a3 * ixc * ixc);
+        iz = iz0 + alpha * ix + bend(ix, ix_span, a2, a3, a4, a5);
         I(copy) <+ V(copy) - iz;
         I(copy) <+ ddt(tau_z * V(copy));
         I(z, vss) <+ V(copy) * inside(V(z), V(vss), V(vdd), rail_margin, rail_width);
@@ -93,11 +108,7 @@ module dvccta_va(y1, y2, x, xs, ref, z, o, vcm, ibx, ibo, vdd, vss);
 
         // O sources gm times Z against vcm
         vi = V(z, vcm);
-        vic = vi;
-        if (vic > vi_span) vic = vi_span;
-        if (vic < -vi_span) vic = -vi_span;
-        io = io0 + gm * vi + g2 * vic * vic + g3 * vic * vic * vic
-             + (vi - vic) * (2.0 * g2 * vic + 3.0 * g3 * vic * vic);
+        io = io0 + gm * vi + bend(vi, vi_span, g2, g3, g4, g5);
         I(drive) <+ V(drive) - io;
         I(drive) <+ ddt(tau_o * V(drive));
         I(o, vss) <+ -V(drive) * inside(V(o), V(vss), V(vdd), rail_margin, rail_width);
