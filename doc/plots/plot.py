@@ -35,7 +35,7 @@ TRANSISTORS = "transistors, stage1 extracted"
 MODEL = "Verilog-A model (DVCCTA cores), rest transistors"
 SIGNOFF_RUN = "signoff run 2026-12-25, commit 7c28166"
 AC_RUN = "signoff sim ac --at plot=1, 2026-12-25, commit 070e5a8"
-MODEL_RUN = "make model-sweeps 2026-12-25, commit c348010"
+MODEL_RUN = "make model-sweeps 2026-12-25, commit 1b578fb"
 
 CODE_LINE = re.compile(r"^code\s+(\d+): ([0-9.]+) MHz")
 BEST_LINE = re.compile(r"^code = (\d+)\s*$")
