@@ -675,4 +675,4 @@ Model operating point outside the supply
    The first trim sweep on the model gave 1.22, 1.19 and 1.00 MHz at codes 0 to 2 at ss_cold, against 1.51 to 1.62 MHz on transistors. The operating point had settled with bp at -0.51 V and vcmf at -0.09 V, held there by the junctions of the mode switches, because nothing in the model knew the supply. The X, Z and O currents now fade out within about 0.1 V of either rail, and code 0 at ss_cold reads 1.512 MHz.
 
 Model THD from a cubic fit
-   With terms up to third order fitted over the whole ±0.25 V sweep, the model read 1.27 % THD at 200 mVpp at ss_cold against 0.59 % on transistors, and 0.35 % at 50 mVpp. The X transfer is nearly straight about the operating point (third-order term -0.05 within ±0.05 V) and compresses only near the end of the DDA range, which a cubic spreads over the whole span (-0.53). The transfers are now fitted to fifth order on a scaled variable, and the model reads 0.12 % at 50 mVpp and 0.85 % at 200 mVpp there.
+   With terms up to third order fitted over the whole ±0.25 V sweep, the model read 1.27 % THD at 200 mVpp at ss_cold against 0.59 % on transistors, and 0.35 % at 50 mVpp. The X transfer is nearly straight about the operating point (third-order term -0.05 within ±0.05 V) and compresses only near the end of the DDA range, which a cubic spreads over the whole span (-0.53). The transfers are now fitted to fifth order on a scaled variable, and the model reads 0.12 % at 50 mVpp and 0.84 % at 200 mVpp there (``make model-sweeps``).
