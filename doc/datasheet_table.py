@@ -87,10 +87,13 @@ def table(config, values, name, pending):
         other = ""
         if others:
             where, value = min(others, key=lambda entry: margin(row, entry[1]))
-            other = f"{shown(value)} ({where}, {len(others)} runs)"
+            runs = "1 run" if len(others) == 1 else f"{len(others)} runs"
+            other = f"{shown(value)} ({where}, {runs})"
         bench = row["figure"].split(".")[0]
         source = SOURCES.get(bench, DEFAULT_SOURCE) if name == "mimbiq" else SOURCES["stage1"]
-        if row.get("stretch"):
+        if "min" not in row and "max" not in row:
+            status = "reported"
+        elif row.get("stretch"):
             status = "stretch, " + ("met" if all(holds(row, value) for _, value in found) else "missed")
         elif not found:
             status = "not measured"

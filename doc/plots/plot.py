@@ -32,10 +32,10 @@ TEST_ENABLE_US = 1.0
 ZOOM_US = (27.0, 28.5)
 
 TRANSISTORS = "transistors, stage1 extracted"
-MODEL = "Verilog-A model (DVCCTA cores), rest transistors"
-SIGNOFF_RUN = "signoff run 2026-12-25, commit 7c28166"
-AC_RUN = "signoff sim ac --at plot=1, 2026-12-25, commit 070e5a8"
-MODEL_RUN = "make model-sweeps 2026-12-25, commit 1b578fb"
+MODEL = "model DVCCTA cores, rest transistors"
+SIGNOFF_RUN = "CI run 2026-12-25 (eb494b0)"
+AC_RUN = "signoff sim ac --at plot=1, 2026-12-25 (070e5a8)"
+MODEL_RUN = "make model-sweeps 2026-12-25 (1b578fb)"
 
 CODE_LINE = re.compile(r"^code\s+(\d+): ([0-9.]+) MHz")
 BEST_LINE = re.compile(r"^code = (\d+)\s*$")
@@ -154,7 +154,7 @@ def read_wave(path, names, complex_values=False):
 
 def new_figure(rows=1):
     figure, axes = plt.subplots(rows, 1, figsize=(8, 5), dpi=100, layout="constrained")
-    figure.get_layout_engine().set(rect=(0, 0.04, 1, 0.96))
+    figure.get_layout_engine().set(rect=(0, 0.06, 1, 0.94))
     return figure, axes
 
 
@@ -250,7 +250,7 @@ def plot_trim(build, out):
     legend(axes, [f"{corner}, transistors" for corner in CORNERS] + [band.get_label()]
            + [f"{corner}, model" for corner in CORNERS])
 
-    footnote(figure, f"Solid: {TRANSISTORS}, {SIGNOFF_RUN}.  Dashed: {MODEL}, {MODEL_RUN}.")
+    footnote(figure, f"Solid: {TRANSISTORS}, {SIGNOFF_RUN}.\nDashed: {MODEL}, {MODEL_RUN}.")
     save(figure, out, "trim")
 
 
@@ -284,7 +284,7 @@ def plot_thd(build, out):
            + [f"{THD_LIMIT_PCT:g} % limit"]
            + [f"{corner}, transistors at code {codes[corner]}" for corner in CORNERS])
 
-    footnote(figure, f"Dashed: {MODEL}, {MODEL_RUN}.  Diamonds: {TRANSISTORS}, {SIGNOFF_RUN}.")
+    footnote(figure, f"Dashed: {MODEL}, {MODEL_RUN}.\nDiamonds: {TRANSISTORS}, {SIGNOFF_RUN}.")
     save(figure, out, "thd")
 
 

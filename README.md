@@ -40,7 +40,7 @@ DVCCTA1 is a lossy integrator: its X terminal drives R1 and its Z current charge
 
 ## Results
 
-stage1 (DVCCTA1 with C1, R1 and the lead network) is drawn in Magic, clean in DRC and LVS, and every filter figure below comes from the whole filter with the extracted stage1 inside and every other block as its schematic (transistors with junction areas and estimated wire loads). They are the values that `signoff run signoff/mimbiq.toml` judged on 2026-12-25, the CI command. The trim-dependent rows are taken at the best code of each corner (tt 8, ss_cold 14, ff_hot 1), the others at the mid code 8. The datasheet (`doc/datasheet.md`) lists every row with its source and run.
+stage1 (DVCCTA1 with C1, R1 and the lead network) is drawn in Magic, clean in DRC and LVS, and every filter figure below comes from the whole filter with the extracted stage1 inside and every other block as its schematic (transistors with junction areas and estimated wire loads). They are the values that `signoff run signoff/mimbiq.toml` judged in the CI run of 2026-12-25 at commit eb494b0. The trim-dependent rows are taken at the best code of each corner (tt 8, ss_cold 14, ff_hot 1), the others at the mid code 8. The datasheet (`doc/datasheet.md`) lists every row with its source and run.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -67,14 +67,14 @@ stage1 (DVCCTA1 with C1, R1 and the lead network) is drawn in Magic, clean in DR
 | X-loop phase margin, extracted stage1 alone | at least 45 deg | 51.7 | 47.6 | 51.9 |
 | vr-loop phase margin | at least 45 deg | 61.1 | 48.0 | 65.8 |
 | vr buffer capability over the DC return | at least 2 | 331 | 339 | 378 |
-| Model band-pass centre against the transistors, mid code | at most 3 % | 0.31 | 0.02 | 0.40 |
+| Model band-pass centre against the transistors, mid code | at most 3 % | 0.33 | 0.45 | 0.38 |
 | Counter bench failures, unknown outputs after reset | 0 each | 0, 0 | | |
 | Routed counter slack, slow and fast Liberty, 5 % derate | at least 0 ns | 0.578, 0.108 | | |
 | Routed counter detailed-routing violations | 0 | 0 | | |
 
 The model row comes from the filter built on the Verilog-A DVCCTA (both cores as the model, every other block as transistors) against the transistor filter, the counter rows from the RTL in Icarus and in ngspice through d_cosim on the oscillator built from the model, and the slack rows from the counter routed by the stock OpenROAD flow. Figures in bold miss their limit and stand in `signoff/pending`, with three recorded noise attempts in `doc/design_notes.rst`. Q is held to 2.7 to 3.3 at tt alone, and it runs from 3.02 to 3.38 over the corners. The stage1-alone margins come from `signoff run signoff/stage1.toml`, which ends in SIGNOFF PASS. The design notes hold the schematic against the extracted stage1 at tt and ff_hot.
 
-At the crossings outside the corner table, which the configuration runs as rows of their own, the trim misses with high MIM and resistor values at 85 C, 16.6 % at code 15 (1.669 MHz), and with low values at -40 C, 12.6 % at code 0 (2.253 MHz). bp at 100 kHz reads -32.58 dB with high passives at 85 C, where the mid-code centre is 1.547 MHz. Every other crossing row holds.
+At the crossings outside the corner table, which the configuration runs as rows of their own, the trim misses with high MIM and resistor values at 85 C, 16.6 % at code 15 (1.669 MHz), and with low values at -40 C, 12.6 % at code 0 (2.253 MHz). bp at 100 kHz reads -32.57 dB with high passives at 85 C, where the mid-code centre is 1.547 MHz. Every other crossing row holds.
 
 Output noise terms at tt, from `.noise` at the best code in the same run with stage1 extracted, relative to R1's own noise power:
 
@@ -118,7 +118,7 @@ You need `signoff`, the project's sign-off command, with ngspice 45 (with its d_
 | `make model-sweeps` | Runs the model's 16-code trim sweep and THD against output swing at each corner, into `build/model-sweeps`. |
 | `make plots` | Draws the datasheet plots into `doc/plots` from the runs under `build`. |
 
-The whole `.ci/run` took 18 minutes 43 seconds on 8 cores, on a clean clone with an empty HOME on 2026-12-25. It ended in SIGNOFF PASS for the drawn stage1 and in SIGNOFF OPEN for the filter, with only the rows of `signoff/pending` open.
+The whole `.ci/run` took 20 minutes 50 seconds on 8 cores, on a clean clone of commit eb494b0 with an empty HOME on 2026-12-25. It ended in SIGNOFF PASS for the drawn stage1 and in SIGNOFF OPEN for the filter, with only the four rows of `signoff/pending` open, and every planted fault was caught: the halved fixed trim current by trim_step, the halved OTA tail in the DVCCTA schematic by model_agreement (17.4 to 18.1 %), the counter window one period long by counter_bench (108 failures) and the tied-off tail finger by LVS.
 
 ## Pins
 
