@@ -23,8 +23,9 @@ PORT_NETS = set(STAGE1_PORTS.split())
 STAGE1_CORE = "Xcore bp y1 x xs vr bp lp vcm ibx ibo vdd vss dvccta_one"
 FREQUENCY_HZ = 2.00e6
 
-# Sweep spans cover the 400 mVpp output with margin, and each small-signal term is
-# read from a narrow fit about the operating point so that the curvature cannot bias it.
+# The spans cover 200 mVpp at bp with margin, and the model runs on the tangent beyond
+# them. Each small-signal term comes from a narrow fit about the operating point, so
+# that the curvature cannot bias it.
 VD_SPAN = 0.25
 VI_SPAN = 0.25
 VO_SPAN = 0.1

@@ -654,10 +654,10 @@ Subcircuits defined twice
    With ``--schematic`` the netlist holds stage1's copy of the DVCCTA and the DVCCTA cell itself. ngspice keeps the first definition, but the benches' netlist reader appended the second to the first, counted each DVCCTA device twice and stopped the ``ac`` bench (249 of 325 devices printed an operating point). The reader now keeps the first definition, as ngspice does.
 
 Model node conductances returned to vcm
-   The first model returned the Z and O node conductances to the vcm pin, which in the filter is vcmf behind its 9 MOhm filter. Their current moved vcmf by 10 mV and coupled lp into it at 2 MHz, so the model's peak read -2.9 dB and its centre 3.9 % above the transistors at tt. The conductances now return to vss, driven by the node's voltage against vcm, and the centre came within 0.7 %.
+   The first model returned the Z and O node conductances to the vcm pin, which in the filter is vcmf behind its 9 MOhm filter. Their current moved vcmf by 10 mV and coupled lp into it at 2 MHz, so the model's peak read -2.9 dB and its centre 3.9 % above the transistors at tt (``model`` bench). The conductances now return to vss, driven by the node's voltage against vcm, and the centre came within 0.7 %.
 
 Model without terminal lags
-   With no lag at its terminals the model's centre was 0.67 % low at tt, but its peak read -1.05 dB and its phase at the peak +3.3 degrees against +0.29 dB and -0.13 degrees. The lead network across R1 cancels a lag of the X loop and the Z copy that the model lacked. Each terminal now lags by the time constant that the block's phase at 2 MHz gives (4.3 ns at X1, 0.2 ns at Z1 and 1.6 ns at O1 at tt), and the model reads +0.34 dB and +0.07 degrees with its centre 0.31 % high.
+   With no lag at its terminals the model's centre was 0.67 % low at tt, but its peak read -1.05 dB and its phase at the peak +3.3 degrees against +0.29 dB and -0.13 degrees. The lead network across R1 cancels a lag of the X loop and the Z copy that the model lacked. Each terminal now lags by the time constant that the block's phase at 2 MHz gives (4.3 ns at X1, 0.2 ns at Z1 and 1.6 ns at O1 at tt), and the ``model`` bench at tt then read +0.34 dB and +0.07 degrees with its centre 0.31 % high.
 
 Block sweeps through the vr buffer
    The block runs first took vcm and vr straight from the reference cell. During the Y1 sweep the vr buffer fell to a second solution at 0.53 V, gmin and source stepping failed at many points, and one code took 2.6 minutes. The blocks now run against sources held at the levels that the reference cell settles to in an operating point of the same deck, so the sweeps probe the DVCCTA alone.

@@ -22,7 +22,7 @@ Mimbiq is a trimmed band-pass filter IP on SKY130 that picks the 2.00 MHz superv
           +-------------+   Z2 into bp   +-------------+
              |       |
              |       +--> notch (X1)
-             +--> bp --> comparator --> osc_out
+             +--> bp --> comparator --> osc_out --> period counter (tester clock)
 
   test_en --> modes: mode matrix, R1T across R1, amplitude loop,
                      start kick, comparator enable
