@@ -33,7 +33,7 @@ ZOOM_US = (27.0, 28.5)
 
 TRANSISTORS = "transistors, stage1 extracted"
 MODEL = "model DVCCTA cores, rest transistors"
-SIGNOFF_RUN = "CI run 2026-12-25 (eb494b0)"
+SIGNOFF_RUN = "CI run 2026-12-25 (fb41560)"
 AC_RUN = "signoff sim ac --at plot=1, 2026-12-25 (070e5a8)"
 MODEL_RUN = "make model-sweeps 2026-12-25 (1b578fb)"
 

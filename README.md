@@ -40,7 +40,7 @@ DVCCTA1 is a lossy integrator: its X terminal drives R1 and its Z current charge
 
 ## Results
 
-stage1 (DVCCTA1 with C1, R1 and the lead network) is drawn in Magic, clean in DRC and LVS, and every filter figure below comes from the whole filter with the extracted stage1 inside and every other block as its schematic (transistors with junction areas and estimated wire loads). They are the values that `signoff run signoff/mimbiq.toml` judged in the CI run of 2026-12-25 at commit eb494b0. The trim-dependent rows are taken at the best code of each corner (tt 8, ss_cold 14, ff_hot 1), the others at the mid code 8. The datasheet (`doc/datasheet.md`) lists every row with its source and run.
+stage1 (DVCCTA1 with C1, R1 and the lead network) is drawn in Magic, clean in DRC and LVS, and every filter figure below comes from the whole filter with the extracted stage1 inside and every other block as its schematic (transistors with junction areas and estimated wire loads). They are the values that `signoff run signoff/mimbiq.toml` judged in the CI run of 2026-12-25 at commit fb41560. The trim-dependent rows are taken at the best code of each corner (tt 8, ss_cold 14, ff_hot 1), the others at the mid code 8. The datasheet (`doc/datasheet.md`) lists every row with its source and run.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -118,7 +118,7 @@ You need `signoff`, the project's sign-off command, with ngspice 45 (with its d_
 | `make model-sweeps` | Runs the model's 16-code trim sweep and THD against output swing at each corner, into `build/model-sweeps`. |
 | `make plots` | Draws the datasheet plots into `doc/plots` from the runs under `build`. |
 
-The whole `.ci/run` took 20 minutes 50 seconds on 8 cores, on a clean clone of commit eb494b0 with an empty HOME on 2026-12-25. It ended in SIGNOFF PASS for the drawn stage1 and in SIGNOFF OPEN for the filter, with only the four rows of `signoff/pending` open, and every planted fault was caught: the halved fixed trim current by trim_step, the halved OTA tail in the DVCCTA schematic by model_agreement (17.4 to 18.1 %), the counter window one period long by counter_bench (108 failures) and the tied-off tail finger by LVS.
+The whole `.ci/run` took 21 minutes 51 seconds on 8 cores, on a clean clone of commit fb41560 with an empty HOME on 2026-12-25. It ended in SIGNOFF PASS for the drawn stage1 and in SIGNOFF OPEN for the filter, with only the four rows of `signoff/pending` open, and every planted fault was caught: the halved fixed trim current by trim_step, the halved OTA tail in the DVCCTA schematic by model_agreement (17.4 to 18.1 %), the counter window one period long by counter_bench (108 failures) and the tied-off tail finger by LVS.
 
 ## Pins
 

@@ -88,7 +88,7 @@ The `model` bench takes every parameter from block runs of the transistor DVCCTA
 Each figure names where it comes from. "Transistors, stage1 extracted" is the whole filter with the drawn stage1 extracted (capacitance only) and every other block as its schematic, with junction areas and estimated wire loads. "Model against transistors" is the filter on the model, held against those transistors. The counter rows come from the RTL in Icarus, and in ngspice through d_cosim on the oscillator built from the model, and from the routed counter. Rows with an `at` setting or mismatch samples are shown in the column of other runs, at their worst. The tables of this section, of the model sweeps and of the open rows are written by `doc/datasheet_table.py` from the runs that they name.
 
 <!-- results: written by doc/datasheet_table.py -->
-Figures from the CI run of signoff/mimbiq.toml and signoff/stage1.toml on a clean clone, 2026-12-25, commit eb494b0.
+Figures from the CI run of signoff/mimbiq.toml and signoff/stage1.toml on a clean clone, 2026-12-25, commit fb41560.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Other runs (worst) | Source | Status |
 |---|---|---|---|---|---|---|---|---|
