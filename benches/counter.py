@@ -14,7 +14,6 @@ import spicedeck
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl" / "period_counter.sv"
 BENCHES = ROOT / "benches"
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 ERROR = re.compile(r"\berror\b", re.I)
 # ivlng warns and runs on with no model when the .vvp is missing or its ports do not
 # match the instance line
@@ -69,7 +68,8 @@ def run(command, folder, log_name):
 
 def one_figure(text, name, log):
     """The integer of the one 'name = N' line in a tool's output."""
-    values = [match.group(2) for match in map(FIGURE.match, text.splitlines()) if match and match.group(1) == name]
+    matches = map(spicedeck.FIGURE.match, text.splitlines())
+    values = [match.group(2) for match in matches if match and match.group(1) == name]
     if len(values) != 1:
         raise BenchError(f"{log} holds {len(values)} '{name} = N' lines, not one")
     if not re.fullmatch(r"\d+", values[0]):
@@ -213,7 +213,7 @@ def cosim_failures(folder, model, case, params):
         raise BenchError(f"ngspice stopped before the end of the control section, see {log}")
     figures = {}
     edges = []
-    for match in map(FIGURE.match, text.splitlines()):
+    for match in map(spicedeck.FIGURE.match, text.splitlines()):
         if not match:
             continue
         try:

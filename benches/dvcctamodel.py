@@ -381,25 +381,9 @@ def model_netlist():
 
 def write_model_deck(name, params, deck_params, body, control, folder=None):
     """A deck of the filter built on the model, in the run folder or a worker's folder."""
-    folder = Path(folder or os.environ["SIGNOFF_DIR"])
-    folder.mkdir(parents=True, exist_ok=True)
     if not OSDI.exists():
         raise spicedeck.BenchError(f"{OSDI} is missing, run make model")
-    deck = folder / f"{name}.sp"
-    text = [
-        f"* {name}",
-        f".include {os.environ['SIGNOFF_HEADER']}",
-        model_cards(params),
-        model_netlist(),
-        ".param " + " ".join(f"{key}={value}" for key, value in deck_params.items()),
-        spicedeck.fixture(),
-        body,
-        ".control",
-        f"pre_osdi {OSDI}",
-        control,
-        ".endc",
-        ".end",
-    ]
-    deck.write_text("\n".join(text) + "\n")
-    (folder / ".spiceinit").write_text(spicedeck.SPICEINIT)
-    return deck
+    netlist = model_cards(params) + "\n" + model_netlist()
+    return spicedeck.write_deck(
+        name, deck_params, body, f"pre_osdi {OSDI}\n{control}", folder=folder, netlist=netlist
+    )

@@ -38,10 +38,12 @@ def model_centre(fitted, code):
     return spicedeck.run(deck, ["model_centre_hz", "model_peak", "model_phase_deg"])
 
 
-def trim_sweep(fitted):
-    """Model centre at each code, and the code nearest 2.00 MHz."""
+def trim_sweep(fitted, known):
+    """Model centre at each code, and the code nearest 2.00 MHz, reusing the codes already run."""
+    codes = [code for code in fitted if code not in known]
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        results = dict(zip(fitted, pool.map(lambda code: model_centre(fitted, code), fitted)))
+        results = dict(zip(codes, pool.map(lambda code: model_centre(fitted, code), codes)))
+    results.update(known)
     errors = {}
     for code in sorted(results):
         centre = results[code]["model_centre_hz"]
@@ -120,7 +122,7 @@ def bench():
     print(f"centre_error_pct = {100 * abs(centre - transistor) / transistor:.4f}")
 
     if SWEEP:
-        code = trim_sweep(fitted)
+        code = trim_sweep(fitted, {mid: model})
         thd_sweep(fitted, code)
 
 

@@ -230,16 +230,19 @@ def fixture():
     return pins() + "\n" + (ROOT / "benches" / "fixture.sp").read_text()
 
 
-def write_deck(name, params, body, control, bench_fixture=None, folder=None):
-    """Write a deck into the run folder, or a worker's folder under it, and return its path."""
+def write_deck(name, params, body, control, bench_fixture=None, folder=None, netlist=None):
+    """Write a deck into the run folder, or a worker's folder under it, and return its path.
+
+    netlist, where given, stands in for the cells that signoff supplies and the levels above.
+    """
     folder = Path(folder or os.environ["SIGNOFF_DIR"])
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
+    cells = [f".include {os.environ['SIGNOFF_NETLIST']}", upper_levels()] if netlist is None else [netlist]
     text = [
         f"* {name}",
         f".include {os.environ['SIGNOFF_HEADER']}",
-        f".include {os.environ['SIGNOFF_NETLIST']}",
-        upper_levels(),
+        *cells,
         ".param " + " ".join(f"{key}={value}" for key, value in params.items()),
         fixture() if bench_fixture is None else bench_fixture,
         body,
