@@ -10,6 +10,7 @@ from pathlib import Path
 
 import dvcctamodel
 import spicedeck
+from mimbiq_meas import FIGURE_LINE
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl" / "period_counter.sv"
@@ -68,7 +69,7 @@ def run(command, folder, log_name):
 
 def one_figure(text, name, log):
     """The integer of the one 'name = N' line in a tool's output."""
-    matches = map(spicedeck.FIGURE.match, text.splitlines())
+    matches = map(FIGURE_LINE.match, text.splitlines())
     values = [match.group(2) for match in matches if match and match.group(1) == name]
     if len(values) != 1:
         raise BenchError(f"{log} holds {len(values)} '{name} = N' lines, not one")
@@ -213,7 +214,7 @@ def cosim_failures(folder, model, case, params):
         raise BenchError(f"ngspice stopped before the end of the control section, see {log}")
     figures = {}
     edges = []
-    for match in map(spicedeck.FIGURE.match, text.splitlines()):
+    for match in map(FIGURE_LINE.match, text.splitlines()):
         if not match:
             continue
         try:

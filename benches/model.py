@@ -67,8 +67,7 @@ def thd_sweep(fitted, code):
     )
 
     # set each input amplitude from the small-signal gain at 2 MHz
-    control = f"set num_threads=1\nsave vin bp\nac lin 1 {THD_HZ} {THD_HZ}\nlet gain = abs(v(bp)/v(vin))\necho \"gain = $&gain\"\n"
-    deck = dvcctamodel.write_model_deck("model_thd_gain", fitted[code], params, body, control)
+    deck = dvcctamodel.write_model_deck("model_thd_gain", fitted[code], params, body, spicedeck.gain_control(THD_HZ))
     gain = spicedeck.run(deck, ["gain"])["gain"]
 
     # run one sine for each amplitude in a single deck

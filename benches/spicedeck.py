@@ -7,10 +7,12 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from mimbiq_meas import read_figures  # noqa: E402
+
 CELLS = ROOT / "cells"
 LISTED = {"dvccta", "stage1", "bias", "vref", "modes", "comparator"}
 DRAWN = {"stage1": ["stage1.spice", "dvccta.spice"]}
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 KIT_MOS = re.compile(r"^sky130_fd_pr__[np]fet_\w+$", re.I)
 KIT_RESISTOR = re.compile(r"^sky130_fd_pr__res_high_po(_\dp\d\d)?$", re.I)
@@ -36,6 +38,14 @@ def upper_levels():
         if name not in LISTED:
             lines.append((CELLS / match.group(1)).read_text())
     return "\n".join(lines)
+
+
+def gain_control(frequency_hz):
+    """Control lines that print the small-signal gain from vin to bp at one frequency."""
+    return (
+        f"set num_threads=1\nsave vin bp\nac lin 1 {frequency_hz} {frequency_hz}\n"
+        'let gain = abs(v(bp)/v(vin))\necho "gain = $&gain"\n'
+    )
 
 
 def netlist_text():
@@ -273,14 +283,7 @@ def run(deck, expected):
     for line in result.stdout.splitlines() + result.stderr.splitlines():
         if re.search(r"\berror\b", line, re.I) and "error_pct" not in line:
             raise BenchError(f"ngspice reported '{line.strip()}', see {log}")
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            try:
-                figures[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise BenchError(f"unreadable figure line '{line.strip()}' in {log}")
+    figures = read_figures(result.stdout, log)
     missing = [name for name in expected if name not in figures]
     if missing:
         raise BenchError(f"ngspice printed no {', '.join(missing)}, see {log}")

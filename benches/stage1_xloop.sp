@@ -3,16 +3,10 @@
 .include ../cells/stage1.spice
 .include ../cells/bias.spice
 .include ../cells/vref.spice
-.param vdd=1.8 code=8
+.param vdd=1.8 code=8 test_at=1u vdd_start=1
 
-* supply, reference and trim code
-Vdd vdd 0 {vdd}
-Viref_src iref_src 0 10.7
-Riref iref_src iref 1meg
-Vtrim3 trim3 0 {vdd*(floor(code/8) - 2*floor(code/16))}
-Vtrim2 trim2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
-Vtrim1 trim1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
-Vtrim0 trim0 0 {vdd*(code - 2*floor(code/2))}
+* supply, reference and trim code as in the filter benches (test_en is left open)
+.include pins.sp
 
 * bias and references as in the filter
 Xbias iref trim3 trim2 trim1 trim0 ib1 ib2 ibx1 ibx2 ibv ibc iagc vdd 0 bias

@@ -26,13 +26,7 @@ def bench():
     params = {"code": code, "test_at": 1, "vdd_start": 1, "amplitude": 0.1}
 
     # set the input for 200 mVpp at bp from the small-signal gain
-    gain_control = f"""set num_threads=1
-save vin bp
-ac lin 1 {FREQUENCY_HZ} {FREQUENCY_HZ}
-let gain = abs(v(bp)/v(vin))
-echo "gain = $&gain"
-"""
-    deck = spicedeck.write_deck("thd_gain", params, spicedeck.DUT, gain_control)
+    deck = spicedeck.write_deck("thd_gain", params, spicedeck.DUT, spicedeck.gain_control(FREQUENCY_HZ))
     gain = spicedeck.run(deck, ["gain"])["gain"]
     params["amplitude"] = OUTPUT_AMPLITUDE / gain
     print(f"input_amplitude_mv = {1000 * params['amplitude']:.3f}")

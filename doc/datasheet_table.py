@@ -9,8 +9,9 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-TRIM_RE = re.compile(r"^code\s+(\d+): ([0-9.]+) MHz$", re.M)
-FIGURE_RE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$", re.M)
+sys.path.insert(0, str(ROOT))
+from mimbiq_meas import read_figures, read_trim_centres  # noqa: E402
+
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 SOURCES = {
     "model": "model against transistors",
@@ -114,7 +115,7 @@ def table(config, values, name, pending):
 def figures(path):
     if not path.is_file():
         sys.exit(f"datasheet table: {path} is missing")
-    return {name: float(value) for name, value in FIGURE_RE.findall(path.read_text())}
+    return read_figures(path.read_text(), path)
 
 
 def sweeps(build, sweep_folder, run):
@@ -128,7 +129,7 @@ def sweeps(build, sweep_folder, run):
         log = build / "signoff" / "mimbiq" / "spec" / "trim" / corner / "command.log"
         if not log.is_file():
             sys.exit(f"datasheet table: {log} is missing")
-        transistors[corner] = {int(code): float(value) for code, value in TRIM_RE.findall(log.read_text())}
+        transistors[corner] = read_trim_centres(log.read_text())
     lines = [f"Model figures from {run}. The transistor centres come from the trim bench of the results run.", ""]
     lines += ["| Code | " + " | ".join(f"{corner} model | {corner} transistors" for corner in CORNERS) + " |"]
     lines += ["|---" * (1 + 2 * len(CORNERS)) + "|"]

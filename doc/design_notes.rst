@@ -676,3 +676,6 @@ Model operating point outside the supply
 
 Model THD from a cubic fit
    With terms up to third order fitted over the whole ±0.25 V sweep, the model read 1.27 % THD at 200 mVpp at ss_cold against 0.59 % on transistors, and 0.35 % at 50 mVpp. The X transfer is nearly straight about the operating point (third-order term -0.05 within ±0.05 V) and compresses only near the end of the DDA range, which a cubic spreads over the whole span (-0.53). The transfers are now fitted to fifth order on a scaled variable, and the model reads 0.12 % at 50 mVpp and 0.84 % at 200 mVpp there (``make model-sweeps``).
+
+vr capability sweep time
+   In the clean-clone CI run of 2026-12-25 at commit 4ff3a2a the ``vrloop`` bench took 7.8 to 11.4 minutes a corner, crossing or sample, and its sixteen runs set most of the 28 minutes of the whole run. Every point of the ±1 mA DC sweep of the test current fell back to dynamic gmin stepping, about 2.6 s a point at tt: Newton did not converge from the neighbouring point in 50 iterations, nor in 1000, nor with 1 nA steps, nor with a 10 MOhm shunt on every node, so the cause is not a floating node. The sweep now runs at 100 uA steps and is run again at the 10 uA steps of before only between the two points on each side where vr first moves 10 mV, so the capability reads to the same resolution. At tt the bench read the same figures as before (phase margin 61.114 degrees, capability ratio 330.63, both ways beyond the sweep). A copy run with the shift set to 0.3 mV took the finer sweeps on both sides and read 11.38 uA sinking and 17.27 uA sourcing from 39 points.

@@ -2,6 +2,7 @@
 
 from .ac import ac_peak, phase_margin_deg, quality_factor, unity_gain_frequency
 from .errors import MeasurementError
+from .logs import FIGURE_LINE, TRIM_LINE, read_figures, read_trim_centres
 from .operating import drift_pct, largest_step_pct, saturation_margin
 from .ranking import best_code, worst
 from .timedomain import (
@@ -17,7 +18,9 @@ from .timedomain import (
 from .wrdata import read_wrdata, read_wrdata_complex
 
 __all__ = [
+    "FIGURE_LINE",
     "MeasurementError",
+    "TRIM_LINE",
     "ac_peak",
     "best_code",
     "drift_pct",
@@ -29,6 +32,8 @@ __all__ = [
     "phase_lead_deg",
     "phase_margin_deg",
     "quality_factor",
+    "read_figures",
+    "read_trim_centres",
     "read_wrdata",
     "read_wrdata_complex",
     "rising_crossings",

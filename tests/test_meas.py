@@ -654,3 +654,28 @@ def test_broken_records_raise(name, case):
 
 def test_measurement_error_is_value_error():
     assert issubclass(MeasurementError, ValueError)
+
+
+# figure and trim lines in bench output
+
+BENCH_OUTPUT = """\
+code  7: 1.9312 MHz
+code  8: 2.0149 MHz
+code = 8
+  centre_error_pct =  0.3335
+peak_margin_device: xdut.xcore.xstage1.xcore.xmf.msky130_fd_pr__nfet_01v8
+Note: no compatibility mode selected
+"""
+
+
+def test_read_figures_takes_each_name_value_line():
+    assert meas.read_figures(BENCH_OUTPUT, "log") == {"code": 8.0, "centre_error_pct": 0.3335}
+
+
+def test_read_figures_rejects_a_value_that_is_no_number():
+    with pytest.raises(MeasurementError, match="unreadable figure line"):
+        meas.read_figures("gain = 1.5\nbest = nan-ish\n", "log")
+
+
+def test_read_trim_centres_takes_each_code():
+    assert meas.read_trim_centres(BENCH_OUTPUT) == {7: 1.9312, 8: 2.0149}

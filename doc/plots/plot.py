@@ -3,7 +3,6 @@
 import argparse
 import csv
 import io
-import re
 import sys
 from pathlib import Path
 
@@ -18,7 +17,13 @@ from PIL import Image  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
-from mimbiq_meas import MeasurementError, read_wrdata, read_wrdata_complex  # noqa: E402
+from mimbiq_meas import (  # noqa: E402
+    MeasurementError,
+    read_figures,
+    read_trim_centres,
+    read_wrdata,
+    read_wrdata_complex,
+)
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 COLOURS = {"tt": "tab:green", "ss_cold": "tab:blue", "ff_hot": "tab:red"}
@@ -36,10 +41,6 @@ MODEL = "model DVCCTA cores, rest transistors"
 SIGNOFF_RUN = "CI run 2026-12-25 (fb41560)"
 AC_RUN = "signoff sim ac --at plot=1, 2026-12-25 (070e5a8)"
 MODEL_RUN = "make model-sweeps 2026-12-25 (1b578fb)"
-
-CODE_LINE = re.compile(r"^code\s+(\d+): ([0-9.]+) MHz")
-BEST_LINE = re.compile(r"^code = (\d+)\s*$")
-FIGURE_LINE = re.compile(r"^(\w+) = (\S+)\s*$")
 
 
 class PlotError(Exception):
@@ -86,32 +87,26 @@ def read_text(path):
 
 
 def read_transistor_trim(path):
-    centres = {}
-    best = None
-    for line in read_text(path).splitlines():
-        match = CODE_LINE.match(line)
-        if match:
-            centres[int(match.group(1))] = float(match.group(2))
-        match = BEST_LINE.match(line)
-        if match:
-            best = int(match.group(1))
+    text = read_text(path)
+    centres = read_trim_centres(text)
+    best = figures_of(text, path).get("code")
     missing = [code for code in CODES if code not in centres]
     if missing:
         raise PlotError(f"{path}: no centre for codes {missing}")
     if best is None:
         raise PlotError(f"{path}: no best code")
-    return {"centres": np.array([centres[code] for code in CODES]), "best_code": best}
+    return {"centres": np.array([centres[code] for code in CODES]), "best_code": int(best)}
+
+
+def figures_of(text, path):
+    try:
+        return read_figures(text, path)
+    except MeasurementError as error:
+        raise PlotError(str(error)) from None
 
 
 def read_model_figures(path):
-    figures = {}
-    for line in read_text(path).splitlines():
-        match = FIGURE_LINE.match(line)
-        if match:
-            try:
-                figures[match.group(1)] = float(match.group(2))
-            except ValueError:
-                pass
+    figures = figures_of(read_text(path), path)
     names = [f"model_centre_mhz_code{code}" for code in CODES] + ["model_best_code"]
     for swing in SWINGS_MVPP:
         names += [f"model_swing_mvpp_{swing}", f"model_thd_pct_{swing}"]
