@@ -4,13 +4,13 @@ import os
 import re
 import shutil
 import subprocess
-import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import dvcctamodel
 import spicedeck
 from mimbiq_meas import FIGURE_LINE
+from spicedeck import BenchError
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl" / "period_counter.sv"
@@ -42,10 +42,6 @@ STOP_S = 40e-6
 DONE_LAG_S = 90e-9
 # The mid code lands inside the window at tt, and code 15 about 9 % above the mid-code centre.
 CODES = {"mid": 8, "out": 15}
-
-
-class BenchError(RuntimeError):
-    pass
 
 
 def run_folder():
@@ -276,13 +272,5 @@ def bench():
     print(f"unknown_outputs = {unknown}")
 
 
-def main():
-    try:
-        bench()
-    except (BenchError, spicedeck.BenchError) as error:
-        print(f"counter bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
-
-
 if __name__ == "__main__":
-    main()
+    spicedeck.main(bench)

@@ -12,7 +12,7 @@ import dvcctamodel
 import spicedeck
 
 sys.path.insert(0, str(spicedeck.ROOT))
-from mimbiq_meas import best_code, read_wrdata, thd_pct  # noqa: E402
+from mimbiq_meas import best_code, largest_step_pct, read_wrdata, thd_pct  # noqa: E402
 
 # With sweep = 1 the bench also runs the 16-code trim sweep and THD against amplitude
 # at the model's own best code. These take minutes a corner and no row reads them.
@@ -50,11 +50,10 @@ def trim_sweep(fitted, known):
         errors[code] = 100.0 * (centre - TARGET_HZ) / TARGET_HZ
         print(f"model_centre_mhz_code{code} = {centre / 1e6:.5f}")
     code, error = best_code(errors)
-    centres = [results[code]["model_centre_hz"] for code in sorted(results)]
-    steps = [100.0 * abs(high / low - 1.0) for low, high in zip(centres, centres[1:])]
+    step = largest_step_pct({number: result["model_centre_hz"] for number, result in results.items()})
     print(f"model_best_code = {code}")
     print(f"model_best_error_pct = {abs(error):.4f}")
-    print(f"model_largest_step_pct = {max(steps):.4f}")
+    print(f"model_largest_step_pct = {step:.4f}")
     return code
 
 
