@@ -118,7 +118,7 @@ You need `signoff`, the project's sign-off command, with ngspice 45 (with its d_
 | `make model-sweeps` | Runs the model's 16-code trim sweep and THD against output swing at each corner, into `build/model-sweeps`. |
 | `make plots` | Draws the datasheet plots into `doc/plots` from the runs under `build`. |
 
-The whole `.ci/run` took 15 minutes 24 seconds on 8 cores, on a clean clone of commit 3e2262f with an empty HOME on 2026-12-25; its results table and pending rows, written out by `doc/datasheet_table.py`, came out the same as those of the run at fb41560 that the tables here name. It ended in SIGNOFF PASS for the drawn stage1 and in SIGNOFF OPEN for the filter, with only the four rows of `signoff/pending` open, and every planted fault was caught: the halved fixed trim current by trim_step, the halved OTA tail in the DVCCTA schematic by model_agreement (17.4 to 18.1 %), the counter window one period long by counter_bench (108 failures) and the tied-off tail finger by LVS.
+The whole `.ci/run` took 15 minutes 9 seconds on 8 cores, on a clean clone of commit 46f7167 with an empty HOME on 2026-12-25; its results table and pending rows, written out by `doc/datasheet_table.py`, came out the same as those of the run at fb41560 that the tables here name. It ended in SIGNOFF PASS for the drawn stage1 and in SIGNOFF OPEN for the filter, with only the four rows of `signoff/pending` open, and every planted fault was caught: the halved fixed trim current by trim_step, the halved OTA tail in the DVCCTA schematic by model_agreement (17.4 to 18.1 %), the counter window one period long by counter_bench (108 failures) and the tied-off tail finger by LVS.
 
 ## Pins
 
