@@ -76,9 +76,10 @@ Cwire_vcmf vcmf vss 30f
 * take the 5 uA reference
 XNB ibv ibv vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror unit
 
-* buffer the tap onto the pin
+* buffer the filtered level onto the pin
+* The pin follows vcmf, not the tap, so the stage ahead sees no more supply ripple than the core.
 XNQ qtail ibv vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 2 uA, the pin carries only DC
-XNQ1 qdiode tap qtail vss sky130_fd_pr__nfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ long for offset
+XNQ1 qdiode vcmf qtail vss sky130_fd_pr__nfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ long for offset
 XNQ2 vcm vcm qtail vss sky130_fd_pr__nfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches XNQ1
 XPQ1 qdiode qdiode vdd vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ lvt for headroom at 1.62 V
 XPQ2 vcm qdiode vdd vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches XPQ1
