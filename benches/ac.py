@@ -1,5 +1,6 @@
 """Band-pass, low-pass and notch response with the quiescent margins"""
 
+import math
 import os
 import re
 import sys
@@ -7,7 +8,7 @@ import sys
 import spicedeck
 
 sys.path.insert(0, str(spicedeck.ROOT))
-from mimbiq_meas import saturation_margin  # noqa: E402
+from mimbiq_meas import notch_minimum, read_wrdata_complex, saturation_margin  # noqa: E402
 
 MIN_CURRENT_A = 0.5e-6
 
@@ -45,6 +46,7 @@ let q = f0/(fhigh - flow)
 let bp_peak_db = 20*log10(peak)
 echo "f0_mhz = $&f0_mhz"
 echo "q = $&q"
+wrdata notch.txt v(notch)/v(vin)
 echo "bp_peak_db = $&bp_peak_db"
 echo "bp_phase_at_peak_deg = $&bp_phase_at_peak_deg"
 
@@ -56,13 +58,6 @@ let lp_dc_db = 20*log10(hlp[0])
 let bp_100k_db = 20*log10(hbplow[length(hbplow) - 1])
 echo "lp_dc_db = $&lp_dc_db"
 echo "bp_100k_db = $&bp_100k_db"
-
-* notch depth
-ac lin 2001 1.5meg 2.7meg
-let hnotch = abs(v(notch)/v(vin))
-meas ac nmin min hnotch
-let notch_depth_db = 20*log10(nmin)
-echo "notch_depth_db = $&notch_depth_db"
 """
 FIGURES = [
     "bp_offset_mv",
@@ -73,7 +68,6 @@ FIGURES = [
     "bp_phase_at_peak_deg",
     "lp_dc_db",
     "bp_100k_db",
-    "notch_depth_db",
 ]
 
 
@@ -102,6 +96,12 @@ def bench():
     figures = spicedeck.run(deck, FIGURES)
     for name in FIGURES:
         print(f"{name} = {figures[name]:.6g}")
+
+    # notch depth and its frequency against the centre, from the centre sweep
+    notch = read_wrdata_complex(deck.parent / "notch.txt", ["notch"])
+    frequency, depth = notch_minimum(notch["x"], notch["notch"])
+    print(f"notch_depth_db = {20 * math.log10(depth):.3f}")
+    print(f"notch_offset_pct = {100 * (frequency / (1e6 * figures['f0_mhz']) - 1):.3f}")
 
     # judge the quiescent point of every device that carries current
     points = operating_points(deck.with_suffix(".log").read_text())

@@ -37,7 +37,7 @@ BLOCKS = """* DVCCTA blocks on their own bias
 Viref_block iref_block_src 0 10.7
 Riref_block iref_block_src iref_block 1meg
 Xbias_block iref_block trim3 trim2 trim1 trim0 ibo_one_src ibo_two_src ibx_one_src ibx_two_src ibv_block ibc_block iagc_block vdd 0 bias
-Xvref_block ibv_block vcm_block vcmf_block vr_block vr_block vdd 0 vref
+Xvref_block ibv_block vcm_block vcm_block vcmf_block vr_block vr_block vr1_block vr1_block vdd 0 vref
 Rbc_block ibc_block 0 50k
 Rbagc_block iagc_block 0 50k
 

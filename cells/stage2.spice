@@ -38,6 +38,13 @@ Cwire_lp lp vss 100f $ C2 array wiring, estimate
 XR2_1 x r2n1 vss sky130_fd_pr__res_high_po_2p85 l=7.512 $ 1 kOhm unit, 3 make R2
 XR2_2 r2n1 r2n2 vss sky130_fd_pr__res_high_po_2p85 l=7.512
 XR2_3 r2n2 vr vss sky130_fd_pr__res_high_po_2p85 l=7.512
+
+* lead across R2
+* The lags of OTA1, the X2 loop and the Z2 copy turn the lp return into a conductance
+* of about -14 uS on bp, which lifts the band-pass peak and leaves a residue on the
+* notch. XCL's current passes through the Z2 copy beside R2's and cancels it.
+XRL x xl vss sky130_fd_pr__res_high_po_1p41 l=42.21 $ 10 kOhm, keeps XCL off the X node near the loop crossover
+XCL xl vr sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.3 pF, centres the peak gain between the corners
 Cwire_x x vss 30f $ estimate
 Cwell x vss 20f $ follower n-well to substrate, estimate
 .ends

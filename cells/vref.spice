@@ -1,6 +1,6 @@
 * Mimbiq common-mode reference and buffers
 
-.subckt vref ibv vcm vcmf vr vrs vdd vss
+.subckt vref ibv vcm vcms vcmf vr vrs vr1 vr1s vdd vss
 
 * divide vdd by 22/31
 XRT1 vdd top1 vss sky130_fd_pr__res_high_po_0p35 l=22.7 $ 23.6 kOhm unit, 31 draw 2.5 uA
@@ -80,7 +80,7 @@ XNB ibv ibv vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps
 * The pin follows vcmf, not the tap, so the stage ahead sees no more supply ripple than the core.
 XNQ qtail ibv vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 2 uA, the pin carries only DC
 XNQ1 qdiode vcmf qtail vss sky130_fd_pr__nfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ long for offset
-XNQ2 vcm vcm qtail vss sky130_fd_pr__nfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches XNQ1
+XNQ2 vcm vcms qtail vss sky130_fd_pr__nfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches XNQ1
 XPQ1 qdiode qdiode vdd vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ lvt for headroom at 1.62 V
 XPQ2 vcm qdiode vdd vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches XPQ1
 XCQ vcm vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, stable with no load outside
@@ -118,5 +118,31 @@ XNO vr ngate vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 p
 XCC1 pgate comp sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 0.98 pF, 50 degrees at ss_cold
 XRZ comp vr vss sky130_fd_pr__res_high_po_0p69 l=3.4 $ about 2 kOhm, near 1/gm of the output
 Cwire_vr vr vss 30f
+
+* stage1's return buffer
+* R2 returns 0.5 mA for each volt of lp into vr at the centre, which moves vr by about a
+* tenth of vin there, and X1 carries vr onto the notch pin. R1, R1T and the amplitude
+* loop return to vr1 instead, which carries almost no signal current in filter mode.
+XNT1 tail1 ibv vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2.5 uA tail, half of XNT
+XNI3 pgate1 vcmf tail1 vss sky130_fd_pr__nfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ half of XNI1 at half its current
+XNI4 ndiode1 vr1s tail1 vss sky130_fd_pr__nfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches XNI3
+XPL3 ndiode1 ndiode1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half of XPL1
+XPL4 pgate1 ndiode1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=2 m=2 $ twice XPL3, also feeds the floating pair
+
+* floating pair at half the current density of the vr buffer's, from the same gate levels
+XPA1 ngate1 pb2 pgate1 pgate1 sky130_fd_pr__pfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ own well, half of XPA
+XNA1 pgate1 nb2 ngate1 vss sky130_fd_pr__nfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half of XNA
+XNS5 ngate1 ibv vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter of XNB, 1.25 uA
+XCAB1 ngate1 pgate1 sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.3 pF, drives XNO1 above the pair's bandwidth
+
+* class-AB output, about 7.5 uA quiescent at tt
+XPO1 vr1 pgate1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=6 m=6 $ sources the test-mode peaks of R1 and R1T
+XNO1 vr1 ngate1 vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=6 m=6 $ matches XPO1 in gm
+
+* Miller compensation with nulling resistor
+XCC2 pgate1 comp1 sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF, 64 degrees at tt with the 1.8 pF on vr1
+XRZ1 comp1 vr1 vss sky130_fd_pr__res_high_po_0p69 l=8.5 $ about 5 kOhm, near 1/gm of the output
+XCvr1_1 vr1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, holds vr1 above the loop bandwidth
+Cwire_vr1 vr1 vss 30f
 
 .ends vref

@@ -542,6 +542,47 @@ Quadrature stays within 88.6 to 90.7 degrees and the envelope within 0.23 % of i
 
 Q runs from 2.75 to 3.56 at the crossings, outside the 2.7 to 3.3 that function_tt holds at tt alone. bp at 100 kHz reads -32.58 dB at ss_cold and 85 C (-33.08 dB there at 1.98 V), the listed miss, and every other crossing row holds.
 
+Notch depth
+-----------
+
+The notch output is X1, which the DDA holds at vr + bp - vin. Two things leave a residue on it at the centre. The first was vr itself: R2 returns 0.5 mA for every volt of lp into vr at the centre, and the vr buffer's 200 Ohm there moved vr by 0.105 of vin, which X1 carries onto the pin. X1 - vr alone read -29.9 dB at tt, so neither the DDA's common-mode rejection nor the X loop's gain limited the notch (the Y pair's tail current at 2 MHz is under 0.5 uA per volt, and the loop's error scales with bp - vin, which is small at the centre). The second is the band-pass gain at the centre, because the depth is exactly abs(1 - bp/vin) there. A lag of phi in the lp return acts as a conductance of -phi Q / R1 on bp, so a gain within 0.27 dB of unity needs the return path's phase within about 0.57 degrees at every corner.
+
+stage1's returns (R1, R1T, the lead network and the amplitude loop) now go to vr1, a small class-AB buffer of their own in ``vref`` (7.5 uA quiescent, 64 degrees of loop margin at tt with its 1.8 pF). In filter mode R1 carries almost no signal current at the centre, so vr1 stays quiet there and the notch sees only the gain error. The figures below are from ``signoff sim signoff/mimbiq.toml ac --corner C`` with stage1 extracted, at the mid code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Notch depth (dB), bp peak (dB)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Before, shared vr
+     - -17.65, +0.29
+     - -17.61, -0.16
+     - -15.11, +0.75
+   * - Attempt 1, vr1 for stage1's returns
+     - -27.70, +0.29
+     - -38.49, -0.15
+     - -19.72, +0.75
+   * - Attempt 2, with a 0.3 pF lead across R2
+     - -50.65, -0.01
+     - -25.23, -0.52
+     - -23.28, +0.50
+   * - Attempt 3, OTA1 pair cascoded, load at L = 1 (schematic, ideal cascode bias)
+     - -29.91, -0.30
+     - -22.87, -0.66
+     - -38.64, +0.06
+
+Attempt 2 is kept. The lead across R2 (XRL and XCL in ``stage2``) centres the peak between the corners but cannot narrow its spread, because the return path's phase moves by 2.2 degrees between ss_cold and ff_hot at the mid code. Read on the schematic at the centre, OTA1's phase error runs from +0.90 (ss_cold) to -0.10 degrees (ff_hot), the difference of its output-conductance lead (1.7 to 1.4 degrees) and its mirror-pole lag (0.8 to 1.5 degrees). X2 lags lp by 1.74 to 2.53 degrees and the Z2 copy with R2 and its lead adds +1.63 to +1.23 degrees. Attempt 3 cascoded OTA1's pair on an ideal bias at vcm + 0.25 V, alone and with the load at L = 1 and at L = 4. It moved the whole spread up or down but narrowed it only from 1.0 to 0.73 dB of peak gain, where 0.54 dB is the most that 30 dB allows at both ends. It was not kept, because it needs a cascode bias and a redrawn stage1 for no pass. The notch_depth row is listed in ``signoff/pending`` with the attempt 2 figures. Closing it needs the return path's phase held within 0.57 degrees over process, supply and temperature, which in this topology means a faster X2 loop and an OTA1 without its mirror pole.
+
+The notch sits within 0.07 % (tt), 0.18 % (ss_cold) and 0.40 % (ff_hot) of the band-pass centre (``ac`` prints notch_offset_pct). The notch sweep now spans 1 to 4 MHz with the centre sweep. The old 1.5 to 2.7 MHz sweep missed the notch of ff_hot at -40 C, whose centre is 2.76 MHz at the mid code, and read -9.6 dB there on the schematic (-24.9 dB on the full sweep).
+
+vcm pin
+-------
+
+The vcm pin buffer now follows vcmf, so the pin carries no more supply ripple than the core's level. It is a five-transistor amplifier in unity gain on a 2.5 uA tail, with its feedback gate brought out as vcms for the loop bench. ``vcmpin`` loads the pin with 0.2 uA either way and up to 100 pF: the pin moves 7.7 mV (tt), 7.4 mV (ss_cold) and 8.1 mV (ff_hot), and the loop keeps 89.6 degrees or more unloaded and 91 degrees with 100 pF. The pin's output resistance is near 40 kOhm, so a stage ahead must draw no more than 0.2 uA from it. A DC offset between vin and vcmf moves lp by half as much and eats into X2's window.
+
 Failures and fixes
 ------------------
 

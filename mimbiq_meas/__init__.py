@@ -1,6 +1,6 @@
 """Mimbiq measurements"""
 
-from .ac import ac_peak, phase_margin_deg, quality_factor, unity_gain_frequency
+from .ac import ac_peak, notch_minimum, phase_margin_deg, quality_factor, unity_gain_frequency
 from .errors import MeasurementError
 from .logs import FIGURE_LINE, TRIM_LINE, read_figures, read_trim_centres
 from .operating import drift_pct, largest_step_pct, saturation_margin
@@ -29,6 +29,7 @@ __all__ = [
     "envelope_settle_pct",
     "frequency",
     "largest_step_pct",
+    "notch_minimum",
     "phase_lead_deg",
     "phase_margin_deg",
     "quality_factor",

@@ -59,6 +59,13 @@ def ac_peak(f, mag):
     return float(centre), float(peak)
 
 
+def notch_minimum(f, mag):
+    """Frequency and magnitude of the deepest point, interpolated as the peak of 1/|H|."""
+    f, mag = _magnitude(f, mag)
+    _, centre, peak = _peak(f, 1.0 / mag)
+    return float(centre), float(1.0 / peak)
+
+
 def _log_crossing(f, y, level, first, second):
     x0, x1 = math.log10(f[first]), math.log10(f[second])
     fraction = (level - y[first]) / (y[second] - y[first])

@@ -485,6 +485,34 @@ def test_ac_peak_rejects_edge_maximum():
         meas.ac_peak(f[::-1], np.abs(band_pass(f, 5))[::-1])
 
 
+@pytest.mark.parametrize("gain", [1.05, 0.97, 1.003])
+def test_notch_minimum_reads_depth_and_centre(gain):
+    f = np.linspace(1e6, 4e6, 3001)
+    frequency, depth = meas.notch_minimum(f, 1 - gain * band_pass(f, 3, gain=1.0))
+    assert frequency == pytest.approx(F0, rel=5e-4)
+    assert depth == pytest.approx(abs(1 - gain), rel=2e-2)
+
+
+def test_notch_minimum_follows_a_shifted_notch():
+    f = np.linspace(1e6, 4e6, 3001)
+    shifted = 1 - 1.02 * band_pass(f * F0 / 2.3e6, 3, gain=1.0)
+    frequency, depth = meas.notch_minimum(f, shifted)
+    assert frequency == pytest.approx(2.3e6, rel=5e-4)
+    assert depth == pytest.approx(0.02, rel=2e-2)
+
+
+def test_notch_minimum_rejects_edge_and_garbage():
+    f = np.linspace(1e6, 4e6, 3001)
+    with pytest.raises(MeasurementError):
+        meas.notch_minimum(f, 1 - band_pass(f * F0 / 4.5e6, 3, gain=1.02))
+    response = 1 - band_pass(f, 3, gain=1.02)
+    response[100] = np.nan
+    with pytest.raises(MeasurementError):
+        meas.notch_minimum(f, response)
+    with pytest.raises(MeasurementError):
+        meas.notch_minimum(f[:-1], 1 - band_pass(f, 3, gain=1.02))
+
+
 @pytest.mark.parametrize("q", [0.8, 2.0, 5.0, 10.0])
 def test_quality_factor(q):
     f = np.logspace(4.3, 9, 941)
