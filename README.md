@@ -7,9 +7,10 @@ Mimbiq is a trimmed band-pass filter IP on SKY130 that picks the 2.00 MHz superv
 ```
   iref, trim[3:0] --> bias --+--> ib1, ibx1 --> stage1
                              +--> ib2, ibx2 --> stage2
-                             +--> ibv --> vref --+--> vcm pin (buffered divider tap)
-                                                 +--> vcmf (1 kHz filter) --> core
-                                                 +--> vr (class-AB buffer)
+                             +--> ibv --> vref --+--> vcmf (1 kHz filter) --> core
+                                                 +--> vcm pin (buffered from vcmf)
+                                                 +--> vr (class-AB buffer) --> R2
+                                                 +--> vr1 (class-AB buffer) --> R1, R1T
 
           y1a: vin in filter mode,       y1b: vcm in filter mode,
                vcm in test mode               bp in test mode
@@ -129,7 +130,7 @@ The whole `.ci/run` took 15 minutes 9 seconds on 8 cores, on a clean clone of co
 | vin | input | Filter input, high impedance, biased at vcm |
 | bp, lp, notch | output | Band-pass, low-pass and notch voltages |
 | ibp | output | Band-pass current, terminated in 2 kOhm at 0.71 VDD |
-| vcm | output | Common-mode level (0.71 VDD) for the stage ahead, from its own buffer, for DC loads only |
+| vcm | output | Common-mode level (0.71 VDD) for the stage ahead, buffered from the filtered level, for DC loads of at most 0.2 uA and up to 100 pF |
 | test_en | input | 1 selects the oscillator |
 | trim3 to trim0 | input | Centre-frequency trim, binary, IB1 = (33 + 4 code) units |
 | osc_out | output | Comparator output, full swing, test mode only |

@@ -7,9 +7,10 @@ Mimbiq is a band-pass filter IP on SKY130 that extracts the 2.00 MHz supervisory
 ```
   iref, trim[3:0] --> bias --+--> ib1, ibx1 --> stage1
                              +--> ib2, ibx2 --> stage2
-                             +--> ibv --> vref --+--> vcm pin (buffered divider tap)
-                                                 +--> vcmf (1 kHz filter) --> core
-                                                 +--> vr (class-AB buffer)
+                             +--> ibv --> vref --+--> vcmf (1 kHz filter) --> core
+                                                 +--> vcm pin (buffered from vcmf)
+                                                 +--> vr (class-AB buffer) --> R2
+                                                 +--> vr1 (class-AB buffer) --> R1, R1T
 
           +-------------+        lp      +-------------+
    vin -->|   stage1    |--------------->|   stage2    |-----> ibp
@@ -32,7 +33,7 @@ Mimbiq is a band-pass filter IP on SKY130 that extracts the 2.00 MHz supervisory
 | vin | input | Filter input, high impedance, biased at vcm |
 | bp, lp, notch | output | Band-pass, low-pass and notch voltages |
 | ibp | output | Band-pass current, for a 2 kOhm load at 0.71 VDD |
-| vcm | output | Common-mode level (0.71 VDD) for the stage ahead, DC loads only |
+| vcm | output | Common-mode level (0.71 VDD) for the stage ahead, buffered from the filtered level. DC load at most 0.2 uA either way (the level moves 7.4 to 8.1 mV), capacitance up to 100 pF (loop margin 89.6 degrees or more, `vcmpin` bench) |
 | test_en | input | 1 selects the oscillator |
 | trim3 to trim0 | input | Centre trim, binary, OTA1 bias (33 + 4 code) quarter-microamp units |
 | osc_out | output | Comparator output, full swing, test mode only |
@@ -55,7 +56,9 @@ In filter mode the mode matrix connects vin to Y1 of DVCCTA1 and vcm to Y1 of DV
 
     V_BP / V_in = (s / (C1 R1)) / (s^2 + s / (C1 R1) + alpha2 gm1 / (C1 C2 R2))
 
-where gm1 is the transconductance of OTA1 and alpha2 the Z current gain of DVCCTA2. R1 sets Q at 3 without moving the centre. C1 is 21 and C2 is 27 units of 30 by 30 um cap_mim_m3_1 (40 pF and 49 pF with wiring), and R1 and R2 are 6 kOhm and 3 kOhm of res_high_po. The notch output is X1, and lp is the voltage on C2.
+where gm1 is the transconductance of OTA1 and alpha2 the Z current gain of DVCCTA2. R1 sets Q at 3 without moving the centre. C1 is 21 and C2 is 27 units of 30 by 30 um cap_mim_m3_1 (40 pF and 49 pF with wiring), and R1 and R2 are 6 kOhm and 3 kOhm of res_high_po. The notch output is X1, and lp is the voltage on C2. R1 and R1T return to vr1 and R2 to vr, two buffers that follow the filtered level, so that R2's signal current does not reach X1.
+
+The notch is vin - bp, so its depth equals abs(1 - bp/vin) at the centre and follows the band-pass gain there. At the mid code it reads -50.7 dB at tt, -25.2 dB at ss_cold and -23.3 dB at ff_hot, against the 30 dB that the design aims for, and its deepest point lies within 0.07 %, 0.18 % and 0.40 % of the band-pass centre (`ac` bench, `signoff sim` at each corner with stage1 extracted). At ss_cold and ff_hot the band-pass peak sits 0.5 dB below and above unity, and the notch depth there is set by that gain error.
 
 ![Band-pass, low-pass and notch responses](plots/responses.png)
 
