@@ -23,17 +23,29 @@ Cbp bp 0 200f
 Clp lp 0 49p
 Rlp lp vcm 10k
 
-* loop break at the sense input, closed at DC
-Vbreak xs x dc 0 ac 1
+* Tian probe at the sense input, closed at DC
+Vprobe xs x dc 0 ac 0
+Iprobe 0 x dc 0 ac 0
+
+* hold bp, lp and vr during the sweep
+* bp returns the Z copy's current to the Y1 input and vr returns R1's current to the
+* ref input, and lp is held as in the filter's bench. 1 mF on each keeps the operating
+* point and leaves only the DDA, the follower and the sense input in the sweep.
+Chold_bp bp 0 1m
+Chold_lp lp 0 1m
+Chold_vr vr 0 1m
 
 .control
 set num_threads=1
-save x xs bp lp vr
+save x xs i(Vprobe) bp lp vr
 
-* Below about 10 MHz the stage's own loop through C1 winds the phase of the
-* broken loop, so the sweep starts above it.
-ac dec 100 15meg 3g
-let loop_gain = -v(x)/v(xs)
-wrdata loop_x1.txt loop_gain
+* series voltage, then shunt current
+alter @Vprobe[acmag] = 1
+ac dec 100 10k 1g
+wrdata probe_x1_v.txt v(x) v(xs)
+alter @Vprobe[acmag] = 0
+alter @Iprobe[acmag] = 1
+ac dec 100 10k 1g
+wrdata probe_x1_i.txt i(Vprobe)
 .endc
 .end

@@ -1,8 +1,18 @@
 """Mimbiq measurements"""
 
-from .ac import ac_peak, phase_margin_deg, quality_factor, unity_gain_frequency
+from .ac import ac_peak, quality_factor
 from .errors import MeasurementError
 from .logs import FIGURE_LINE, TRIM_LINE, read_figures, read_trim_centres
+from .loop import (
+    START_PHASE_DEG,
+    Crossing,
+    gain_margin_db,
+    loop_crossings,
+    phase_margin_deg,
+    read_tian_probe,
+    tian_loop_gain,
+    unity_gain_frequency,
+)
 from .operating import drift_pct, largest_step_pct, saturation_margin
 from .ranking import best_code, worst
 from .timedomain import (
@@ -18,8 +28,10 @@ from .timedomain import (
 from .wrdata import read_wrdata, read_wrdata_complex
 
 __all__ = [
+    "Crossing",
     "FIGURE_LINE",
     "MeasurementError",
+    "START_PHASE_DEG",
     "TRIM_LINE",
     "ac_peak",
     "best_code",
@@ -28,11 +40,14 @@ __all__ = [
     "envelope_ripple_pct",
     "envelope_settle_pct",
     "frequency",
+    "gain_margin_db",
     "largest_step_pct",
+    "loop_crossings",
     "phase_lead_deg",
     "phase_margin_deg",
     "quality_factor",
     "read_figures",
+    "read_tian_probe",
     "read_trim_centres",
     "read_wrdata",
     "read_wrdata_complex",
@@ -40,6 +55,7 @@ __all__ = [
     "saturation_margin",
     "startup_time",
     "thd_pct",
+    "tian_loop_gain",
     "unity_gain_frequency",
     "worst",
 ]

@@ -83,38 +83,3 @@ def quality_factor(f, mag):
     upper = _log_crossing(f, y, level, upper_index - 1, upper_index)
 
     return float(centre / (upper - lower))
-
-
-def _loop(f, loop_gain):
-    f = _sweep(f)
-    gain = checks.complex_array(loop_gain, "loop_gain")
-    if gain.size != f.size:
-        raise MeasurementError(f"f and loop_gain differ in length ({f.size} and {gain.size})")
-    magnitude = np.abs(gain)
-    if np.any(magnitude == 0):
-        raise MeasurementError("loop_gain is zero at some frequency")
-    if magnitude[0] < 1:
-        raise MeasurementError(f"|T| starts below 1 ({magnitude[0]:g} at {f[0]:g} Hz)")
-
-    falls = np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0]
-    if falls.size == 0:
-        raise MeasurementError("|T| never falls through 1 inside the sweep")
-    index = int(falls[0])
-
-    # Interpolate log |T| against log f to the crossing
-    x = np.log10(f[index : index + 2])
-    y = np.log10(magnitude[index : index + 2])
-    fraction = -y[0] / (y[1] - y[0])
-    crossing = x[0] + fraction * (x[1] - x[0])
-
-    phase = np.degrees(np.unwrap(np.angle(gain)))
-    phase_at_crossing = phase[index] + fraction * (phase[index + 1] - phase[index])
-    return float(10**crossing), float(phase_at_crossing)
-
-
-def unity_gain_frequency(f, loop_gain):
-    return _loop(f, loop_gain)[0]
-
-
-def phase_margin_deg(f, loop_gain):
-    return 180.0 + _loop(f, loop_gain)[1]
