@@ -15,6 +15,15 @@ from .loop import (
 )
 from .operating import drift_pct, largest_step_pct, saturation_margin
 from .ranking import best_code, worst
+from .step import (
+    biquad_response,
+    damping_ratio,
+    decay_ratio,
+    lobes,
+    overshoot_pct,
+    settling_time,
+    variation,
+)
 from .timedomain import (
     envelope_amplitude,
     envelope_ripple_pct,
@@ -35,6 +44,9 @@ __all__ = [
     "TRIM_LINE",
     "ac_peak",
     "best_code",
+    "biquad_response",
+    "damping_ratio",
+    "decay_ratio",
     "drift_pct",
     "envelope_amplitude",
     "envelope_ripple_pct",
@@ -42,7 +54,9 @@ __all__ = [
     "frequency",
     "gain_margin_db",
     "largest_step_pct",
+    "lobes",
     "loop_crossings",
+    "overshoot_pct",
     "phase_lead_deg",
     "phase_margin_deg",
     "quality_factor",
@@ -53,9 +67,11 @@ __all__ = [
     "read_wrdata_complex",
     "rising_crossings",
     "saturation_margin",
+    "settling_time",
     "startup_time",
     "thd_pct",
     "tian_loop_gain",
     "unity_gain_frequency",
+    "variation",
     "worst",
 ]
