@@ -181,18 +181,18 @@ def bench():
     drive = step["vin"] - initial["vin"]
     ideal_bp = initial["bp"] + biquad_response(time, drive, centre, q, band_pass_gain, "band_pass")
     ideal_lp = initial["lp"] + biquad_response(time, drive, centre, q, low_pass_gain, "low_pass")
-    for label, record in (("", step["bp"]), ("_ideal", ideal_bp)):
+    for label, record in (("", step["bp"]), ("ideal_", ideal_bp)):
         for key, value in step_figures(time, record, STEP_AT_S, initial["bp"]).items():
-            print(f"y1_bp_{key}{label} = {value:.4f}")
+            print(f"y1_{label}bp_{key} = {value:.4f}")
     after = time >= STEP_AT_S
     print(f"y1_bp_error_pct = {100 * numpy.max(numpy.abs(step['bp'] - ideal_bp)[after]) / STEP_V:.4f}")
 
     # lp over vin, since vin droops through the fixture's coupling capacitor and lp follows it
     lead = time >= STEP_AT_S + LEAD_S
-    for label, record in (("", step["lp"]), ("_ideal", ideal_lp)):
+    for label, record in (("", step["lp"]), ("ideal_", ideal_lp)):
         ratio = (record[lead] - initial["lp"]) / drive[lead]
         final = numpy.mean(ratio[time[lead] >= time[-1] - STEP_TAIL_S])
-        print(f"y1_lp_overshoot_pct{label} = {overshoot_pct(time[lead], ratio, time[lead][0], 0.0, final):.3f}")
+        print(f"y1_{label}lp_overshoot_pct = {overshoot_pct(time[lead], ratio, time[lead][0], 0.0, final):.3f}")
     print(f"y1_lp_error_pct = {100 * numpy.max(numpy.abs(step['lp'] - ideal_lp)[after]) / STEP_V:.4f}")
 
 
