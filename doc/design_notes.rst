@@ -542,6 +542,81 @@ Quadrature stays within 88.6 to 90.7 degrees and the envelope within 0.23 % of i
 
 Q runs from 2.75 to 3.56 at the crossings, outside the 2.7 to 3.3 that function_tt holds at tt alone. bp at 100 kHz reads -32.58 dB at ss_cold and 85 C (-33.08 dB there at 1.98 V), the listed miss, and every other crossing row holds.
 
+X loop on the loop itself
+-------------------------
+
+The X loop of each DVCCTA (DDA, follower and sense input) sits inside the two biquad loops, and ``xloop`` measures it on its own. Each loop is broken at its sense input by a Tian probe. One AC run drives a series voltage source between the X node and the sense input, a second drives a shunt current into the X node, and the two runs are combined into the loop gain (``mimbiq_meas.tian_loop_gain``). The sweep runs from 10 kHz to 1 GHz at 100 points a decade. The bench holds bp, lp and vr with 1 mF each, which leaves the operating point alone and takes the outer loops out of the sweep. ``benches/stage1_xloop.sp`` probes stage1 alone in the same way for ``signoff/stage1.toml``.
+
+The first bench broke each loop with a voltage source alone and swept from 15 MHz (X1) and 30 MHz (X2), because below about 20 MHz its phase wound through 180 degrees. Swept from 10 kHz with nothing held, that break shows the biquad as much as the X loop. At tt the X1 reading falls to \|T\| = 0.12 at 2.0 MHz, crosses 1 at 1.66 and 2.34 MHz and crosses -180 degrees at 6.9 MHz with \|T\| = 13, and the X2 reading starts at \|T\| = 0.009 and crosses -180 degrees at 8.7 MHz with \|T\| = 5.1. The margin code unwrapped the phase from the first point with no bound, so a negated loop read its margin plus 180 degrees (a two-pole loop of 65.5 degrees read 245.5), and such a reading passed the 45 degree row.
+
+Holding bp and lp is not enough. x returns through R1 or R2 to vr, which is also each DDA's ref input, and the vr buffer presents about 21 Ohm at low frequency. With the sense input broken, the DDA sees that return at its full open-loop gain, a gain of about 1.8 (X1) and 3.7 (X2) in phase at 10 kHz, so the broken loop starts at 180 degrees (T = -627 for X1 and -194 for X2 at 10 kHz, tt). With vr held too, both loops start within 10 degrees of 0 at every corner, and stage1 alone within 12. As a check that holding vr does not flatter the loops, each loop was also broken at its follower's gate in a copy of the netlist, a point that every path through the DDA passes, with bp and lp held and vr free. That break reads more margin at every corner (last column below), so the bench's figures err low.
+
+The measure refuses a loop whose phase at the first point is more than 45 degrees from 0, and any phase margin above 180 degrees. It gives the phase margin at every unity crossing and the gain margin at every crossing of an odd multiple of 180 degrees. ``phase_margin_deg`` is the smallest phase margin of both loops (row x_loop_stability), and ``gain_margin_db`` is the smallest distance of \|T\| from 1, in dB, at any such crossing (row x_loop_gain_margin, at least 10 dB). A loop with no such crossing inside the sweep stops the bench, because its gain margin is then unknown. The vr loop (``vrloop``) uses the same measure. Its sweep from 1 kHz starts at -4.5 degrees at tt, and it reads 61.1, 48.0 and 65.8 degrees at tt, ss_cold and ff_hot.
+
+The figures come from ``signoff sim signoff/mimbiq.toml xloop --corner CORNER --samples 0`` with stage1 extracted, and for stage1 alone from ``signoff run signoff/stage1.toml``, on 2026-12-25. Every loop crosses 1 once and -180 degrees once inside the sweep.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - X1 crossover, phase margin
+     - X1 at -180 degrees, gain margin
+     - X2 crossover, phase margin
+     - X2 at -180 degrees, gain margin
+     - stage1 alone: crossover, phase margin; gain margin
+     - Follower-gate break, vr free: X1, X2 phase margin
+   * - tt
+     - 28.24 MHz, 57.43 deg
+     - 111.3 MHz, 17.84 dB
+     - 60.10 MHz, 69.16 deg
+     - 337.2 MHz, 20.35 dB
+     - 22.21 MHz, 63.16 deg; 20.25 dB
+     - 61.9, 76.2 deg
+   * - ss_cold
+     - 29.90 MHz, 57.62 deg
+     - 116.1 MHz, 17.75 dB
+     - 65.71 MHz, 68.89 deg
+     - 371.8 MHz, 20.60 dB
+     - 22.01 MHz, 64.35 deg; 20.48 dB
+     - 67.2, 75.5 deg
+   * - ff_hot
+     - 27.72 MHz, 56.85 deg
+     - 109.8 MHz, 17.92 dB
+     - 57.28 MHz, 69.66 deg
+     - 325.8 MHz, 20.39 dB
+     - 22.88 MHz, 61.84 deg; 20.04 dB
+     - 58.6, 75.8 deg
+
+At the four crossings that ``make crossings`` runs (``signoff sim signoff/mimbiq.toml xloop xstep --corner CORNER --at ...``) the X1 loop is the weaker, with 55.37 degrees and 17.00 dB at its worst (ff_hot and -40 C), and X2 keeps 67.4 degrees or more.
+
+``xstep`` shows the whole filter with its loops closed. A kick of +5 uA for 2 ns and then -5 uA for 2 ns goes into notch at 100 ns and into x2 at 600 ns, and the bench reads each loop's X error, the X node less y1 - y2 + ref, which is the difference that the DDA nulls. The kick returns its own charge. A one-sided kick reaches C1 or C2 through the Z copy and sets the biquad ringing for microseconds, and the X error follows that ringing at about 1 % of its peak, which would hide the X loop's own settling. A second run steps the source of vin by 100 mV, and bp and lp are held against the ideal band-pass and low-pass of the centre, Q and gains that the bench's own AC run measures, driven by the same recorded vin. lp's overshoot is read on lp over vin, because vin droops through the fixture's 100 pF coupling (4.7 % over the run). The settling to 1 % is read against the mean of the last 100 ns (kicks) or 500 ns (step), which must itself stay within the band. The residual there is under 0.01 % of each kick's peak and under 0.02 % of the step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - X1 kick: peak, decay, overshoot, settling
+     - X2 kick: peak, decay, overshoot, settling
+     - bp step: decay, settling (ideal)
+     - bp against ideal, lp overshoot (ideal)
+   * - tt
+     - -6.72 mV, 0.066, 6.6 %, 20.0 ns
+     - -5.71 mV, 0.228, 22.8 %, 10.4 ns
+     - 0.598 (0.606), 1665 ns (1677 ns)
+     - 1.88 %, 61.3 % (60.7 %)
+   * - ss_cold
+     - -6.60 mV, 0.082, 8.2 %, 18.6 ns
+     - -5.13 mV, 0.256, 25.5 %, 9.9 ns
+     - 0.615 (0.626), 1825 ns (1839 ns)
+     - 1.75 %, 63.6 % (62.7 %)
+   * - ff_hot
+     - -6.66 mV, 0.057, 5.7 %, 21.6 ns
+     - -5.98 mV, 0.211, 21.0 %, 10.9 ns
+     - 0.584 (0.590), 1453 ns (1461 ns)
+     - 2.52 %, 59.6 % (59.1 %)
+
+The decay is the ratio of successive peaks from the largest on, and for a kick the overshoot is the same ratio in percent. The kicks match a two-pole loop of the crossover and margin that ``xloop`` measures, given the same kick: at tt that loop settles in 20.3 ns (X1) and 11.0 ns (X2) with overshoots of 5.2 and 17.8 %. The row x_kick_settling holds the slower kick to 35 ns. A two-pole loop with the 45 degrees that x_loop_stability allows, crossing over anywhere from 15 to 40 MHz, settles in 27 to 35 ns after the same kick, and 40 degrees takes up to 40 ns. The slowest kick at the corners and crossings is 22.4 ns (X1, ss_cold and 85 C). The bp step follows the ideal within 2.6 % of the step, of which about 0.9 % is bp's DC response to vin (0.86 to 0.92 mV), which an ideal band-pass lacks.
+
 Failures and fixes
 ------------------
 
