@@ -16,11 +16,11 @@ Iprobe2 0 x2 dc 0 ac 0
 * hold bp, lp and vr during the sweeps
 * Each follower's current reaches C1 or C2 through its Z copy, and bp and lp return to
 * the DDAs' Y inputs (the biquad). x also returns through R1 or R2 to vr, the DDAs' ref
-* input, and with the sense broken the DDA sees that return at its full gain: about
-* 2 in phase at 10 kHz, so the broken loop would start at 180 degrees. 1 mF leaves the
-* operating point alone and puts 16 mOhm or less on each node from 10 kHz up, which
-* keeps every one of these outer loops below 0.3 % gain, so only the DDA, the follower
-* and the sense input remain in the sweep.
+* input, and with the sense broken the DDA sees that return at its full gain (about
+* 1.8 for X1 and 3.7 for X2 in phase at 10 kHz), so the broken loop would start at
+* 180 degrees. 1 mF leaves the operating point alone and puts 16 mOhm or less on each
+* node from 10 kHz up, which keeps every one of these outer loops below 0.3 % gain, so
+* only the DDA, the follower and the sense input remain in the sweep.
 Chold_bp bp 0 1m
 Chold_lp lp 0 1m
 Chold_vr vr 0 1m
