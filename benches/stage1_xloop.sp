@@ -10,7 +10,7 @@
 
 * bias and references as in the filter
 Xbias iref trim3 trim2 trim1 trim0 ib1 ib2 ibx1 ibx2 ibv ibc iagc vdd 0 bias
-Xvref ibv vcm vcmf vr vr vdd 0 vref
+Xvref ibv vcm vcm vcmf vr vr vr1 vr1 vdd 0 vref
 Vib2 ib2 0 0.6
 Vibx2 ibx2 0 0.6
 Vibc ibc 0 0.6
@@ -18,22 +18,34 @@ Viagc iagc 0 0.6
 
 * stage1 driven and loaded from the buffered vcm pin, with stage2's loads
 Rin vcm y1 1k
-Xdut y1 bp x xs lp vr vcmf ibx1 ib1 vdd 0 stage1
+Xdut y1 bp x xs lp vr1 vcmf ibx1 ib1 vdd 0 stage1
 Cbp bp 0 200f
 Clp lp 0 49p
 Rlp lp vcm 10k
 
-* loop break at the sense input, closed at DC
-Vbreak xs x dc 0 ac 1
+* Tian probe at the sense input, closed at DC
+Vprobe xs x dc 0 ac 0
+Iprobe 0 x dc 0 ac 0
+
+* hold bp, lp and vr1 during the sweep
+* bp returns the Z copy's current to the Y1 input and vr1 returns R1's current to the
+* ref input, and lp is held as in the filter's bench. 1 mF on each keeps the operating
+* point and leaves only the DDA, the follower and the sense input in the sweep.
+Chold_bp bp 0 1m
+Chold_lp lp 0 1m
+Chold_vr1 vr1 0 1m
 
 .control
 set num_threads=1
-save x xs bp lp vr
+save x xs i(Vprobe) bp lp vr1
 
-* Below about 10 MHz the stage's own loop through C1 winds the phase of the
-* broken loop, so the sweep starts above it.
-ac dec 100 15meg 3g
-let loop_gain = -v(x)/v(xs)
-wrdata loop_x1.txt loop_gain
+* series voltage, then shunt current
+alter @Vprobe[acmag] = 1
+ac dec 100 10k 1g
+wrdata probe_x1_v.txt v(x) v(xs)
+alter @Vprobe[acmag] = 0
+alter @Iprobe[acmag] = 1
+ac dec 100 10k 1g
+wrdata probe_x1_i.txt i(Vprobe)
 .endc
 .end

@@ -34,7 +34,7 @@ wrdata vcm_dc.txt v(vcm) v(vcmf)
 echo "done = 1"
 """
 SWEEP = """alter Cload = {capacitance}
-ac dec 50 1k 1g
+ac dec 50 1 1g
 let loop_gain = -v(vcm)/v(vcm_sense)
 wrdata loop_vcm_{index}.txt loop_gain
 """

@@ -1,4 +1,4 @@
-"""Resistor-return buffer: loop gain, DC return current and DC capability"""
+"""Resistor-return buffers: loop gains, and vr's DC return current and DC capability"""
 
 import sys
 
@@ -19,14 +19,15 @@ SAME_A = 1e-9
 SHIFT_V = 0.010
 BODY = (
     "Vsig sig 0 dc 0 ac 0\n"
-    "Xdut vin bp lp notch notch x2 x2 vr vr_sense ibp vcm osc_out test_en trim3 trim2 trim1 trim0 iref vdd 0 mimbiq_core\n"
-    "* loop break at the feedback input, closed at DC\n"
+    "Xdut vin bp lp notch notch x2 x2 vr vr_sense vr1 vr1_sense ibp vcm osc_out test_en trim3 trim2 trim1 trim0 iref vdd 0 mimbiq_core\n"
+    "* loop breaks at the feedback inputs, closed at DC\n"
     "Vbreak vr_sense vr dc 0 ac 1\n"
+    "Vbreak1 vr1_sense vr1 dc 0 ac 0\n"
     "* test current into vr\n"
     "Itest 0 vr dc 0\n"
 )
 CONTROL = """set num_threads=1
-save vr vr_sense {saves}
+save vr vr_sense vr1 vr1_sense {saves}
 op
 let vr_return = {total}
 let vr_return_ua = 1e6*vr_return
@@ -35,6 +36,11 @@ echo "vr_return_ua = $&vr_return_ua"
 ac dec 50 1k 2g
 let loop_gain = -v(vr)/v(vr_sense)
 wrdata loop_vr.txt loop_gain
+alter @Vbreak[acmag] = 0
+alter @Vbreak1[acmag] = 1
+ac dec 50 1k 2g
+let loop_gain = -v(vr1)/v(vr1_sense)
+wrdata loop_vr1.txt loop_gain
 
 dc Itest -{sweep} {sweep} {step}
 let vr_return = {total}
@@ -112,10 +118,15 @@ def bench():
     returned = figures["vr_return_ua"]
     print(f"vr_return_ua = {returned:.3f}")
 
-    # loop margin
-    data = read_wrdata_complex(deck.parent / "loop_vr.txt", ["loop_gain"])
-    print(f"vr_crossover_mhz = {unity_gain_frequency(data['x'], data['loop_gain']) / 1e6:.3f}")
-    print(f"phase_margin_deg = {phase_margin_deg(data['x'], data['loop_gain']):.3f}")
+    # loop margins of both buffers
+    margins = []
+    for name in ("vr", "vr1"):
+        data = read_wrdata_complex(deck.parent / f"loop_{name}.txt", ["loop_gain"])
+        margin = phase_margin_deg(data["x"], data["loop_gain"])
+        print(f"{name}_crossover_mhz = {unity_gain_frequency(data['x'], data['loop_gain']) / 1e6:.3f}")
+        print(f"{name}_phase_margin_deg = {margin:.3f}")
+        margins.append(margin)
+    print(f"phase_margin_deg = {min(margins):.3f}")
 
     # DC capability each way, against the return current
     sweep = refine(read_wrdata(deck.parent / "vr_dc.txt", ["vr", "returned"]), params, saves, total)
