@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any transistor was drawn, by working concrete cases through it at the worst corner. A second reading of the plan against the specification added three cases (R1 to R3). Each finding is listed with its failing case, its severity, the fix that the design carries and the bench or run that covers it.
+The plan was reviewed before any transistor was drawn, by working concrete cases through it at the worst corner. A second reading of the plan against the specification added three cases (P1 to P3). Each finding is listed with its failing case, its severity, the fix that the design carries and the bench or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -67,17 +67,17 @@ The plan was reviewed before any transistor was drawn, by working concrete cases
      - minor
      - All 16 codes run in one ngspice process with ``alterparam``.
      - ``trim``, ``noise``, ``thd`` and ``power`` share the one search
-   * - R1
+   * - P1
      - High MIM and resistor values at 85 C put the centre about 17 % low at code 15, which no code can trim.
      - blocks trim_centre at a crossing
      - None yet. At a fixed code the centre moves about 20 % with temperature and about 20 % with process, against a trim span of -18.6 % to +10.5 %. A bias that holds gm1 against temperature would still leave the spread of R and C, so the fix needs that bias and a re-centred or wider trim. The rows ``trim_centre_hot_high_passives`` (17.3 %) and ``trim_centre_cold_low_passives`` (14.6 %) hold the case and are listed as missed.
      - ``trim`` at ss_cold with temp = 85 and at ff_hot with temp = -40
-   * - R2
+   * - P2
      - The centre and the noise are only run on the schematic, so the drawn C1 array and its wiring go untested.
      - blocks trim_centre and output_noise on extracted transistors
      - The stage1 layout, when drawn, replaces the schematic in the filter for ``trim`` and ``noise`` at every corner. Listed as not built.
      - ``signoff/pending``
-   * - R3
+   * - P3
      - A degenerated Z mirror input under the X follower has no headroom at the X2 low peak at ss_cold.
      - blocks thd at ss_cold
      - Follower current folded into a constant degenerated nfet sink, Z taken through a common-gate nfet, Y inputs swapped in both stages to keep the sign.
@@ -257,3 +257,38 @@ The model was held against the transistor filter at each corner, and the counter
      - oversizes the counter
      - ``ABC_CLOCK_PERIOD_IN_PS`` set in ``flow/config.mk``.
      - ``counter_slack_slow``, ``counter_slack_fast``
+
+Review of the built filter
+--------------------------
+
+The built filter, with stage1 drawn and extracted, was reviewed against its netlists, benches and waveforms, and the review measured what the benches did not show. R1 to R3 are its findings on the loops, the supply and the notch, and RW4 is the plan's own review of the supply-rejection budget.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 12 24 18
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The X-loop bench broke the loop at the sense input and swept from 15 and 30 MHz. Swept from 10 kHz the same break crosses -180 degrees with \|T\| of 5 to 13 between 5.8 and 10.3 MHz, because the biquad loops mix in, and the margin code unwrapped from the first point with no bound, so a negated loop read 245.5 degrees and passed.
+     - hid the X loop
+     - Tian probe at each sense input from 10 kHz to 1 GHz with bp, lp, vr and vr1 held, the margin at every crossing, and a measure that refuses a loop not starting near 0 degrees or a margin above 180. A kick and step bench shows the closed filter.
+     - ``xloop`` (x_loop_stability, x_loop_gain_margin), ``stage1_xloop`` in ``signoff/stage1.toml``, ``xstep`` (x_kick_settling), ``tests/test_loop.py``, ``tests/test_step.py``
+   * - R2
+     - 1 V of ripple at 2.00 MHz on vdd reached bp at -18 dB, 126 uV for 1 mV of ripple in the band that the IP passes, and the vcm pin followed vdd at -3.4 dB.
+     - blocks the pilot's noise budget
+     - SUPPLY_FIX
+     - ``psrr`` (supply_rejection) at every corner and crossing, ``tests/faults/SUPPLY_FAULT``
+   * - R3
+     - The notch read -17.7 dB at tt and -14.9 to -20.7 dB over the corners. X1 carried vr, which R2's signal current moved by a tenth of vin at the centre, and the rest is abs(1 - bp/vin) at the centre.
+     - misses its own figure
+     - stage1's returns on a buffer of their own (vr1), a lead across R2 that centres the peak gain. The spread of the peak gain over the corners (-0.52 to +0.50 dB) still limits the depth, and the row stays listed with three attempts.
+     - ``ac`` (notch_depth, listed in ``signoff/pending``), ``vrloop`` (vr1's margin), ``vcmpin`` (vcm_pin_stability, vcm_pin_load_shift)
+   * - RW4
+     - A -30 dB budget fails at 10 kHz on bp alone, because bp follows vcmf, and at the centre through an unfiltered vr. In the class-A Z copy the ripple of XMZS and XMXB adds.
+     - blocks the supply-rejection row
+     - Rejection judged on bp - vcm with the pin buffered from vcmf. A table of ripple currents path by path came first (design notes, Supply rejection). SUPPLY_RW4
+     - ``psrr`` prints bp - vcm and bp alone, at the centre, at 100 kHz and the worst from 10 kHz to 20 MHz

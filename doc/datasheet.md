@@ -33,7 +33,7 @@ Mimbiq is a band-pass filter IP on SKY130 that extracts the 2.00 MHz supervisory
 | vin | input | Filter input, high impedance, biased at vcm |
 | bp, lp, notch | output | Band-pass, low-pass and notch voltages |
 | ibp | output | Band-pass current, for a 2 kOhm load at 0.71 VDD |
-| vcm | output | Common-mode level (0.71 VDD) for the stage ahead, buffered from the filtered level. DC load at most 0.2 uA either way (the level moves 7.4 to 8.1 mV), capacitance up to 100 pF (loop margin 89.6 degrees or more, `vcmpin` bench) |
+| vcm | output | Common-mode level (0.71 VDD) for the stage ahead, buffered from the filtered level. DC load at most 0.2 uA either way (the level moves 7.4 to 8.1 mV, output resistance near 40 kOhm), capacitance up to 100 pF (loop margin 89.6 degrees or more, `vcmpin` bench). The buffer cannot source or sink more than its 2.5 uA tail current |
 | test_en | input | 1 selects the oscillator |
 | trim3 to trim0 | input | Centre trim, binary, OTA1 bias (33 + 4 code) quarter-microamp units |
 | osc_out | output | Comparator output, full swing, test mode only |
