@@ -4,7 +4,7 @@ PYTHON := $(VENV)/bin/python
 CONFIG := signoff/mimbiq.toml
 SIGNOFF := PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff
 CORNERS := tt ss_cold ff_hot
-CROSSING_BENCHES := ac osc thd xloop vrloop
+CROSSING_BENCHES := ac osc thd xloop vrloop psrr
 
 .PHONY: all deps layout layout-plot model filter test corners crossings mismatch osc-codes \
 	counter flow model-sweeps plots
@@ -53,7 +53,7 @@ test: deps layout model
 
 # run every bench at every corner, outside CI
 corners: deps layout
-	$(SIGNOFF) sim $(CONFIG) ac trim noise thd osc power xloop vrloop --samples 0 --out build/corners
+	$(SIGNOFF) sim $(CONFIG) ac trim noise thd osc power xloop vrloop psrr --samples 0 --out build/corners
 
 # run the oscillator at codes 0, 8 and 15 at each corner, outside CI
 osc-codes: deps layout

@@ -1,10 +1,11 @@
 """Mimbiq measurements"""
 
-from .ac import ac_peak, phase_margin_deg, quality_factor, unity_gain_frequency
+from .ac import ac_peak, gain_db_at, largest_gain_db, phase_margin_deg, quality_factor, unity_gain_frequency
 from .errors import MeasurementError
 from .logs import FIGURE_LINE, TRIM_LINE, read_figures, read_trim_centres
 from .operating import drift_pct, largest_step_pct, saturation_margin
 from .ranking import best_code, worst
+from .supply import supply_rejection
 from .timedomain import (
     envelope_amplitude,
     envelope_ripple_pct,
@@ -28,6 +29,8 @@ __all__ = [
     "envelope_ripple_pct",
     "envelope_settle_pct",
     "frequency",
+    "gain_db_at",
+    "largest_gain_db",
     "largest_step_pct",
     "phase_lead_deg",
     "phase_margin_deg",
@@ -39,6 +42,7 @@ __all__ = [
     "rising_crossings",
     "saturation_margin",
     "startup_time",
+    "supply_rejection",
     "thd_pct",
     "unity_gain_frequency",
     "worst",

@@ -118,3 +118,38 @@ def unity_gain_frequency(f, loop_gain):
 
 def phase_margin_deg(f, loop_gain):
     return 180.0 + _loop(f, loop_gain)[1]
+
+
+def _response(f, h):
+    f = _sweep(f)
+    values = checks.complex_array(h, "h")
+    if values.size != f.size:
+        raise MeasurementError(f"f and h differ in length ({f.size} and {values.size})")
+    magnitude = np.abs(values)
+    if np.any(magnitude == 0):
+        raise MeasurementError("h is zero at some frequency")
+    return f, 20 * np.log10(magnitude)
+
+
+def gain_db_at(f, h, frequency):
+    """|h| in dB at one frequency, straight in dB against log f between the points either side."""
+    f, gain = _response(f, h)
+    frequency = checks.positive_number(frequency, "frequency")
+    if not f[0] <= frequency <= f[-1]:
+        raise MeasurementError(f"{frequency:g} Hz lies outside the sweep [{f[0]:g}, {f[-1]:g}] Hz")
+    return float(np.interp(math.log10(frequency), np.log10(f), gain))
+
+
+def largest_gain_db(f, h, start, stop):
+    """Frequency and dB of the largest |h| among the points from start to stop."""
+    f, gain = _response(f, h)
+    start = checks.positive_number(start, "start")
+    stop = checks.positive_number(stop, "stop")
+    slack = 1e-9 * f[-1]
+    if start >= stop or start < f[0] - slack or stop > f[-1] + slack:
+        raise MeasurementError(f"span [{start:g}, {stop:g}] Hz lies outside the sweep [{f[0]:g}, {f[-1]:g}] Hz")
+    inside = np.nonzero((f >= start - slack) & (f <= stop + slack))[0]
+    if inside.size == 0:
+        raise MeasurementError(f"no point of the sweep lies in [{start:g}, {stop:g}] Hz")
+    index = inside[int(np.argmax(gain[inside]))]
+    return float(f[index]), float(gain[index])

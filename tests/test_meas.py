@@ -679,3 +679,103 @@ def test_read_figures_rejects_a_value_that_is_no_number():
 
 def test_read_trim_centres_takes_each_code():
     assert meas.read_trim_centres(BENCH_OUTPUT) == {7: 1.9312, 8: 2.0149}
+
+
+# Supply rejection
+
+
+def rc_response(f, corner_hz):
+    return 1 / (1 + 1j * f / corner_hz)
+
+
+def resonance(f, centre_hz, q, gain=1.0):
+    s = 1j * f / centre_hz
+    return gain * (s / q) / (s**2 + s / q + 1)
+
+
+def test_gain_at_reads_an_rc_pole():
+    f = np.logspace(3, 8, 201)
+    h = rc_response(f, 1e5)
+    assert meas.gain_db_at(f, h, 1e5) == pytest.approx(-3.0103, abs=0.01)
+    assert meas.gain_db_at(f, h, 1e6) == pytest.approx(-20.043, abs=0.01)
+    assert meas.gain_db_at(f, h, 1e3) == pytest.approx(0.0, abs=1e-3)
+    assert meas.gain_db_at(f, 2 * h, 1e6) == pytest.approx(-20.043 + 6.0206, abs=0.01)
+
+
+def test_gain_at_refuses_a_frequency_outside_the_sweep():
+    f = np.logspace(3, 6, 31)
+    with pytest.raises(MeasurementError):
+        meas.gain_db_at(f, rc_response(f, 1e4), 2e6)
+    with pytest.raises(MeasurementError):
+        meas.gain_db_at(f, np.zeros(f.size), 1e4)
+
+
+@pytest.mark.parametrize("first", [True, False])
+def test_largest_gain_picks_the_higher_peak_in_either_order(first):
+    f = np.logspace(4, np.log10(2e7), 1201)
+    low_gain, high_gain = (0.1, 0.02) if first else (0.02, 0.1)
+    h = resonance(f, 3e5, 5, gain=low_gain) + resonance(f, 2e6, 3, gain=high_gain)
+    frequency, gain_db = meas.largest_gain_db(f, h, 1e4, 2e7)
+    assert frequency == pytest.approx(3e5 if first else 2e6, rel=0.01)
+    assert gain_db == pytest.approx(-20.0, abs=0.05)
+
+
+def test_largest_gain_keeps_to_its_span():
+    f = np.logspace(4, np.log10(2e7), 601)
+    h = rc_response(f, 1e5)
+    frequency, gain_db = meas.largest_gain_db(f, h, 1e6, 2e7)
+    assert frequency == pytest.approx(1e6, rel=0.02)
+    assert gain_db == pytest.approx(-20.04, abs=0.1)
+    with pytest.raises(MeasurementError):
+        meas.largest_gain_db(f, h, 1e3, 1e6)
+    with pytest.raises(MeasurementError):
+        meas.largest_gain_db(f, h, 1e6, 1e5)
+
+
+def write_responses(folder, f, signal, difference, bp):
+    """wrdata files as the psrr bench writes them."""
+    def columns(*vectors):
+        rows = []
+        for index, frequency in enumerate(f):
+            row = []
+            for vector in vectors:
+                row += [frequency, vector[index].real, vector[index].imag]
+            rows.append(" ".join(f"{value:.12e}" for value in row))
+        return "\n".join(rows) + "\n"
+
+    signal_path = write(folder / "signal.txt", columns(signal))
+    supply_path = write(folder / "supply.txt", columns(difference, bp))
+    return signal_path, supply_path
+
+
+def test_supply_rejection_reads_at_the_band_pass_centre(tmp_path):
+    print("checking the supply rejection figures on known responses")
+    f = np.logspace(4, np.log10(2e7), 1601)
+    signal = resonance(f, 2.05e6, 3)
+    bp = resonance(f, 2.05e6, 3, gain=0.1)
+    difference = bp - 0.05 * rc_response(f, 1e3)
+    figures = meas.supply_rejection(*write_responses(tmp_path, f, signal, difference, bp), 1e5, 1e4, 2e7)
+    assert figures["centre_hz"] == pytest.approx(2.05e6, rel=1e-3)
+    assert figures["bp_vdd_centre_db"] == pytest.approx(-20.0, abs=0.01)
+    assert figures["bp_vdd_worst_db"] == pytest.approx(-20.0, abs=0.01)
+    assert figures["psrr_centre_db"] == pytest.approx(20 * math.log10(abs(0.1 - 0.05 * rc_response(2.05e6, 1e3))), abs=0.01)
+    expected_low = 20 * math.log10(abs(resonance(1e5, 2.05e6, 3, 0.1) - 0.05 * rc_response(1e5, 1e3)))
+    assert figures["psrr_low_db"] == pytest.approx(expected_low, abs=0.02)
+    assert figures["psrr_worst_hz"] == pytest.approx(2.05e6, rel=0.01)
+
+
+def test_supply_rejection_rejects_missing_garbled_and_unequal_files(tmp_path):
+    f = np.logspace(4, np.log10(2e7), 401)
+    signal_path, supply_path = write_responses(tmp_path, f, resonance(f, 2e6, 3), 0.1 * resonance(f, 2e6, 3), 0.1 * resonance(f, 2e6, 3))
+    with pytest.raises(MeasurementError):
+        meas.supply_rejection(tmp_path / "absent.txt", supply_path, 1e5, 1e4, 2e7)
+    with pytest.raises(MeasurementError):
+        meas.supply_rejection(signal_path, tmp_path / "absent.txt", 1e5, 1e4, 2e7)
+    garbled = write(tmp_path / "garbled.txt", pathlib.Path(supply_path).read_text().replace("e+06", "e+0x", 1))
+    with pytest.raises(MeasurementError):
+        meas.supply_rejection(signal_path, garbled, 1e5, 1e4, 2e7)
+    short = write(tmp_path / "short.txt", "".join(pathlib.Path(supply_path).read_text().splitlines(True)[:-1]))
+    with pytest.raises(MeasurementError):
+        meas.supply_rejection(signal_path, short, 1e5, 1e4, 2e7)
+    with pytest.raises(MeasurementError):
+        meas.supply_rejection(supply_path, signal_path, 1e5, 1e4, 2e7)
