@@ -18,10 +18,10 @@ STOP_HZ = 20e6
 SWEEP = f"ac dec 400 {START_HZ:g} {STOP_HZ:g}"
 
 # With paths = 1 the bench also splits the supply element by element and prints the
-# ripple current that each group drives into bp and lp, held by 1 F, at these frequencies.
+# ripple current that each group drives into bp and lp, held by 1 F, at 200 kHz, 2 MHz
+# and the centre, with what each current makes of bp.
 PATHS = float(os.environ.get("SIGNOFF_PATHS", "0")) != 0
 PATH_FREQUENCIES = (200e3, 2e6)
-PATH_SWEEP = f"ac dec 1 {PATH_FREQUENCIES[0]:g} {PATH_FREQUENCIES[1]:g}"
 
 CONTROL = f"""set num_threads=1
 save vin bp vcm vdd
@@ -77,83 +77,96 @@ def drawn_groups(text):
     return groups
 
 
-def transfers(code, pins):
-    """Supply response at bp and vcm, and the transfer of a current into bp and lp, at the path frequencies."""
-    control = f"""set num_threads=1
-save bp vcm
-op
-{PATH_SWEEP}
-wrdata paths_supply.txt v(bp) v(vcm)
-alter @vdd[acmag]=0
-alter @iinject_bp[acmag]=1
-{PATH_SWEEP}
-wrdata paths_from_bp.txt v(bp) v(vcm)
-alter @iinject_bp[acmag]=0
-alter @iinject_lp[acmag]=1
-{PATH_SWEEP}
-wrdata paths_from_lp.txt v(bp) v(vcm)
-echo "done = 1"
-"""
+def path_sweeps(frequencies, write):
+    """Control lines that run one point at each frequency and append it to the same files."""
+    lines = []
+    for index, frequency in enumerate(frequencies):
+        lines += [f"ac lin 1 {frequency:g} {frequency:g}", ("" if index else "unset appendwrite\n") + write, "set appendwrite"]
+    return "\n".join(lines)
+
+
+def transfers(code, pins, frequencies):
+    """Supply response at bp and vcm, and the transfer of a current into bp and lp to them."""
+    control = ["set num_threads=1", "save bp vcm", "op"]
+    control.append(path_sweeps(frequencies, "wrdata paths_supply.txt v(bp) v(vcm)"))
+    control += ["alter @vdd[acmag]=0", "alter @iinject_bp[acmag]=1"]
+    control.append(path_sweeps(frequencies, "wrdata paths_from_bp.txt v(bp) v(vcm)"))
+    control += ["alter @iinject_bp[acmag]=0", "alter @iinject_lp[acmag]=1"]
+    control.append(path_sweeps(frequencies, "wrdata paths_from_lp.txt v(bp) v(vcm)"))
+    control.append('echo "done = 1"')
     body = "Vsig sig 0 dc 0\n" + spicedeck.DUT.splitlines()[1] + "\n" + INJECTIONS
-    deck = spicedeck.write_deck("paths_transfer", {"code": code, "test_at": 1, "vdd_start": 1}, body, control, pins)
+    params = {"code": code, "test_at": 1, "vdd_start": 1}
+    deck = spicedeck.write_deck("paths_transfer", params, body, "\n".join(control), pins)
     spicedeck.run(deck, ["done"])
-    read = {name: read_wrdata_complex(deck.parent / f"paths_{name}.txt", ["bp", "vcm"]) for name in ("supply", "from_bp", "from_lp")}
-    return read
+    return {
+        name: read_wrdata_complex(deck.parent / f"paths_{name}.txt", ["bp", "vcm"])
+        for name in ("supply", "from_bp", "from_lp")
+    }
 
 
-def split_currents(code, pins):
+def split_currents(code, pins, frequencies):
     """Current into the held bp and lp from each supply group alone, and from all together."""
     text = spicedeck.netlist_text()
     netlist, groups = ripplepaths.split_supply(text, drawn_groups(text))
-    lines = ["set num_threads=1", "save vhold_bp#branch vhold_lp#branch", "op", PATH_SWEEP]
-    lines.append("wrdata paths/all.txt vhold_bp#branch vhold_lp#branch")
-    lines.append("alter @vdd[acmag]=0")
+    write = "wrdata paths/{}.txt vhold_bp#branch vhold_lp#branch"
+    control = ["set num_threads=1", "save vhold_bp#branch vhold_lp#branch", "op"]
+    control += [path_sweeps(frequencies, write.format("all")), "alter @vdd[acmag]=0"]
     for group in groups:
         source = ripplepaths.source_name(group)
-        lines += [f"alter @{source}[acmag]=1", PATH_SWEEP, f"wrdata paths/{group}.txt vhold_bp#branch vhold_lp#branch", f"alter @{source}[acmag]=0"]
-    lines.append('echo "done = 1"')
+        control += [f"alter @{source}[acmag]=1", path_sweeps(frequencies, write.format(group)), f"alter @{source}[acmag]=0"]
+    control.append('echo "done = 1"')
     body = "Vsig sig 0 dc 0\n" + spicedeck.DUT.splitlines()[1] + "\n" + HOLDS + ripplepaths.sources(groups)
-    folder = spicedeck.write_deck("paths_split", {"code": code, "test_at": 1, "vdd_start": 1}, body, "\n".join(lines), pins, netlist=netlist).parent
-    (folder / "paths").mkdir(exist_ok=True)
-    spicedeck.run(folder / "paths_split.sp", ["done"])
-    currents = {name: read_wrdata_complex(folder / "paths" / f"{name}.txt", ["bp", "lp"]) for name in ["all", *groups]}
+    params = {"code": code, "test_at": 1, "vdd_start": 1}
+    deck = spicedeck.write_deck("paths_split", params, body, "\n".join(control), pins, netlist=netlist)
+    (deck.parent / "paths").mkdir(exist_ok=True)
+    spicedeck.run(deck, ["done"])
+    currents = {
+        name: read_wrdata_complex(deck.parent / "paths" / f"{name}.txt", ["bp", "lp"]) for name in ["all", *groups]
+    }
     return groups, currents
 
 
-def print_paths(code, pins):
-    """Print each group's ripple current into bp and lp and its share of bp at 2 MHz."""
-    transfer = transfers(code, pins)
-    groups, currents = split_currents(code, pins)
-    high = len(PATH_FREQUENCIES) - 1
-    from_bp = transfer["from_bp"]["bp"][high]
-    from_lp = transfer["from_lp"]["bp"][high]
+def print_paths(code, pins, centre_hz):
+    """Print each group's ripple current into bp and lp at 2 MHz and what it makes of bp."""
+    frequencies = sorted({*PATH_FREQUENCIES, centre_hz})
+    transfer = transfers(code, pins, frequencies)
+    groups, currents = split_currents(code, pins, frequencies)
+    low, high, centre = (frequencies.index(frequency) for frequency in (*PATH_FREQUENCIES, centre_hz))
 
-    def at_bp(name):
-        return from_bp * currents[name]["bp"][high] + from_lp * currents[name]["lp"][high]
+    def at_bp(name, index):
+        return (transfer["from_bp"]["bp"][index] * currents[name]["bp"][index]
+                + transfer["from_lp"]["bp"][index] * currents[name]["lp"][index])
 
-    print(f"transfer to bp at 2 MHz: from bp {abs(from_bp):.1f} Ohm {numpy.degrees(numpy.angle(from_bp)):.1f} deg, "
-          f"from lp {abs(from_lp):.1f} Ohm {numpy.degrees(numpy.angle(from_lp)):.1f} deg")
-    print("group                       bp 200k uA  bp 2M re uA  bp 2M im uA  lp 2M re uA  lp 2M im uA  at bp mV  at bp deg")
+    def polar(value, scale):
+        return f"{scale * abs(value):9.3f} {numpy.degrees(numpy.angle(value)):7.1f}"
 
-    def row(name, bp, lp, share):
-        print(f"{name:27s} {1e6 * abs(bp[0]):11.3f} {1e6 * bp[high].real:12.3f} {1e6 * bp[high].imag:12.3f} "
-              f"{1e6 * lp[high].real:12.3f} {1e6 * lp[high].imag:12.3f} {1000 * abs(share):9.3f} "
-              f"{numpy.degrees(numpy.angle(share)):10.1f}")
+    for index, label in ((high, "2 MHz"), (centre, f"the centre, {centre_hz / 1e6:.4f} MHz")):
+        print(f"transfer to bp at {label}: from bp {polar(transfer['from_bp']['bp'][index], 1)} Ohm deg, "
+              f"from lp {polar(transfer['from_lp']['bp'][index], 1)} Ohm deg")
+    print("group                       bp 200k uA  bp 2M re uA  bp 2M im uA  lp 2M re uA  lp 2M im uA"
+          "   bp 2M mV     deg bp centre mV  deg")
 
-    # list the groups that move bp by 0.5 mV or more, and the rest together
-    rows = sorted(groups, key=lambda name: -abs(at_bp(name)))
-    shown = [name for name in rows if abs(at_bp(name)) >= 0.5e-3]
+    def row(name, bp, lp, share, at_centre):
+        print(f"{name:27s} {1e6 * abs(bp[low]):11.3f} {1e6 * bp[high].real:12.3f} {1e6 * bp[high].imag:12.3f} "
+              f"{1e6 * lp[high].real:12.3f} {1e6 * lp[high].imag:12.3f} {polar(share, 1000)} {polar(at_centre, 1000)}")
+
+    # list the groups that move bp by 0.5 mV or more at 2 MHz or the centre, and the rest together
+    rows = sorted(groups, key=lambda name: -abs(at_bp(name, high)))
+    shown = [name for name in rows if max(abs(at_bp(name, high)), abs(at_bp(name, centre))) >= 0.5e-3]
     rest = [name for name in rows if name not in shown]
     for name in ["all", *shown]:
-        row(name, currents[name]["bp"], currents[name]["lp"], at_bp(name))
+        row(name, currents[name]["bp"], currents[name]["lp"], at_bp(name, high), at_bp(name, centre))
     if rest:
         row(f"{len(rest)} others", sum(currents[name]["bp"] for name in rest),
-            sum(currents[name]["lp"] for name in rest), sum(at_bp(name) for name in rest))
-    summed = sum(at_bp(name) for name in groups)
-    direct = transfer["supply"]["bp"][high]
-    print(f"bp at 2 MHz: sum of groups {1000 * abs(summed):.3f} mV, held split {1000 * abs(at_bp('all')):.3f} mV, "
-          f"direct {1000 * abs(direct):.3f} mV ({20 * numpy.log10(abs(direct)):.2f} dB), "
-          f"vcm {1000 * abs(transfer['supply']['vcm'][high]):.3f} mV")
+            sum(currents[name]["lp"] for name in rest), sum(at_bp(name, high) for name in rest),
+            sum(at_bp(name, centre) for name in rest))
+
+    # check the split against the supply run
+    for index, label in ((high, "2 MHz"), (centre, "the centre")):
+        summed = sum(at_bp(name, index) for name in groups)
+        direct = transfer["supply"]["bp"][index]
+        print(f"bp at {label}: sum of groups {polar(summed, 1000)} mV deg, held together {polar(at_bp('all', index), 1000)}, "
+              f"direct {polar(direct, 1000)}, vcm pin {polar(transfer['supply']['vcm'][index], 1000)}")
 
 
 def bench():
@@ -171,7 +184,7 @@ def bench():
     print(f"bp_vdd_worst_db = {figures['bp_vdd_worst_db']:.4g}")
     print(f"bp_vdd_worst_mhz = {figures['bp_vdd_worst_hz'] / 1e6:.5g}")
     if PATHS:
-        print_paths(code, pins)
+        print_paths(code, pins, figures["centre_hz"])
 
 
 spicedeck.main(bench)

@@ -16,8 +16,8 @@ DOMAINS = {
     "po": {"xmop1"},
 }
 
-# source resistors that belong to their device's group
-DEGENERATION = {"xrzs": "xmzs", "xrpa": "xmpa", "xrpb": "xmpb2"}
+# devices that share a group: source resistors with their device, the fold cascodes together
+DEGENERATION = {"xrzs": "xmzs", "xrpa": "xmpa", "xrpb": "xmpb2", "xmca": "xmca_xmcb", "xmcb": "xmca_xmcb"}
 
 
 class SplitError(ValueError):
