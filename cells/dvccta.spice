@@ -32,6 +32,11 @@ XCFS_9 vsn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCFS_10 vsn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCFS_11 vsn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
+* return a share of vdd to the sink gate
+* XMZS and XMXB pass a flat supply current to z through their output conductance.
+* XCFC puts 1.7 % of vdd on vsn above the filter's corner, and the sink's gm takes that current back out of z.
+XCFC vsn vdd sky130_fd_pr__cap_mim_m3_1 w=13 l=13 $ 0.35 pF against the 20 pF of XCFS, set on the psrr bench for the least corner spread
+
 * degenerated pfet reference
 XMNQ vbqd ibx vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ibx/2, copy of XMNC
 XMPQ vbqd vbqd sq vdd sky130_fd_pr__pfet_01v8_lvt W=12.5 L=4 nf=1 ad=3.625 as=3.625 pd=25.58 ps=25.58 $ same unit as XMPB
@@ -100,8 +105,23 @@ XRZS vdd zs vss sky130_fd_pr__res_high_po_1p41 l=3.585 $ 1.1 kOhm, XRQ over 15.3
 * OTA
 XMOB ibo ibo vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ibo diode
 XMOT to ibo vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=12 m=12 $ tail, 12 ibo
-XMO1 po z to vss sky130_fd_pr__nfet_01v8_lvt W=12 L=1.2 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 mult=2 m=2 $ W/L sets gm1 for 2.00 MHz at the mid code
-XMO2 o vcm to vss sky130_fd_pr__nfet_01v8_lvt W=12 L=1.2 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 mult=2 m=2 $ matched to MO1
+XMO1 po z to vss sky130_fd_pr__nfet_01v8_lvt W=24 L=2.4 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 mult=2 m=2 $ W/L sets gm1 for 2.00 MHz at the mid code, long to halve the output conductance that turns supply ripple on po into current
+XMO2 o vcmo to vss sky130_fd_pr__nfet_01v8_lvt W=24 L=2.4 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 mult=2 m=2 $ matched to MO1
 XMOP1 po po vdd vdd sky130_fd_pr__pfet_01v8_lvt W=15 L=2 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 mult=8 m=8 $ mirror load, long for low output conductance on lp
 XMOP2 o po vdd vdd sky130_fd_pr__pfet_01v8_lvt W=15 L=2 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 mult=8 m=8 $ matched to the mirror load
+
+* filter the OTA's reference input and give it a share of vdd
+* The mirror load and XMO1's output conductance put a flat supply current into o.
+* XCFVC puts 2.8 % of vdd on vcmo, and gm1 times that share takes the current back out.
+* The 18 kHz corner is a compromise: a lower one loses bp's tracking of vcm near 10 kHz,
+* a higher one lets more of the filter's kT/C noise into the band.
+XRFV_1 vcm vcmv vss sky130_fd_pr__res_high_po_0p35 l=401.94 $ 400 kOhm unit, two in series
+XRFV_2 vcmv vcmo vss sky130_fd_pr__res_high_po_0p35 l=401.94
+XCFV_1 vcmo vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 11 pF in 6 units, corner near 18 kHz
+XCFV_2 vcmo vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCFV_3 vcmo vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCFV_4 vcmo vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCFV_5 vcmo vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCFV_6 vcmo vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCFVC vcmo vdd sky130_fd_pr__cap_mim_m3_1 w=12.3 l=12.3 $ 0.31 pF against the 11 pF of XCFV, also cancels bp's capacitive ripple at the centre
 .ends
