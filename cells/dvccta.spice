@@ -113,15 +113,19 @@ XMOP2 o po vdd vdd sky130_fd_pr__pfet_01v8_lvt W=15 L=2 nf=1 ad=4.35 as=4.35 pd=
 * filter the OTA's reference input and give it a share of vdd
 * The mirror load and XMO1's output conductance put a flat supply current into o.
 * XCFVC puts 2.8 % of vdd on vcmo, and gm1 times that share takes the current back out.
-* The 18 kHz corner is a compromise: a lower one loses bp's tracking of vcm near 10 kHz,
-* a higher one lets more of the filter's kT/C noise into the band.
-XRFV_1 vcm vcmv vss sky130_fd_pr__res_high_po_0p35 l=401.94 $ 400 kOhm unit, two in series
-XRFV_2 vcmv vcmo vss sky130_fd_pr__res_high_po_0p35 l=401.94
-XCFV_1 vcmo vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 11 pF in 6 units, corner near 18 kHz
+* The filter's time constant stays near 4 us, so that vcmo follows the kick that vcm takes when
+* test mode starts before the count opens, and its capacitance keeps the kT/C noise low.
+XRFV vcm vcmo vss sky130_fd_pr__res_high_po_0p35 l=200.97 $ 200 kOhm
+XCFV_1 vcmo vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 20 pF in 11 units, corner near 40 kHz
 XCFV_2 vcmo vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCFV_3 vcmo vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCFV_4 vcmo vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCFV_5 vcmo vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCFV_6 vcmo vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCFVC vcmo vdd sky130_fd_pr__cap_mim_m3_1 w=12.3 l=12.3 $ 0.31 pF against the 11 pF of XCFV, also cancels bp's capacitive ripple at the centre
+XCFV_7 vcmo vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCFV_8 vcmo vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCFV_9 vcmo vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCFV_10 vcmo vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCFV_11 vcmo vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCFVC vcmo vdd sky130_fd_pr__cap_mim_m3_1 w=16.7 l=16.7 $ 0.57 pF against the 20 pF of XCFV, also cancels bp's capacitive ripple at the centre
 .ends
