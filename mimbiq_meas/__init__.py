@@ -1,6 +1,6 @@
 """Mimbiq measurements"""
 
-from .ac import ac_peak, notch_minimum, quality_factor
+from .ac import ac_peak, gain_db_at, largest_gain_db, notch_minimum, quality_factor
 from .errors import MeasurementError
 from .logs import FIGURE_LINE, TRIM_LINE, read_figures, read_trim_centres
 from .loop import (
@@ -24,6 +24,7 @@ from .step import (
     settling_time,
     variation,
 )
+from .supply import supply_rejection
 from .timedomain import (
     envelope_amplitude,
     envelope_ripple_pct,
@@ -52,6 +53,7 @@ __all__ = [
     "envelope_ripple_pct",
     "envelope_settle_pct",
     "frequency",
+    "gain_db_at",
     "gain_margin_db",
     "largest_step_pct",
     "lobes",
@@ -70,6 +72,7 @@ __all__ = [
     "saturation_margin",
     "settling_time",
     "startup_time",
+    "supply_rejection",
     "thd_pct",
     "tian_loop_gain",
     "unity_gain_frequency",
