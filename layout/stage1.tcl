@@ -266,12 +266,12 @@ proc capacitors {base list} {
 
 # spines, vdd and vss widest and bp, x and the follower gate nearest the block
 foreach net {vdd vss} { spine $net 2.0 }
-foreach net {vbpd vbp vsnd vsn vbqd vbq sq pa pb zs vpd ng nsd ns ibo to po lp vcm ibx t1 t2 vcn vcp vcg ma sa sb na nb y1 vr xs xp d gf x bp} {
+foreach net {vbpd vbp vsnd vsn vbqd vbq sq pa pb zs vpd ng nsd ns ibo to po lp vcm vcmo ibx t1 t2 vcn vcp vcg ma sa sb na nb y1 vr xs xp d gf x bp} {
     spine $net
 }
 set block_x [expr {$spine_x + 3.0}]
 
-# capacitors: C1 as 7 by 3 units inside a ring of dummies, then the reference filters and the lead
+# capacitors: C1 as 7 by 3 units inside a ring of dummies, then the reference filters, the lead and the supply shares
 set y 0.0
 set ring [lrepeat 9 {30 - vss}]
 set c1_row [concat {{30 - vss}} [lrepeat 7 {30 bp vss}] {{30 - vss}}]
@@ -284,7 +284,9 @@ set cfq {30 vbq vdd}
 set y [capacitors $y [lrepeat 9 $cfp]]
 set y [capacitors $y [concat [lrepeat 2 $cfp] [lrepeat 7 $cfs]]]
 set y [capacitors $y [concat [lrepeat 4 $cfs] [lrepeat 5 $cfq]]]
-set y [capacitors $y [list $cfq {21 xp vr}]]
+set cfv {30 vcmo vss}
+set y [capacitors $y [concat [list $cfq {21 xp vr}] [lrepeat 7 $cfv]]]
+set y [capacitors $y [concat [lrepeat 4 $cfv] {{16.7 vcmo vdd} {13 vsn vdd}}]]
 
 # reference and degeneration resistors, one segment each where the contacts would add to a short one
 set y [resistors $y {
@@ -299,7 +301,8 @@ set y [resistors $y {
     {0.35 50.2425 4 vbpd vbp 0}
     {0.35 50.2425 4 vsnd vsn 0}
     {0.35 50.2425 4 vbqd vbq 0}
-} {vss pa pb zs ns sq vpd ng nsd vbpd vbp vsnd vsn vbqd vbq} {vdd vss}]
+    {0.35 50.2425 4 vcm vcmo 0}
+} {vss pa pb zs ns sq vpd ng nsd vbpd vbp vsnd vsn vbqd vbq vcm vcmo} {vdd vss}]
 
 # ibx mirror family: XMNB, XMNC, XMNQ, XMNVP and the two tails, interleaved, L = 2
 set t1 {2 2 1 t1 ibx vss}
@@ -317,13 +320,13 @@ set m2 {1 5.75 1 nb y1 t1}
 set m3 {1 5.75 1 nb xs t2}
 set m4 {1 5.75 1 na vr t2}
 set dp {1 5.75 1 vss vss vss}
-set o1 {1.2 12 1 po bp to}
-set o2 {1.2 12 1 lp vcm to}
-set dm {1.2 12 1 vss vss vss}
+set o1 {2.4 24 1 po bp to}
+set o2 {2.4 24 1 lp vcmo to}
+set dm {2.4 24 1 vss vss vss}
 set y [row $y nfet_01v8_lvt [list \
     [list $dp $m1 $m2 $m3 $m4 $m4 $m3 $m2 $m1 $dp] \
     [list $dm $o1 $o2 $o2 $o1 $dm]] \
-    {na nb vss t1 t2 po lp to} {bp y1 xs vr vcm vss}]
+    {na nb vss t1 t2 po lp to} {bp y1 xs vr vcmo vss}]
 
 # folding sources, interleaved, and their cascodes
 set pa_ {4 15.5 1 na vbq pa}
