@@ -37,26 +37,16 @@ XRB22 bottom21 vss vss sky130_fd_pr__res_high_po_0p35 l=22.7 $ divider unit
 Cwire_tap tap vss 30f
 
 * filter the tap for the core
-* The 9 MOhm and 25 pF put the pole near 700 Hz at tt and under 1 kHz with low
+* The 3.5 MOhm works into the 25 pF here and the 20 pF of each DVCCTA's OTA reference
+* filter, which puts the pole near 650 Hz at tt and under 1 kHz with low
 * passives, so vcmf takes over 1 ms to settle after power-up.
-XRF1 tap filter1 vss sky130_fd_pr__res_high_po_0p35 l=500 $ 500 kOhm unit, 18 in series
+XRF1 tap filter1 vss sky130_fd_pr__res_high_po_0p35 l=500 $ 500 kOhm unit, 7 in series
 XRF2 filter1 filter2 vss sky130_fd_pr__res_high_po_0p35 l=500 $ filter unit
 XRF3 filter2 filter3 vss sky130_fd_pr__res_high_po_0p35 l=500 $ filter unit
 XRF4 filter3 filter4 vss sky130_fd_pr__res_high_po_0p35 l=500 $ filter unit
 XRF5 filter4 filter5 vss sky130_fd_pr__res_high_po_0p35 l=500 $ filter unit
 XRF6 filter5 filter6 vss sky130_fd_pr__res_high_po_0p35 l=500 $ filter unit
-XRF7 filter6 filter7 vss sky130_fd_pr__res_high_po_0p35 l=500 $ filter unit
-XRF8 filter7 filter8 vss sky130_fd_pr__res_high_po_0p35 l=500 $ filter unit
-XRF9 filter8 filter9 vss sky130_fd_pr__res_high_po_0p35 l=500 $ filter unit
-XRF10 filter9 filter10 vss sky130_fd_pr__res_high_po_0p35 l=500 $ filter unit
-XRF11 filter10 filter11 vss sky130_fd_pr__res_high_po_0p35 l=500 $ filter unit
-XRF12 filter11 filter12 vss sky130_fd_pr__res_high_po_0p35 l=500 $ filter unit
-XRF13 filter12 filter13 vss sky130_fd_pr__res_high_po_0p35 l=500 $ filter unit
-XRF14 filter13 filter14 vss sky130_fd_pr__res_high_po_0p35 l=500 $ filter unit
-XRF15 filter14 filter15 vss sky130_fd_pr__res_high_po_0p35 l=500 $ filter unit
-XRF16 filter15 filter16 vss sky130_fd_pr__res_high_po_0p35 l=500 $ filter unit
-XRF17 filter16 filter17 vss sky130_fd_pr__res_high_po_0p35 l=500 $ filter unit
-XRF18 filter17 vcmf vss sky130_fd_pr__res_high_po_0p35 l=500 $ filter unit
+XRF7 filter6 vcmf vss sky130_fd_pr__res_high_po_0p35 l=500 $ filter unit
 XCF1 vcmf vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF unit, 14 in parallel
 XCF2 vcmf vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ filter unit
 XCF3 vcmf vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ filter unit
