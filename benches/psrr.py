@@ -81,7 +81,8 @@ def path_sweeps(frequencies, write):
     """Control lines that run one point at each frequency and append it to the same files."""
     lines = []
     for index, frequency in enumerate(frequencies):
-        lines += [f"ac lin 1 {frequency:g} {frequency:g}", ("" if index else "unset appendwrite\n") + write, "set appendwrite"]
+        first = "" if index else "unset appendwrite\n"
+        lines += [f"ac lin 1 {frequency:g} {frequency:g}", first + write, "set appendwrite"]
     return "\n".join(lines)
 
 
@@ -113,9 +114,11 @@ def split_currents(code, pins, frequencies):
     control += [path_sweeps(frequencies, write.format("all")), "alter @vdd[acmag]=0"]
     for group in groups:
         source = ripplepaths.source_name(group)
-        control += [f"alter @{source}[acmag]=1", path_sweeps(frequencies, write.format(group)), f"alter @{source}[acmag]=0"]
+        control += [f"alter @{source}[acmag]=1", path_sweeps(frequencies, write.format(group))]
+        control.append(f"alter @{source}[acmag]=0")
     control.append('echo "done = 1"')
-    body = "Vsig sig 0 dc 0\n" + spicedeck.DUT.splitlines()[1] + "\n" + HOLDS + ripplepaths.sources(groups)
+    body = "Vsig sig 0 dc 0\n" + spicedeck.DUT.splitlines()[1] + "\n" + HOLDS
+    body += ripplepaths.sources(groups)
     params = {"code": code, "test_at": 1, "vdd_start": 1}
     deck = spicedeck.write_deck("paths_split", params, body, "\n".join(control), pins, netlist=netlist)
     (deck.parent / "paths").mkdir(exist_ok=True)
@@ -148,7 +151,8 @@ def print_paths(code, pins, centre_hz):
 
     def row(name, bp, lp, share, at_centre):
         print(f"{name:27s} {1e6 * abs(bp[low]):11.3f} {1e6 * bp[high].real:12.3f} {1e6 * bp[high].imag:12.3f} "
-              f"{1e6 * lp[high].real:12.3f} {1e6 * lp[high].imag:12.3f} {polar(share, 1000)} {polar(at_centre, 1000)}")
+              f"{1e6 * lp[high].real:12.3f} {1e6 * lp[high].imag:12.3f} "
+              f"{polar(share, 1000)} {polar(at_centre, 1000)}")
 
     # list the groups that move bp by 0.5 mV or more at 2 MHz or the centre, and the rest together
     rows = sorted(groups, key=lambda name: -abs(at_bp(name, high)))
@@ -165,8 +169,13 @@ def print_paths(code, pins, centre_hz):
     for index, label in ((high, "2 MHz"), (centre, "the centre")):
         summed = sum(at_bp(name, index) for name in groups)
         direct = transfer["supply"]["bp"][index]
-        print(f"bp at {label}: sum of groups {polar(summed, 1000)} mV deg, held together {polar(at_bp('all', index), 1000)}, "
-              f"direct {polar(direct, 1000)}, vcm pin {polar(transfer['supply']['vcm'][index], 1000)}")
+        if abs(summed - direct) > 0.01 * abs(direct):
+            raise spicedeck.BenchError(
+                f"the groups add up to {abs(summed):.4g} V at {label} against {abs(direct):.4g} V run direct"
+            )
+        print(f"bp at {label}: sum of groups {polar(summed, 1000)} mV deg, "
+              f"held together {polar(at_bp('all', index), 1000)}, direct {polar(direct, 1000)}, "
+              f"vcm pin {polar(transfer['supply']['vcm'][index], 1000)}")
 
 
 def bench():
@@ -174,7 +183,9 @@ def bench():
     pins = supply_pins()
     deck = spicedeck.write_deck("psrr", {"code": code, "test_at": 1, "vdd_start": 1}, spicedeck.DUT, CONTROL, pins)
     spicedeck.run(deck, ["done"])
-    figures = supply_rejection(deck.parent / "psrr_signal.txt", deck.parent / "psrr_supply.txt", LOW_HZ, START_HZ, STOP_HZ)
+    figures = supply_rejection(
+        deck.parent / "psrr_signal.txt", deck.parent / "psrr_supply.txt", LOW_HZ, START_HZ, STOP_HZ
+    )
     print(f"centre_mhz = {figures['centre_hz'] / 1e6:.5g}")
     print(f"psrr_centre_db = {figures['psrr_centre_db']:.4g}")
     print(f"psrr_100k_db = {figures['psrr_low_db']:.4g}")

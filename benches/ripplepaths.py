@@ -133,7 +133,9 @@ def split_supply(text, drawn=None):
     and the reference's group carries what the reference's departure from the supply does.
     Returns the netlist and the sorted groups.
     """
-    drawn = {cell.lower(): {key.lower(): value for key, value in names.items()} for cell, names in (drawn or {}).items()}
+    drawn = {
+        cell.lower(): {key.lower(): value for key, value in names.items()} for cell, names in (drawn or {}).items()
+    }
     parts = _blocks(_joined(text))
     subcircuits = {part[0]: part for part in parts if isinstance(part, list)}
 
@@ -147,7 +149,7 @@ def split_supply(text, drawn=None):
             words = line.split()
             if words and words[0].lower().startswith("x") and _model(words) == "dvccta":
                 body[index] = re.sub(r"\bdvccta\b", f"dvccta_{stage}", line, flags=re.I)
-                name, header, core = subcircuits["dvccta"]
+                _, header, core = subcircuits["dvccta"]
                 copy_header = re.sub(r"\bdvccta\b", f"dvccta_{stage}", header, count=1, flags=re.I)
                 copies.append([f"dvccta_{stage}", copy_header, list(core)])
     parts.extend(copies)
@@ -167,7 +169,8 @@ def split_supply(text, drawn=None):
                 continue
 
             # leave subcircuit instances alone, their own elements are split inside
-            if words[0].lower().startswith("x") and (_model(words) in subcircuits or _model(words).startswith("dvccta_")):
+            model = _model(words)
+            if words[0].lower().startswith("x") and (model in subcircuits or model.startswith("dvccta_")):
                 continue
             positions = [position for position in _nodes(words) if words[position].lower() == SUPPLY]
             if not positions:
@@ -185,7 +188,8 @@ def split_supply(text, drawn=None):
                 position = _nodes(words)[1]
                 gate = words[position]
                 words[position] = f"{gate}_{instance}"
-                gate_sources.append(f"Egate_{instance} {gate}_{instance} {gate} {net_name(group)} {net_name(reference)} 1")
+                controls = f"{net_name(group)} {net_name(reference)}"
+                gate_sources.append(f"Egate_{instance} {gate}_{instance} {gate} {controls} 1")
                 groups.add(reference)
             body[index] = " ".join(words)
         body.extend(gate_sources)

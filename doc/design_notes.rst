@@ -542,6 +542,190 @@ Quadrature stays within 88.6 to 90.7 degrees and the envelope within 0.23 % of i
 
 Q runs from 2.75 to 3.56 at the crossings, outside the 2.7 to 3.3 that function_tt holds at tt alone. bp at 100 kHz reads -32.58 dB at ss_cold and 85 C (-33.08 dB there at 1.98 V), the listed miss, and every other crossing row holds.
 
+Supply rejection
+----------------
+
+The ``psrr`` bench puts 1 V of AC on vdd, with no AC at the input, and reads (bp - vcm)/vdd, where vcm is the pin, at the band-pass centre of the same netlist, at 100 kHz and at its worst from 10 kHz to 20 MHz. It also prints bp/vdd alone. The fixture keeps its source impedances, and the trim code is 8. The supply_rejection row holds (bp - vcm)/vdd at the centre to -30 dB at every corner.
+
+Ripple paths
+~~~~~~~~~~~~
+
+With ``--at paths=1`` the bench also splits the supply. Each group of elements that touches vdd (one device with its source resistor, a capacitor array, a reference, a whole cell outside the DVCCTAs, or a wiring capacitance of the drawn stage1) gets its own supply net and AC source, and bp and lp are held by 1 F to ground, so each group's current into C1 and C2 is read alone. A pfet whose gate sits on a reference that follows vdd (vbp, vbq, vcp, or OTA1's mirror node po) gets a gate source that moves with its own group and against the reference's group. Its own row is then its ripple with the gate following its source (output conductance and drain capacitance), and the reference's row is what the reference's departure from vdd does. The bench stops with an error unless the groups add up to the direct run within 1 %. ``benches/ripplepaths.py`` rewrites the netlist.
+
+The table is the filter before the attempts below (commit efc3256 with the bench added), tt, code 8, stage1 extracted, from ``signoff sim signoff/mimbiq.toml psrr --corner tt --samples 0 --at paths=1`` on 2026-12-25. Currents are for 1 V at 2.00 MHz on vdd, split into the part in phase with vdd (flat, output conductance) and the part in quadrature (rising, capacitance to vdd). A current into bp reaches bp through 6.08 kOhm at 1 degree, one into lp through 3.29 kOhm at 91 degrees, and the last column is what each row's currents make of bp. The rows add as phasors, not as magnitudes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - Group (tt, 1 V at 2.00 MHz)
+     - Into bp, flat (uA)
+     - Into bp, rising (uA)
+     - Into lp, flat (uA)
+     - Into lp, rising (uA)
+     - At bp (mV)
+   * - Z source XMZS with XRZS, DVCCTA1
+     - 1.26
+     - 1.01
+     - 0.00
+     - 0.00
+     - 9.8
+   * - Z source XMZS with XRZS, DVCCTA2
+     - 5.80
+     - 1.44
+     - 0.00
+     - 0.00
+     - 36.3
+   * - X follower source XMXB, DVCCTA1
+     - 1.92
+     - 1.09
+     - 0.00
+     - 0.00
+     - 13.4
+   * - X follower source XMXB, DVCCTA2
+     - 4.59
+     - 1.11
+     - 0.00
+     - 0.00
+     - 28.8
+   * - Folding sources XMPA and XMPB2, DVCCTA1
+     - -0.15
+     - 0.05
+     - 0.00
+     - 0.00
+     - 1.0
+   * - Folding sources XMPA and XMPB2, DVCCTA2
+     - 0.91
+     - -0.06
+     - 0.00
+     - 0.00
+     - 5.5
+   * - Fold cascodes XMCA and XMCB, both DVCCTAs
+     - -1.62
+     - 0.32
+     - -0.13
+     - 0.05
+     - 10.1
+   * - vbp and vbq references, DVCCTA1
+     - 3.56
+     - 0.45
+     - 0.00
+     - 0.00
+     - 21.8
+   * - vbp and vbq references, DVCCTA2
+     - 0.17
+     - -0.19
+     - 0.00
+     - 0.00
+     - 1.6
+   * - OTA1 load XMOP2
+     - 0.00
+     - 0.00
+     - 7.15
+     - 0.75
+     - 23.7
+   * - OTA1 mirror node po (XMO1's output conductance)
+     - 0.01
+     - 0.12
+     - 11.28
+     - 1.00
+     - 38.0
+   * - Wiring of the drawn stage1 to vdd
+     - -0.20
+     - 0.73
+     - 0.00
+     - 0.26
+     - 4.9
+   * - modes
+     - 1.70
+     - 0.30
+     - -4.94
+     - 0.10
+     - 17.5
+   * - vref (vcm, vcmf and vr)
+     - -1.15
+     - -0.30
+     - -0.33
+     - -0.11
+     - 7.2
+   * - bias
+     - 0.48
+     - -0.33
+     - 0.38
+     - -0.53
+     - 4.7
+   * - The rest
+     - -0.26
+     - 0.09
+     - -0.13
+     - 0.00
+     - 1.6
+   * - All together
+     - 17.02
+     - 5.82
+     - 13.29
+     - 1.51
+     - 126.5
+
+The ripple is mostly flat: at 200 kHz the total into bp is 19.1 uA, against 17.0 uA in phase at 2 MHz. Into bp, the Z copy's two pfet sources add, since its output current is I_ZS + I_XB - I_NS - I_R: 10.4 uA flat in DVCCTA2, whose class-A currents are 2.4 times DVCCTA1's, and 3.2 uA in DVCCTA1, each with 1.0 to 1.4 uA of rising part (80 to 115 fF of drain capacitance to vdd). The folding sources and the fold cascodes nearly cancel in pairs. DVCCTA1's references put in 3.6 uA because the drawn vbp and vbq carry 55 and 67 fF of wiring to vss against their filter capacitors to vdd, so the gates fall 0.3 and 0.6 % short of the ripple. DVCCTA2's schematic references put in 0.2 uA. Into lp, OTA1's mirror load (7.2 uA) and its input pair's output conductance seen through the mirror node po (11.3 uA) put in 18.4 uA, of which modes and vref take 5.3 uA back through the ripple on vcmf at OTA1's reference input. A current into lp reaches bp in quadrature, so the lp path adds to bp's rising part, and both stand at right angles to bp's flat part. The reference gates reach bp through the references' rows (22 mV from the drawn DVCCTA1, 1.6 mV from DVCCTA2), and vr, the vcm buffer and the divider through the vref row (7.2 mV). The vcm pin itself carries 20.2 mV at 2 MHz (-33.9 dB), from its buffer in vref, and that sets how far the row can go while bp stays near zero.
+
+Supply rejection attempt 1
+   The flat part into bp was cancelled on the sink side of the Z copy. A 0.40 pF capacitor from vsn to vdd (XCFC) puts 2.0 % of vdd on the sink gate above the 40 kHz corner of its filter, and the two sinks, whose degenerated gm is close to 1/XRS, take 15 uA back out of bp at every corner within 10 %. The OTA pair went from W = 12, L = 1.2 to W = 24, L = 2.4, which lowered XMO1's term through po from 11.3 to 7.9 uA at tt. The flat part into bp fell to 0.0 uA, but the quadrature part (bp's rising currents and OTA1's flat current into lp) stayed. (bp - vcm)/vdd at the centre read -22.57 dB at tt and -22.33 dB at ff_hot, and bp/vdd -23.66 and -23.75 dB (schematic).
+
+Supply rejection attempt 2
+   The quadrature part was cancelled through the DDA's folding node nb: a 0.66 pF capacitor from nb to vdd, with the same capacitor from na to vss for balance, draws a rising current out of bp. bp/vdd fell to -46.2 dB at tt, but (bp - vcm)/vdd read -32.67 dB at tt and -28.57 dB at ff_hot, and the extra folding-node capacitance cut the X1 loop's phase margin from 57.9 to 32.9 degrees at tt. The attempt was not kept.
+
+Supply rejection attempt 3
+   OTA1's flat current into lp is cancelled at its source. The OTA's reference input (XMO2's gate) now comes from vcm through a 200 kOhm, 20 pF filter (vcmo), and a 0.57 pF capacitor from vcmo to vdd (XCFVC) puts 2.8 % of vdd on it, so that gm1 takes back the mirror's flat current and, set a little higher, also cancels bp's rising part at the centre. XCFC was trimmed to 0.35 pF, which leaves bp slightly in phase with the vcm pin's ripple at tt and ss_cold and out of phase at ff_hot, and keeps bp alone under -35 dB everywhere. A first form used 400 kOhm and 11 pF and read -39.3 dB at tt and -32.4 dB at ff_hot, with 73.84 uV of noise at tt. With 800 kOhm for less noise, vcmo lagged the kick that vcm takes when test mode starts, and the envelope was still 1.35 % from its final value when the count opened (envelope_settled, tt). At 200 kOhm and 20 pF the filter's time constant is 4 us, the envelope is within 0.16 % of its final value at the count at every corner, and the row holds at tt, ss_cold and ff_hot.
+
+The figures below come from ``signoff sim signoff/mimbiq.toml psrr --corner CORNER --samples 0`` on 2026-12-25, with ``--schematic`` for the cells as they now stand and without it for the drawn stage1, whose DVCCTA1 is still the one before these attempts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (dB, frequency)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - (bp - vcm)/vdd at the centre, schematic
+     - -40.40
+     - -44.40
+     - -32.94
+   * - at 100 kHz, schematic
+     - -32.09
+     - -31.68
+     - -31.65
+   * - worst from 10 kHz to 20 MHz, schematic
+     - -29.20 at 10 kHz
+     - -28.20 at 10 kHz
+     - -29.52 at 10 kHz
+   * - bp/vdd at the centre, schematic
+     - -39.76
+     - -35.16
+     - -47.58
+   * - bp/vdd at its worst, schematic
+     - -32.22 at 18.2 MHz
+     - -32.93 at 13.5 MHz
+     - -31.54 at 20 MHz
+   * - (bp - vcm)/vdd at the centre, drawn stage1 before the attempts
+     - -20.67
+     - -19.13
+     - -21.52
+   * - bp/vdd at the centre, drawn stage1 before the attempts
+     - -20.34
+     - -18.79
+     - -21.47
+   * - (bp - vcm)/vdd at the centre, schematic before the attempts
+     - -19.49
+     - -18.26
+     - -20.49
+
+At ff_hot the vcm pin's own ripple is most of what is left. The worst figure lies at 10 kHz at every corner, as it did before the attempts (-29.3 dB at tt), where vcmf still carries much of the divider's ripple and bp and the vcm pin follow it through different paths. The same split on the final cells (schematic, tt) gives 2.0 uA flat and 4.7 uA rising into bp and -10.7 uA into lp at 2 MHz, and 10.3 mV at bp at the centre, 9.5 mV from the vcm pin's 19.5 mV. The drawn stage1 needs the new devices before its figures follow (XCFC, XRFV, XCFV_1 to XCFV_11, XCFVC, XMO1 and XMO2 at W = 24, L = 2.4, and XMO2's gate on vcmo), and XCFC and XCFVC are then set again on the extracted cell, whose wiring to vdd and vss moves the balance.
+
+The row is not judged at the crossings, where the bench reads (at the crossings of ``make crossings``, on the schematic) -24.22 dB at ff_hot and 1.62 V, -23.55 dB at ss_cold and 85 C, -29.20 dB at ss_cold and 1.98 V and -27.57 dB at ff_hot and -40 C, against -16.14, -15.77, -20.63 and -21.33 dB before the attempts. At ff_hot and 1.62 V, DVCCTA2's XMZS runs 82 mV above its saturation voltage, and the flat ripple of XMZS and XMXB rises to 15.3 and 8.7 uA (5.8 and 4.6 uA at tt), which the sink's share of vdd does not follow. A filtered internal rail for XMXB, XMZS and OTA1's load is the lever that would hold the crossings too.
+
+The other benches at tt, ss_cold and ff_hot (schematic, same day) hold their rows as before. The centre at code 8 is 2.041, 1.882 and 2.322 MHz and Q 3.16, 3.43 and 2.96 (3.12, 3.34 and 2.96 before), the bp peak at ff_hot +0.84 dB (+0.78 dB before), and the saturation margin 66.1, 61.6 and 50.3 mV. THD is 0.35, 0.47 and 0.40 %, X2 spans 0.962 to 1.305 V at ss_cold as before, and the supply is 0.941 mA at tt. The output noise is 73.11 uV at tt (72.49 uV before), the OTA reference filter adding 1.2 times R1's power. The X1 loop keeps 57.9, 61.5 and 56.8 degrees, and the test mode 0.69, 0.90 and 0.82 % of error.
+
 Failures and fixes
 ------------------
 
