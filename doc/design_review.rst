@@ -280,15 +280,15 @@ The built filter, with stage1 drawn and extracted, was reviewed against its netl
    * - R2
      - 1 V of ripple at 2.00 MHz on vdd reached bp at -18 dB, 126 uV for 1 mV of ripple in the band that the IP passes, and the vcm pin followed vdd at -3.4 dB.
      - blocks the pilot's noise budget
-     - SUPPLY_FIX
-     - ``psrr`` (supply_rejection) at every corner and crossing, ``tests/faults/SUPPLY_FAULT``
+     - A path-by-path table of the ripple current into C1 and C2 first. The vcm pin buffered from vcmf. A share of vdd on the Z sink's gate (XCFC) cancels the flat ripple of XMZS and XMXB, and a filtered OTA1 reference with a share of vdd (XCFVC) cancels the mirror load's, with OTA1's pair at L = 2.4. The row holds at every corner, and three of the four crossings are listed as missed.
+     - ``psrr`` (supply_rejection) at every corner and crossing, ``tests/faults/vbq_filter_to_vss.patch``, caught by supply_rejection
    * - R3
      - The notch read -17.7 dB at tt and -14.9 to -20.7 dB over the corners. X1 carried vr, which R2's signal current moved by a tenth of vin at the centre, and the rest is abs(1 - bp/vin) at the centre.
      - misses its own figure
-     - stage1's returns on a buffer of their own (vr1), a lead across R2 that centres the peak gain. The spread of the peak gain over the corners (-0.52 to +0.50 dB) still limits the depth, and the row stays listed with three attempts.
+     - stage1's returns on a buffer of their own (vr1), a lead across R2 that centres the peak gain. The peak gain still spreads by about 0.9 dB over the corners, which limits the depth, and the row stays listed with three attempts.
      - ``ac`` (notch_depth, listed in ``signoff/pending``), ``vrloop`` (vr1's margin), ``vcmpin`` (vcm_pin_stability, vcm_pin_load_shift)
    * - RW4
      - A -30 dB budget fails at 10 kHz on bp alone, because bp follows vcmf, and at the centre through an unfiltered vr. In the class-A Z copy the ripple of XMZS and XMXB adds.
      - blocks the supply-rejection row
-     - Rejection judged on bp - vcm with the pin buffered from vcmf. A table of ripple currents path by path came first (design notes, Supply rejection). SUPPLY_RW4
+     - Rejection judged on bp - vcm with the pin buffered from vcmf. A table of ripple currents path by path came first (design notes, Supply rejection). vr and vr1 follow the filtered level, and bp's ripple through them is in the table. The filtered rail for the pfet sources stays the next lever for the crossings.
      - ``psrr`` prints bp - vcm and bp alone, at the centre, at 100 kHz and the worst from 10 kHz to 20 MHz
