@@ -979,3 +979,16 @@ Model THD from a cubic fit
 
 vr capability sweep time
    In the clean-clone CI run of 2026-12-25 at commit 4ff3a2a the ``vrloop`` bench took 7.8 to 11.4 minutes a corner, crossing or sample, and its sixteen runs set most of the 28 minutes of the whole run. Every point of the ±1 mA DC sweep of the test current fell back to dynamic gmin stepping, about 2.6 s a point at tt: Newton did not converge from the neighbouring point in 50 iterations, nor in 1000, nor with 1 nA steps, nor with a 10 MOhm shunt on every node, so the cause is not a floating node. The sweep now runs at 100 uA steps and is run again at the 10 uA steps of before only between the two points on each side where vr first moves 10 mV, so the capability reads to the same resolution. At tt the bench read the same figures as before (phase margin 61.114 degrees, capability ratio 330.63, both ways beyond the sweep). A copy run with the shift set to 0.3 mV took the finer sweeps on both sides and read 11.38 uA sinking and 17.27 uA sourcing from 39 points.
+
+Notch sweep short of the centre
+   The notch was read on its own sweep from 1.5 to 2.7 MHz. With low passives at -40 C the mid-code centre is 2.76 MHz, so the sweep ended before the notch and read -9.6 dB on the schematic. The notch is now read on the 1 to 4 MHz centre sweep by ``mimbiq_meas.notch_minimum``, which interpolates the deepest point and refuses one at the end of the sweep.
+
+vcm pin loop read from too high a frequency
+   The first ``vcmpin`` sweep started at 1 kHz. With 100 pF on the pin the buffer's dominant pole lies near 400 Hz, so the loop's phase at the first point was -54.6 degrees and the checked margin measure refused it. The sweep now starts at 1 Hz.
+
+vcmf slowed by the OTA reference filters
+   The 200 kOhm and 20 pF filter in front of each OTA1 reference input hangs 40 pF on vcmf. With the 9 MOhm of the vcm filter the pole fell near 250 Hz, and at the end of the 2.4 ms power run vcmf still moved 441 uV in 10 us and sat 28 mV short of its final level. The filter resistor is now 3.5 MOhm (7 units), which puts the pole near 650 Hz again, and vcmf moves 3.7 uV in the last 10 us.
+
+Capacitor bars crossing in the stage1 drawing
+   The first drawing of the supply shares put the vsn share (13 um) before the vcmo share (16.7 um) at the end of a row of vcmo units. A row's top-plate bars run from the spines to their net's rightmost unit, and the first net's bar lies nearest the row, so the vcmo bar ran across the stub that climbs from the vsn unit to its own bar, and LVS found vsn joined to vcmo. The vcmo share now sits before the vsn share, so each net's units lie together, and stage1 passes LVS.
+
