@@ -545,11 +545,11 @@ Q runs from 2.75 to 3.56 at the crossings, outside the 2.7 to 3.3 that function_
 X loop on the loop itself
 -------------------------
 
-The X loop of each DVCCTA (DDA, follower and sense input) sits inside the two biquad loops, and ``xloop`` measures it on its own. Each loop is broken at its sense input by a Tian probe. One AC run drives a series voltage source between the X node and the sense input, a second drives a shunt current into the X node, and the two runs are combined into the loop gain (``mimbiq_meas.tian_loop_gain``). The sweep runs from 10 kHz to 1 GHz at 100 points a decade. The bench holds bp, lp and vr with 1 mF each, which leaves the operating point alone and takes the outer loops out of the sweep. ``benches/stage1_xloop.sp`` probes stage1 alone in the same way for ``signoff/stage1.toml``.
+The X loop of each DVCCTA (DDA, follower and sense input) sits inside the two biquad loops, and ``xloop`` measures it on its own. Each loop is broken at its sense input by a Tian probe. One AC run drives a series voltage source between the X node and the sense input, a second drives a shunt current into the X node, and the two runs are combined into the loop gain (``mimbiq_meas.tian_loop_gain``). The sweep runs from 10 kHz to 1 GHz at 100 points a decade. The bench holds bp, lp, vr and vr1 with 1 mF each, which leaves the operating point alone and takes the outer loops out of the sweep. ``benches/stage1_xloop.sp`` probes stage1 alone in the same way for ``signoff/stage1.toml``.
 
 The first bench broke each loop with a voltage source alone and swept from 15 MHz (X1) and 30 MHz (X2), because below about 20 MHz its phase wound through 180 degrees. Swept from 10 kHz with nothing held, that break shows the biquad as much as the X loop. At tt the X1 reading falls to \|T\| = 0.12 at 2.0 MHz, crosses 1 at 1.66 and 2.34 MHz and crosses -180 degrees at 6.9 MHz with \|T\| = 13, and the X2 reading starts at \|T\| = 0.009 and crosses -180 degrees at 8.7 MHz with \|T\| = 5.1. The margin code unwrapped the phase from the first point with no bound, so a negated loop read its margin plus 180 degrees (a two-pole loop of 65.5 degrees read 245.5), and such a reading passed the 45 degree row.
 
-Holding bp and lp is not enough. x returns through R1 or R2 to vr, which is also each DDA's ref input, and the vr buffer presents about 21 Ohm at low frequency. With the sense input broken, the DDA sees that return at its full open-loop gain, a gain of about 1.8 (X1) and 3.7 (X2) in phase at 10 kHz, so the broken loop starts at 180 degrees (T = -627 for X1 and -194 for X2 at 10 kHz, tt). With vr held too, both loops start within 10 degrees of 0 at every corner, and stage1 alone within 12. As a check that holding vr does not flatter the loops, each loop was also broken at its follower's gate in a copy of the netlist, a point that every path through the DDA passes, with bp and lp held and vr free. That break reads more margin at every corner (last column below), so the bench's figures err low.
+Holding bp and lp is not enough. x returns through R1 or R2 to its resistor return (vr1 or vr), which is also that DDA's ref input, and the vr buffer presents about 21 Ohm at low frequency. With the sense input broken, the DDA sees that return at its full open-loop gain, a gain of about 1.8 (X1) and 3.7 (X2) in phase at 10 kHz, so the broken loop starts at 180 degrees (T = -627 for X1 and -194 for X2 at 10 kHz, tt). With vr held too, both loops start within 10 degrees of 0 at every corner, and stage1 alone within 12. As a check that holding vr does not flatter the loops, each loop was also broken at its follower's gate in a copy of the netlist, a point that every path through the DDA passes, with bp and lp held and vr free. That break reads more margin at every corner (last column below), so the bench's figures err low.
 
 The measure refuses a loop whose phase at the first point is more than 45 degrees from 0, and any phase margin above 180 degrees. It gives the phase margin at every unity crossing and the gain margin at every crossing of an odd multiple of 180 degrees. ``phase_margin_deg`` is the smallest phase margin of both loops (row x_loop_stability), and ``gain_margin_db`` is the smallest distance of \|T\| from 1, in dB, at any such crossing (row x_loop_gain_margin, at least 10 dB). A loop with no such crossing inside the sweep stops the bench, because its gain margin is then unknown. The vr loop (``vrloop``) uses the same measure. Its sweep from 1 kHz starts at -4.5 degrees at tt, and it reads 61.1, 48.0 and 65.8 degrees at tt, ss_cold and ff_hot.
 
@@ -587,7 +587,7 @@ The figures come from ``signoff sim signoff/mimbiq.toml xloop --corner CORNER --
      - 22.88 MHz, 61.84 deg; 20.04 dB
      - 58.6, 75.8 deg
 
-At the four crossings that ``make crossings`` runs (``signoff sim signoff/mimbiq.toml xloop xstep --corner CORNER --at ...``) the X1 loop is the weaker, with 55.37 degrees and 17.00 dB at its worst (ff_hot and -40 C), and X2 keeps 67.4 degrees or more.
+At the four crossings that ``make crossings`` runs (``signoff sim signoff/mimbiq.toml xloop xstep --corner CORNER --at ...``) the X1 loop is the weaker, with 55.37 degrees and 17.00 dB at its worst (ff_hot and -40 C), and X2 keeps 67.4 degrees or more. The table was read before stage1's returns moved to vr1 and before the supply-rejection changes to OTA1. With both in place the clean-clone CI run at commit 1702a6d reads a worst phase margin of 57.32, 57.48 and 56.75 degrees and a worst gain margin of 17.81, 17.70 and 17.90 dB at tt, ss_cold and ff_hot, stage1 alone 63.07, 64.22 and 61.74 degrees, and the vr and vr1 loops 64.08, 50.63 and 68.37 degrees at their worse.
 
 ``xstep`` shows the whole filter with its loops closed. A kick of +5 uA for 2 ns and then -5 uA for 2 ns goes into notch at 100 ns and into x2 at 600 ns, and the bench reads each loop's X error, the X node less y1 - y2 + ref, which is the difference that the DDA nulls. The kick returns its own charge. A one-sided kick reaches C1 or C2 through the Z copy and sets the biquad ringing for microseconds, and the X error follows that ringing at about 1 % of its peak, which would hide the X loop's own settling. A second run steps the source of vin by 100 mV, and bp and lp are held against the ideal band-pass and low-pass of the centre, Q and gains that the bench's own AC run measures, driven by the same recorded vin. lp's overshoot is read on lp over vin, because vin droops through the fixture's 100 pF coupling (4.7 % over the run). The settling to 1 % is read against the mean of the last 100 ns (kicks) or 500 ns (step), which must itself stay within the band. The residual there is under 0.01 % of each kick's peak and under 0.02 % of the step.
 
@@ -651,7 +651,9 @@ stage1's returns (R1, R1T, the lead network and the amplitude loop) now go to vr
 
 Attempt 2 is kept. The lead across R2 (XRL and XCL in ``stage2``) centres the peak between the corners but cannot narrow its spread, because the return path's phase moves by 2.2 degrees between ss_cold and ff_hot at the mid code. Read on the schematic at the centre, OTA1's phase error runs from +0.90 (ss_cold) to -0.10 degrees (ff_hot), the difference of its output-conductance lead (1.7 to 1.4 degrees) and its mirror-pole lag (0.8 to 1.5 degrees). X2 lags lp by 1.74 to 2.53 degrees and the Z2 copy with R2 and its lead adds +1.63 to +1.23 degrees. Attempt 3 cascoded OTA1's pair on an ideal bias at vcm + 0.25 V, alone and with the load at L = 1 and at L = 4. It moved the whole spread up or down but narrowed it only from 1.0 to 0.73 dB of peak gain, where 0.54 dB is the most that 30 dB allows at both ends. It was not kept, because it needs a cascode bias and a redrawn stage1 for no pass. The notch_depth row is listed in ``signoff/pending`` with the attempt 2 figures. Closing it needs the return path's phase held within 0.57 degrees over process, supply and temperature, which in this topology means a faster X2 loop and an OTA1 without its mirror pole.
 
-The notch sits within 0.07 % (tt), 0.18 % (ss_cold) and 0.40 % (ff_hot) of the band-pass centre (``ac`` prints notch_offset_pct). The notch sweep now spans 1 to 4 MHz with the centre sweep. The old 1.5 to 2.7 MHz sweep missed the notch of ff_hot at -40 C, whose centre is 2.76 MHz at the mid code, and read -9.6 dB there on the schematic (-24.9 dB on the full sweep).
+Supply rejection attempt 3 later lengthened OTA1's pair and filtered its reference, which changed OTA1's output conductance and phase. The lead across R2 was left at 0.3 pF, because tt still sits in the middle of the spread. The kept design reads -38.34, -27.47 and -22.72 dB at tt, ss_cold and ff_hot, with the peak at +0.10, -0.37 and +0.57 dB (clean-clone CI run at commit 1702a6d, stage1 extracted).
+
+The notch sits within 0.06 % (tt), 0.29 % (ss_cold) and 0.26 % (ff_hot) of the band-pass centre in that run (``ac`` prints notch_offset_pct). The notch sweep now spans 1 to 4 MHz with the centre sweep. The old 1.5 to 2.7 MHz sweep missed the notch of ff_hot at -40 C, whose centre is 2.76 MHz at the mid code, and read -9.6 dB there on the schematic (-24.9 dB on the full sweep).
 
 vcm pin
 -------
@@ -794,7 +796,7 @@ Supply rejection attempt 2
 Supply rejection attempt 3
    OTA1's flat current into lp is cancelled at its source. The OTA's reference input (XMO2's gate) now comes from vcm through a 200 kOhm, 20 pF filter (vcmo), and a 0.57 pF capacitor from vcmo to vdd (XCFVC) puts 2.8 % of vdd on it, so that gm1 takes back the mirror's flat current and, set a little higher, also cancels bp's rising part at the centre. XCFC was trimmed to 0.35 pF, which leaves bp slightly in phase with the vcm pin's ripple at tt and ss_cold and out of phase at ff_hot, and keeps bp alone under -35 dB everywhere. A first form used 400 kOhm and 11 pF and read -39.3 dB at tt and -32.4 dB at ff_hot, with 73.84 uV of noise at tt. With 800 kOhm for less noise, vcmo lagged the kick that vcm takes when test mode starts, and the envelope was still 1.35 % from its final value when the count opened (envelope_settled, tt). At 200 kOhm and 20 pF the filter's time constant is 4 us, the envelope is within 0.16 % of its final value at the count at every corner, and the row holds at tt, ss_cold and ff_hot.
 
-The figures below come from ``signoff sim signoff/mimbiq.toml psrr --corner CORNER --samples 0`` on 2026-12-25, with ``--schematic`` for the cells as they now stand and without it for the drawn stage1, whose DVCCTA1 is still the one before these attempts.
+The figures below come from ``signoff sim signoff/mimbiq.toml psrr --corner CORNER --samples 0`` on 2026-12-25, with ``--schematic`` for the cells as they now stand and without it for the drawn stage1 before these attempts were drawn.
 
 .. list-table::
    :header-rows: 1
@@ -838,7 +840,7 @@ The figures below come from ``signoff sim signoff/mimbiq.toml psrr --corner CORN
 
 At ff_hot the vcm pin's own ripple is most of what is left. The worst figure lies at 10 kHz at every corner, as it did before the attempts (-29.3 dB at tt), where vcmf still carries much of the divider's ripple and bp and the vcm pin follow it through different paths. The same split on the final cells (schematic, tt) gives 2.0 uA flat and 4.7 uA rising into bp and -10.7 uA into lp at 2 MHz, and 10.3 mV at bp at the centre, 9.5 mV from the vcm pin's 19.5 mV. The drawn stage1 needs the new devices before its figures follow (XCFC, XRFV, XCFV_1 to XCFV_11, XCFVC, XMO1 and XMO2 at W = 24, L = 2.4, and XMO2's gate on vcmo), and XCFC and XCFVC are then set again on the extracted cell, whose wiring to vdd and vss moves the balance.
 
-The row is not judged at the crossings, where the bench reads (at the crossings of ``make crossings``, on the schematic) -24.22 dB at ff_hot and 1.62 V, -23.55 dB at ss_cold and 85 C, -29.20 dB at ss_cold and 1.98 V and -27.57 dB at ff_hot and -40 C, against -16.14, -15.77, -20.63 and -21.33 dB before the attempts. At ff_hot and 1.62 V, DVCCTA2's XMZS runs 82 mV above its saturation voltage, and the flat ripple of XMZS and XMXB rises to 15.3 and 8.7 uA (5.8 and 4.6 uA at tt), which the sink's share of vdd does not follow. A filtered internal rail for XMXB, XMZS and OTA1's load is the lever that would hold the crossings too.
+The crossings are rows of their own (supply_rejection_fast_low_supply and the three others). On the schematic (``make crossings``) the bench reads -24.22 dB at ff_hot and 1.62 V, -23.55 dB at ss_cold and 85 C, -29.20 dB at ss_cold and 1.98 V and -27.57 dB at ff_hot and -40 C, against -16.14, -15.77, -20.63 and -21.33 dB before the attempts. At ff_hot and 1.62 V, DVCCTA2's XMZS runs 82 mV above its saturation voltage, and the flat ripple of XMZS and XMXB rises to 15.3 and 8.7 uA (5.8 and 4.6 uA at tt), which the sink's share of vdd does not follow. A filtered internal rail for XMXB, XMZS and OTA1's load is the lever that would hold the crossings too. With the shares drawn into stage1, the clean-clone CI run at commit 1702a6d reads -44.08, -38.19 and -33.53 dB at tt, ss_cold and ff_hot, and -24.17, -23.14, -33.60 and -29.55 dB at the four crossings in the same order, so three crossing rows stay listed as missed in ``signoff/pending``.
 
 The other benches at tt, ss_cold and ff_hot (schematic, same day) hold their rows as before. The centre at code 8 is 2.041, 1.882 and 2.322 MHz and Q 3.16, 3.43 and 2.96 (3.12, 3.34 and 2.96 before), the bp peak at ff_hot +0.84 dB (+0.78 dB before), and the saturation margin 66.1, 61.6 and 50.3 mV. THD is 0.35, 0.47 and 0.40 %, X2 spans 0.962 to 1.305 V at ss_cold as before, and the supply is 0.941 mA at tt. The output noise is 73.11 uV at tt (72.49 uV before), the OTA reference filter adding 1.2 times R1's power. The X1 loop keeps 57.9, 61.5 and 56.8 degrees, and the test mode 0.69, 0.90 and 0.82 % of error.
 
@@ -990,5 +992,5 @@ vcmf slowed by the OTA reference filters
    The 200 kOhm and 20 pF filter in front of each OTA1 reference input hangs 40 pF on vcmf. With the 9 MOhm of the vcm filter the pole fell near 250 Hz, and at the end of the 2.4 ms power run vcmf still moved 441 uV in 10 us and sat 28 mV short of its final level. The filter resistor is now 3.5 MOhm (7 units), which puts the pole near 650 Hz again, and vcmf moves 3.7 uV in the last 10 us.
 
 Capacitor bars crossing in the stage1 drawing
-   The first drawing of the supply shares put the vsn share (13 um) before the vcmo share (16.7 um) at the end of a row of vcmo units. A row's top-plate bars run from the spines to their net's rightmost unit, and the first net's bar lies nearest the row, so the vcmo bar ran across the stub that climbs from the vsn unit to its own bar, and LVS found vsn joined to vcmo. The vcmo share now sits before the vsn share, so each net's units lie together, and stage1 passes LVS.
+   The first drawing of the supply shares put the vsn share (13 um) before the vcmo share (16.7 um) at the end of a row of vcmo units. A row's top-plate bars run from the spines to their net's rightmost unit, and the first net's bar lies nearest the row, so the vcmo bar ran across the stub that climbs from the vsn unit to its own bar, and LVS found vsn joined to vcmo. The vcmo share now sits before the vsn share, so each net's units lie together, and stage1 passes LVS. The shares, the OTA reference filter and the longer OTA pair grow the cell from 350 by 734 um to 351 by 789 um.
 

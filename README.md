@@ -29,7 +29,7 @@ Mimbiq is a trimmed band-pass filter IP on SKY130 that picks the 2.00 MHz superv
                      start kick, comparator enable
 ```
 
-DVCCTA1 is a lossy integrator: its X terminal drives R1 and its Z current charges C1 (bp), and its OTA charges C2 (lp). DVCCTA2 drives R2 from lp and returns its Z current into C1. The notch output is X1.
+DVCCTA1 is a lossy integrator: its X terminal drives R1 and its Z current charges C1 (bp), and its OTA charges C2 (lp). DVCCTA2 drives R2 from lp and returns its Z current into C1. The notch output is X1. R1 returns to vr1 and R2 to vr, two buffers of the filtered level, so that R2's signal current stays off the notch.
 
 | Quantity | Value |
 |---|---|
@@ -41,63 +41,69 @@ DVCCTA1 is a lossy integrator: its X terminal drives R1 and its Z current charge
 
 ## Results
 
-stage1 (DVCCTA1 with C1, R1 and the lead network) is drawn in Magic, clean in DRC and LVS, and every filter figure below comes from the whole filter with the extracted stage1 inside and every other block as its schematic (transistors with junction areas and estimated wire loads). They are the values that `signoff run signoff/mimbiq.toml` judged in the CI run of 2026-12-25 at commit fb41560. The trim-dependent rows are taken at the best code of each corner (tt 8, ss_cold 14, ff_hot 1), the others at the mid code 8. The datasheet (`doc/datasheet.md`) lists every row with its source and run.
+stage1 (DVCCTA1 with C1, R1, the lead network and the supply shares) is drawn in Magic, clean in DRC and LVS, and every filter figure below comes from the whole filter with the extracted stage1 inside and every other block as its schematic (transistors with junction areas and estimated wire loads). They are the values that `signoff run signoff/mimbiq.toml` judged in the clean-clone CI run of 2026-12-25 at commit 1702a6d. The trim-dependent rows are taken at the best code of each corner (tt 8, ss_cold 14, ff_hot 2), the others at the mid code 8. The datasheet (`doc/datasheet.md`) lists every row with its source and run.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Q (function_tt) | 2.7 to 3.3, at tt alone | 3.17 | 3.38 | 3.02 |
-| Band-pass gain at centre | -1 to 1 dB | +0.29 | -0.16 | +0.75 |
-| Phase of bp at its peak | -2 to 2 deg | -0.13 | +0.73 | -1.11 |
-| bp at 100 kHz | at most -33.6 dB | -34.73 | -35.01 | -34.84 |
-| Smallest quiescent saturation margin | at least 50 mV | 66.3 | 59.3 | 50.25 |
-| Centre error at the best code | at most 3 % | 0.75 | 0.28 | 1.06 |
-| Centre error at the mid code | reported | +0.75 | -7.80 | +15.24 |
-| Largest trim step | at most 4 % | 3.55 | 3.68 | 3.45 |
-| Spare codes below, above the best code | at least 1 each | 8, 7 | 14, 1 | 1, 14 |
-| Test-mode error | at most 4 % | 0.71 | 0.74 | 0.87 |
-| Test-mode error, 8 mismatch samples | at most 4 % | 0.29 to 1.39 | | |
-| Start-up to the first full-swing cycle | at most 15 us | 1.06 | 1.09 | 0.14 |
-| Quadrature | 84 to 96 deg | 89.6 | 89.1 | 90.1 |
-| Test-mode amplitude at bp | | 74 mV | 70 mV | 84 mV |
-| Envelope ripple | at most 10 % | 0.04 | 0.19 | 0.11 |
-| Envelope from its final value at the count | at most 1 % | 0.03 | 0.09 | 0.01 |
-| Output noise, 10 kHz to 20 MHz | at most 50 uV | **70.8** | **55.5** | **88.1** |
-| THD at 200 mVpp | at most 1 % | 0.32 | 0.59 | 0.37 |
-| Supply current, filter mode, settled | at most 1.0 mA (0.97 mA design target) | 0.956 | | |
-| X-loop phase margin, both DVCCTAs | at least 45 deg | 49.5 | 53.8 | 48.1 |
-| X-loop phase margin, extracted stage1 alone | at least 45 deg | 51.7 | 47.6 | 51.9 |
-| vr-loop phase margin | at least 45 deg | 61.1 | 48.0 | 65.8 |
-| vr buffer capability over the DC return | at least 2 | 331 | 339 | 378 |
-| Model band-pass centre against the transistors, mid code | at most 3 % | 0.33 | 0.45 | 0.38 |
+| Q (function_tt) | 2.7 to 3.3, at tt alone | 3.10 | 3.33 | 2.92 |
+| Band-pass gain at centre | -1 to 1 dB | +0.10 | -0.37 | +0.57 |
+| Phase of bp at its peak | -2 to 2 deg | +0.22 | +1.13 | -0.79 |
+| bp at 100 kHz | at most -33.6 dB | -35.02 | -35.44 | -35.07 |
+| Notch depth, mid code | at most -30 dB | -38.34 | **-27.47** | **-22.72** |
+| Supply rejection, (bp - vcm)/vdd at the centre | at most -30 dB | -44.08 | -38.19 | -33.53 |
+| Smallest quiescent saturation margin | at least 50 mV | 66.3 | 60.1 | 50.25 |
+| Centre error at the best code | at most 3 % | 0.58 | 0.22 | 0.39 |
+| Centre error at the mid code | reported | -0.58 | -8.08 | +12.78 |
+| Largest trim step | at most 4 % | 3.56 | 3.70 | 3.42 |
+| Spare codes below, above the best code | at least 1 each | 8, 7 | 14, 1 | 2, 13 |
+| Test-mode error | at most 4 % | 0.95 | 0.53 | 1.26 |
+| Test-mode error, 8 mismatch samples | at most 4 % | 0.97 to 1.64 | | |
+| Start-up to the first full-swing cycle | at most 15 us | 0.54 | 1.06 | 0.92 |
+| Quadrature | 84 to 96 deg | 89.9 | 89.4 | 90.5 |
+| Test-mode amplitude at bp | | 75 mV | 72 mV | 83 mV |
+| Envelope ripple | at most 10 % | 0.08 | 0.16 | 0.06 |
+| Envelope from its final value at the count | at most 1 % | 0.03 | 0.09 | 0.04 |
+| Output noise, 10 kHz to 20 MHz | at most 50 uV | **70.2** | **54.6** | **87.7** |
+| THD at 200 mVpp | at most 1 % | 0.35 | 0.63 | 0.39 |
+| Supply current, filter mode, settled | at most 1.0 mA | 0.970 | | |
+| X-loop phase margin, both DVCCTAs, Tian probe | at least 45 deg | 57.3 | 57.5 | 56.7 |
+| X-loop gain margin, both DVCCTAs | at least 10 dB | 17.8 | 17.7 | 17.9 |
+| X-node kick, settling to 1 % | at most 35 ns | 18.3 | 17.4 | 19.8 |
+| X-loop phase margin, extracted stage1 alone | at least 45 deg | 63.1 | 64.2 | 61.7 |
+| vr and vr1 loop phase margin, the worse | at least 45 deg | 64.1 | 50.6 | 68.4 |
+| vr buffer capability over the DC return | at least 2 | 331 | 340 | 378 |
+| vcm pin loop margin, unloaded and with 100 pF | at least 45 deg | 90.0 | 90.5 | 89.6 |
+| vcm pin shift with 0.2 uA of load | at most 10 mV | 7.7 | 7.4 | 8.1 |
+| Model band-pass centre against the transistors, mid code | at most 3 % | 0.70 | 0.73 | 0.79 |
 | Counter bench failures, unknown outputs after reset | 0 each | 0, 0 | | |
 | Routed counter slack, slow and fast Liberty, 5 % derate | at least 0 ns | 0.578, 0.108 | | |
 | Routed counter detailed-routing violations | 0 | 0 | | |
 
-The model row comes from the filter built on the Verilog-A DVCCTA (both cores as the model, every other block as transistors) against the transistor filter, the counter rows from the RTL in Icarus and in ngspice through d_cosim on the oscillator built from the model, and the slack rows from the counter routed by the stock OpenROAD flow. Figures in bold miss their limit and stand in `signoff/pending`, with three recorded noise attempts in `doc/design_notes.rst`. Q is held to 2.7 to 3.3 at tt alone, and it runs from 3.02 to 3.38 over the corners. The stage1-alone margins come from `signoff run signoff/stage1.toml`, which ends in SIGNOFF PASS. The design notes hold the schematic against the extracted stage1 at tt and ff_hot.
+The model row comes from the filter built on the Verilog-A DVCCTA (both cores as the model, every other block as transistors) against the transistor filter, the counter rows from the RTL in Icarus and in ngspice through d_cosim on the oscillator built from the model, and the slack rows from the counter routed by the stock OpenROAD flow. Figures in bold miss their limit and stand in `signoff/pending`, with three recorded noise attempts and three notch attempts in `doc/design_notes.rst`. Q is held to 2.7 to 3.3 at tt alone, and it runs from 2.92 to 3.33 over the corners. The stage1-alone margins come from `signoff run signoff/stage1.toml`, which ends in SIGNOFF PASS. The notch is vin - bp, so its depth follows the band-pass gain at the centre, which spreads from -0.37 to +0.57 dB over the corners.
 
-At the crossings outside the corner table, which the configuration runs as rows of their own, the trim misses with high MIM and resistor values at 85 C, 16.6 % at code 15 (1.669 MHz), and with low values at -40 C, 12.6 % at code 0 (2.253 MHz). bp at 100 kHz reads -32.57 dB with high passives at 85 C, where the mid-code centre is 1.547 MHz. Every other crossing row holds.
+At the crossings outside the corner table, which the configuration runs as rows of their own, the trim misses with high MIM and resistor values at 85 C, 17.23 % at code 15 (1.655 MHz), and with low values at -40 C, 11.12 % at code 0 (2.222 MHz). bp at 100 kHz reads -32.75 dB with high passives at 85 C, where the mid-code centre is 1.527 MHz. The supply rejection reads -24.17 dB fast and hot at 1.62 V, -23.14 dB with high passives at 85 C and -29.55 dB with low passives at -40 C, and -33.60 dB slow and cold at 1.98 V. Every other crossing row holds.
 
 Output noise terms at tt, from `.noise` at the best code in the same run with stage1 extracted, relative to R1's own noise power:
 
 | Source | Term |
 |---|---|
-| DDA of DVCCTA2 | 14.57 |
-| OTA1 | 9.58 |
-| Z copy of DVCCTA2, with its sink resistor | 8.67 |
-| DDA of DVCCTA1 | 6.46 |
-| Z copy of DVCCTA1, with its sink resistor | 6.23 |
-| R2 | 2.01 |
+| DDA of DVCCTA2 | 14.50 |
+| OTA1 | 9.23 |
+| Z copy of DVCCTA2, with its sink resistor | 8.63 |
+| DDA of DVCCTA1 | 6.45 |
+| Z copy of DVCCTA1, with its sink resistor | 6.19 |
+| R2 | 2.00 |
 | R1 | 1.00 |
-| DVCCTA bias, modes, references and the rest | 2.25 |
-| Total | 50.77 |
+| DVCCTA bias (with OTA1's filtered reference), modes, references and the rest | 3.45 |
+| Total | 51.46 |
 
-X2 headroom at ss_cold, with 200 mVpp at bp at the best code (`thd` bench in the same run): X2 swings from 0.955 V to 1.309 V, the follower gate falls to 0.183 V at the low peak, and DVCCTA2's output cascode leaves saturation there by 133 mV. THD is 0.59 %.
+X2 headroom at ss_cold, with 200 mVpp at bp at the best code (`thd` bench in the same run): X2 swings from 0.954 V to 1.312 V, the follower gate falls to 0.182 V at the low peak, and DVCCTA2's output cascode leaves saturation there by 134 mV. THD is 0.63 %.
 
 ## Layout
 
 ![stage1 layout](doc/stage1_layout.png)
 
-`layout/stage1.tcl` draws stage1 from the kit's device generators in batch Magic (`make layout`, into `build/layout/stage1.gds`), and `make layout-plot` draws the plot above from that GDS. The cell is 350 by 734 um. C1 is 21 units of 30 by 30 um inside a ring of dummies, R1 is six unit resistors with a dummy at each end, the DDA pairs are common-centroid and the mirrors and current sources are interleaved, each row ending in dummies. The follower sits in its own n-well, tied to x. The design notes describe the floorplan and list what the drawing changed.
+`layout/stage1.tcl` draws stage1 from the kit's device generators in batch Magic (`make layout`, into `build/layout/stage1.gds`), and `make layout-plot` draws the plot above from that GDS. The cell is 351 by 789 um. C1 is 21 units of 30 by 30 um inside a ring of dummies, R1 is six unit resistors with a dummy at each end, the DDA pairs are common-centroid and the mirrors and current sources are interleaved, each row ending in dummies. The follower sits in its own n-well, tied to x. The design notes describe the floorplan and list what the drawing changed.
 
 ## Set-up
 
@@ -110,7 +116,7 @@ You need `signoff`, the project's sign-off command, with ngspice 45 (with its d_
 | `make layout` | Draws stage1 into `build/layout/stage1.gds`. |
 | `make layout-plot` | Plots the drawn stage1 into `doc/stage1_layout.png`. |
 | `make corners` | Runs every bench at every corner without judging, into `build/corners`. |
-| `make crossings` | Runs ac, osc, thd, xloop and vrloop at the four crossings outside the corner table, into `build/crossings`. |
+| `make crossings` | Runs ac, osc, thd, xloop, xstep, vrloop and psrr at the four crossings outside the corner table, into `build/crossings`. |
 | `make mismatch` | Runs ac and vrloop on the eight fixed mismatch seeds at typical, into `build/mismatch`. |
 | `make osc-codes` | Runs the oscillator at codes 0, 8 and 15 at every corner, into `build/osc-codes`. |
 | `make model` | Compiles `model/dvccta.va` with OpenVAF into `build/model/dvccta.osdi`. |
@@ -119,7 +125,7 @@ You need `signoff`, the project's sign-off command, with ngspice 45 (with its d_
 | `make model-sweeps` | Runs the model's 16-code trim sweep and THD against output swing at each corner, into `build/model-sweeps`. |
 | `make plots` | Draws the datasheet plots into `doc/plots` from the runs under `build`. |
 
-The whole `.ci/run` took 15 minutes 9 seconds on 8 cores, on a clean clone of commit 46f7167 with an empty HOME on 2026-12-25; its results table and pending rows, written out by `doc/datasheet_table.py`, came out the same as those of the run at fb41560 that the tables here name. It ended in SIGNOFF PASS for the drawn stage1 and in SIGNOFF OPEN for the filter, with only the four rows of `signoff/pending` open, and every planted fault was caught: the halved fixed trim current by trim_step, the halved OTA tail in the DVCCTA schematic by model_agreement (17.4 to 18.1 %), the counter window one period long by counter_bench (108 failures) and the tied-off tail finger by LVS.
+The whole `.ci/run` took 14 minutes 31 seconds on 8 cores, on a clean clone of commit 1702a6d with an empty HOME on 2026-12-25, the run that the tables here name. It ended in SIGNOFF PASS for the drawn stage1 and in SIGNOFF OPEN for the filter, with only the rows of `signoff/pending` open, and every planted fault was caught: the vbq filter unit returned to vss by supply_rejection (-12.46 to -16.87 dB), the halved fixed trim current by trim_step, the halved OTA tail in the DVCCTA schematic by model_agreement (17.1 to 18.2 %), the counter window one period long by counter_bench (108 failures) and the tied-off tail finger by LVS.
 
 ## Pins
 

@@ -58,13 +58,15 @@ In filter mode the mode matrix connects vin to Y1 of DVCCTA1 and vcm to Y1 of DV
 
 where gm1 is the transconductance of OTA1 and alpha2 the Z current gain of DVCCTA2. R1 sets Q at 3 without moving the centre. C1 is 21 and C2 is 27 units of 30 by 30 um cap_mim_m3_1 (40 pF and 49 pF with wiring), and R1 and R2 are 6 kOhm and 3 kOhm of res_high_po. The notch output is X1, and lp is the voltage on C2. R1 and R1T return to vr1 and R2 to vr, two buffers that follow the filtered level, so that R2's signal current does not reach X1.
 
-The notch is vin - bp, so its depth equals abs(1 - bp/vin) at the centre and follows the band-pass gain there. At the mid code it reads -50.7 dB at tt, -25.2 dB at ss_cold and -23.3 dB at ff_hot, against the 30 dB that the design aims for, and its deepest point lies within 0.07 %, 0.18 % and 0.40 % of the band-pass centre (`ac` bench, `signoff sim` at each corner with stage1 extracted). At ss_cold and ff_hot the band-pass peak sits 0.5 dB below and above unity, and the notch depth there is set by that gain error.
+The notch is vin - bp, so its depth equals abs(1 - bp/vin) at the centre and follows the band-pass gain there. At the mid code it reads -38.3 dB at tt, -27.5 dB at ss_cold and -22.7 dB at ff_hot, against the 30 dB that the design aims for, and its deepest point lies within 0.06 %, 0.29 % and 0.26 % of the band-pass centre (`ac` bench in the clean-clone CI run at commit 1702a6d, stage1 extracted). At ss_cold and ff_hot the band-pass peak sits 0.37 dB below and 0.57 dB above unity, and the notch depth there is set by that gain error.
+
+Supply ripple at the pilot reaches the output as a difference against the vcm pin, which the stage ahead uses as its reference. With 1 V of ripple on vdd and no input, (bp - vcm)/vdd reads -44.1 dB at tt, -38.2 dB at ss_cold and -33.5 dB at ff_hot at the band-pass centre, and -30.2 to -30.7 dB at 100 kHz. Its worst point from 10 kHz to 20 MHz lies at 10 kHz, -26.8 to -28.0 dB, where bp follows the core's filtered level and the pin. bp alone reads -36.3, -31.2 and -50.9 dB at the centre (`psrr` bench, same run). Outside the corner table the centre figure falls to -24.2 dB fast and hot at 1.62 V and -23.1 dB with high passives at 85 C, and those rows stay open.
 
 ![Band-pass, low-pass and notch responses](plots/responses.png)
 
 ## Trimming
 
-The trim pins step the OTA1 bias, and the centre follows its fourth root, so the 16 codes span about -17 % to +9 % about the mid code 8 at tt with steps under 4 %. To trim a part, you measure the band-pass centre at each code (or the test-mode frequency, which tracks it within 1 % at the corners of the table) and keep the code nearest 2.00 MHz. At the corners of the table below the best codes are 8 (tt), 14 (ss_cold) and 1 (ff_hot), each leaving at least one spare code at both ends.
+The trim pins step the OTA1 bias, and the centre follows its fourth root, so the 16 codes span about -18 % to +10 % about the mid code 8 at tt with steps under 4 %. To trim a part, you measure the band-pass centre at each code (or the test-mode frequency, which tracks it within 1.3 % at the corners of the table at the mid code) and keep the code nearest 2.00 MHz. At the corners of the table below the best codes are 8 (tt), 14 (ss_cold) and 2 (ff_hot), each leaving at least one spare code at both ends.
 
 ![Band-pass centre against trim code](plots/trim.png)
 
@@ -72,7 +74,7 @@ The trim pins step the OTA1 bias, and the centre follows its fourth root, so the
 
 When `test_en` rises, Y1 of DVCCTA1 goes to vcm, Y1 of DVCCTA2 goes to bp and R1T is switched across R1. The net conductance on C1 turns negative and the oscillation grows from the enable edge. An amplitude loop limits it in the R1T path, so the frequency stays set by gm1, C1, C2 and R2, and bp leads lp by 90 degrees. The comparator squares bp onto `osc_out`, which can stay high for up to 2.6 us after the enable edge.
 
-To test a part, you assert `enable` of the period counter together with `test_en`. The counter lets 16 periods pass while the amplitude settles and the enable pulse is absorbed, then counts 20 MHz cycles over the next 16 periods. In the counter bench at tt the oscillator built from the model runs at 1.9925 MHz at the mid code, and the counter reads 161 and passes. At code 15 it runs at 2.1824 MHz, and the counter reads 146 and fails. `done` rises three clock cycles after the closing edge, and `pass` says whether the count lies from 153 to 168. One count is 0.6 % of the period. If no edge arrives for 1024 cycles while periods are skipped, the counter finishes with a count of 0, and a window longer than 254 cycles finishes with 255. Both read as a fail.
+To test a part, you assert `enable` of the period counter together with `test_en`. The counter lets 16 periods pass while the amplitude settles and the enable pulse is absorbed, then counts 20 MHz cycles over the next 16 periods. In the counter bench at tt (CI run at commit 1702a6d) the oscillator built from the model runs at 2.0047 MHz at the mid code, and the counter reads 160 and passes. At code 15 it runs at 2.2024 MHz, and the counter reads 145 and fails. `done` rises three clock cycles after the closing edge, and `pass` says whether the count lies from 153 to 168. One count is 0.6 % of the period. If no edge arrives for 1024 cycles while periods are skipped, the counter finishes with a count of 0, and a window longer than 254 cycles finishes with 255. Both read as a fail.
 
 ![Test-mode start-up](plots/startup.png)
 
@@ -91,112 +93,122 @@ The `model` bench takes every parameter from block runs of the transistor DVCCTA
 Each figure names where it comes from. "Transistors, stage1 extracted" is the whole filter with the drawn stage1 extracted (capacitance only) and every other block as its schematic, with junction areas and estimated wire loads. "Model against transistors" is the filter on the model, held against those transistors. The counter rows come from the RTL in Icarus, and in ngspice through d_cosim on the oscillator built from the model, and from the routed counter. Rows with an `at` setting or mismatch samples are shown in the column of other runs, at their worst. The tables of this section, of the model sweeps and of the open rows are written by `doc/datasheet_table.py` from the runs that they name.
 
 <!-- results: written by doc/datasheet_table.py -->
-Figures from the CI run of signoff/mimbiq.toml and signoff/stage1.toml on a clean clone, 2026-12-25, commit fb41560.
+Figures from the CI run of signoff/mimbiq.toml and signoff/stage1.toml on a clean clone, 2026-12-25, commit 1702a6d.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Other runs (worst) | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| Band-pass Q at the mid trim code (`function_tt`) | ≥ 2.7 and ≤ 3.3 |  | 3.173 |  |  |  | transistors, stage1 extracted | met |
-| Band-pass gain at its centre, mid trim code (`function`) | ≥ -1 and ≤ 1 | dB | 0.2861 | -0.1626 | 0.7536 |  | transistors, stage1 extracted | met |
-| Band-pass centre error from 2.00 MHz at the best trim code (`trim_centre`) | ≤ 3 | % | 0.752 | 0.282 | 1.056 |  | transistors, stage1 extracted | met |
-| Band-pass centre error from 2.00 MHz at the mid code, before trim (`mid_code_error`) | none | % | 0.752 | -7.801 | 15.24 |  | transistors, stage1 extracted | reported |
-| Test-mode frequency against the band-pass centre, same corner and code (`test_correlation`) | ≤ 4 | % | 0.7055 | 0.7391 | 0.8662 |  | transistors, stage1 extracted | met |
-| Test-mode frequency against the band-pass centre, fixed-seed mismatch samples (`test_correlation_mismatch`) | ≤ 4 | % |  |  |  | 1.39 (tt sample 8, 8 runs) | transistors, stage1 extracted | met |
-| Test-mode frequency against the band-pass centre, stretch goal (`test_correlation_stretch`) | ≤ 1.5 | % | 0.7055 | 0.7391 | 0.8662 |  | transistors, stage1 extracted | stretch, met |
-| Test enable to the first full-swing comparator cycle (`test_startup`) | ≤ 15 | us | 1.06 | 1.086 | 0.1393 |  | transistors, stage1 extracted | met |
-| Phase lead of V_O1 (bp) over V_O2 (lp) in test mode (`quadrature`) | ≥ 84 and ≤ 96 | deg | 89.56 | 89.08 | 90.08 |  | transistors, stage1 extracted | met |
-| Band-pass output noise from 10 kHz to 20 MHz at the best trim code, estimated from .noise (`output_noise`) | ≤ 50 | uV | 70.82 | 55.46 | 88.15 |  | transistors, stage1 extracted | missed, pending |
-| Band-pass output noise at the typical corner, stretch goal (`output_noise_stretch`) | ≤ 35 | uV | 70.82 |  |  |  | transistors, stage1 extracted | stretch, missed |
-| Band-pass THD at 200 mVpp output and 2.00 MHz, best trim code (`thd`) | ≤ 1 | % | 0.3154 | 0.5883 | 0.3695 |  | transistors, stage1 extracted | met |
-| Filter-mode supply current at the trim code selected at the typical corner (`supply_current`) | ≤ 1 | mA | 0.9556 |  |  |  | transistors, stage1 extracted | met |
-| X-follower loop phase margin, worst of both DVCCTAs with their own loads (`x_loop_stability`) | ≥ 45 | deg | 49.52 | 53.8 | 48.09 |  | transistors, stage1 extracted | met |
-| Test-mode envelope ripple over the counting window, from the amplitude loop (`amplitude_loop_stability`) | ≤ 10 | % | 0.037 | 0.194 | 0.113 |  | transistors, stage1 extracted | met |
-| Resistor-return buffer loop phase margin (`vr_loop_stability`) | ≥ 45 | deg | 61.11 | 47.97 | 65.79 |  | transistors, stage1 extracted | met |
-| Verilog-A model band-pass centre against the transistors, same corner, mid code (`model_agreement`) | ≤ 3 | % | 0.3335 | 0.449 | 0.3775 |  | model against transistors | met |
+| Band-pass Q at the mid trim code (`function_tt`) | ≥ 2.7 and ≤ 3.3 |  | 3.098 |  |  |  | transistors, stage1 extracted | met |
+| Band-pass gain at its centre, mid trim code (`function`) | ≥ -1 and ≤ 1 | dB | 0.09533 | -0.3712 | 0.566 |  | transistors, stage1 extracted | met |
+| Band-pass centre error from 2.00 MHz at the best trim code (`trim_centre`) | ≤ 3 | % | 0.5815 | 0.217 | 0.389 |  | transistors, stage1 extracted | met |
+| Band-pass centre error from 2.00 MHz at the mid code, before trim (`mid_code_error`) | none | % | -0.5815 | -8.084 | 12.78 |  | transistors, stage1 extracted | reported |
+| Test-mode frequency against the band-pass centre, same corner and code (`test_correlation`) | ≤ 4 | % | 0.9529 | 0.5268 | 1.262 |  | transistors, stage1 extracted | met |
+| Test-mode frequency against the band-pass centre, fixed-seed mismatch samples (`test_correlation_mismatch`) | ≤ 4 | % |  |  |  | 1.638 (tt sample 8, 8 runs) | transistors, stage1 extracted | met |
+| Test-mode frequency against the band-pass centre, stretch goal (`test_correlation_stretch`) | ≤ 1.5 | % | 0.9529 | 0.5268 | 1.262 |  | transistors, stage1 extracted | stretch, met |
+| Test enable to the first full-swing comparator cycle (`test_startup`) | ≤ 15 | us | 0.54 | 1.063 | 0.9153 |  | transistors, stage1 extracted | met |
+| Phase lead of V_O1 (bp) over V_O2 (lp) in test mode (`quadrature`) | ≥ 84 and ≤ 96 | deg | 89.94 | 89.44 | 90.48 |  | transistors, stage1 extracted | met |
+| Band-pass output noise from 10 kHz to 20 MHz at the best trim code, estimated from .noise (`output_noise`) | ≤ 50 | uV | 70.18 | 54.63 | 87.71 |  | transistors, stage1 extracted | missed, pending |
+| Band-pass output noise at the typical corner, stretch goal (`output_noise_stretch`) | ≤ 35 | uV | 70.18 |  |  |  | transistors, stage1 extracted | stretch, missed |
+| Band-pass THD at 200 mVpp output and 2.00 MHz, best trim code (`thd`) | ≤ 1 | % | 0.3546 | 0.6265 | 0.3931 |  | transistors, stage1 extracted | met |
+| Filter-mode supply current at the trim code selected at the typical corner (`supply_current`) | ≤ 1 | mA | 0.9696 |  |  |  | transistors, stage1 extracted | met |
+| X-follower loop phase margin, worst of both DVCCTAs with their own loads (`x_loop_stability`) | ≥ 45 | deg | 57.32 | 57.48 | 56.75 |  | transistors, stage1 extracted | met |
+| Test-mode envelope ripple over the counting window, from the amplitude loop (`amplitude_loop_stability`) | ≤ 10 | % | 0.084 | 0.157 | 0.064 |  | transistors, stage1 extracted | met |
+| Resistor-return buffer loop phase margin (`vr_loop_stability`) | ≥ 45 | deg | 64.08 | 50.63 | 68.37 |  | transistors, stage1 extracted | met |
+| Verilog-A model band-pass centre against the transistors, same corner, mid code (`model_agreement`) | ≤ 3 | % | 0.6981 | 0.7316 | 0.7949 |  | model against transistors | met |
 | Self-checking period counter bench failures (`counter_bench`) | ≤ 0 |  | 0 |  |  |  | RTL in Icarus and d_cosim | met |
 | Counter outputs still unknown after reset (`counter_reset`) | ≤ 0 |  | 0 |  |  |  | RTL in Icarus and d_cosim | met |
 | Worst setup or hold slack of the routed counter, slow corner (`counter_slack_slow`) | ≥ 0 | ns | 0.578 |  |  |  | routed counter | met |
 | Worst setup or hold slack of the routed counter, fast corner (`counter_slack_fast`) | ≥ 0 | ns | 0.108 |  |  |  | routed counter | met |
 | Detailed-routing violations of the counter (`counter_routing`) | ≤ 0 |  | 0 |  |  |  | routed counter | met |
-| Band-pass centre error at the best trim code, high passives at 85 C (`trim_centre_hot_high_passives`) | ≤ 3 | % |  |  |  | 16.56 (ss_cold temp=85, 1 run) | transistors, stage1 extracted | missed, pending |
-| Band-pass centre error at the best trim code, low passives at -40 C (`trim_centre_cold_low_passives`) | ≤ 3 | % |  |  |  | 12.62 (ff_hot temp=-40, 1 run) | transistors, stage1 extracted | missed, pending |
-| Phase of the band-pass response at its peak, mid trim code (`bp_phase_at_peak`) | ≥ -2 and ≤ 2 | deg | -0.1326 | 0.7307 | -1.114 |  | transistors, stage1 extracted | met |
-| Band-pass gain at 100 kHz, within 2 dB of the ideal Q = 3 response (`bp_rejection_100k`) | ≤ -33.6 | dB | -34.73 | -35.01 | -34.84 |  | transistors, stage1 extracted | met |
-| Smallest Vds above Vdsat of any device carrying current, quiescent point (`saturation_margin`) | ≥ 50 | mV | 66.28 | 59.33 | 50.25 |  | transistors, stage1 extracted | met |
-| Largest centre step between neighbouring trim codes (`trim_step`) | ≤ 4 | % | 3.552 | 3.675 | 3.447 |  | transistors, stage1 extracted | met |
-| Codes left below the best code (`trim_spare_below`) | ≥ 1 |  |  | 14 | 1 |  | transistors, stage1 extracted | met |
-| Codes left above the best code (`trim_spare_above`) | ≥ 1 |  |  | 1 | 14 |  | transistors, stage1 extracted | met |
-| Envelope distance from its final value when the count window opens, mid code (`envelope_settled`) | ≤ 1 | % | 0.028 | 0.09 | 0.008 |  | transistors, stage1 extracted | met |
-| Change of the supply current over the last 10 us of the power run (`supply_settled`) | ≤ 0.1 | % | 0.0036 |  |  |  | transistors, stage1 extracted | met |
-| Band-pass gain at its centre, high passives at 85 C (`function_hot_high_passives`) | ≥ -1 and ≤ 1 | dB |  |  |  | -0.547 (ss_cold temp=85, 1 run) | transistors, stage1 extracted | met |
-| Band-pass gain at its centre, low passives at -40 C (`function_cold_low_passives`) | ≥ -1 and ≤ 1 | dB |  |  |  | 0.7262 (ff_hot temp=-40, 1 run) | transistors, stage1 extracted | met |
-| Test-mode frequency against the band-pass centre, high passives at 85 C (`test_correlation_hot_high_passives`) | ≤ 4 | % |  |  |  | 0.8508 (ss_cold temp=85, 1 run) | transistors, stage1 extracted | met |
-| Test-mode frequency against the band-pass centre, low passives at -40 C (`test_correlation_cold_low_passives`) | ≤ 4 | % |  |  |  | 0.6781 (ff_hot temp=-40, 1 run) | transistors, stage1 extracted | met |
-| Resistor-return buffer loop phase margin, high passives at 85 C (`vr_loop_stability_hot_high_passives`) | ≥ 45 | deg |  |  |  | 60.73 (ss_cold temp=85, 1 run) | transistors, stage1 extracted | met |
-| Resistor-return buffer loop phase margin, low passives at -40 C (`vr_loop_stability_cold_low_passives`) | ≥ 45 | deg |  |  |  | 61.46 (ff_hot temp=-40, 1 run) | transistors, stage1 extracted | met |
+| Smallest distance of |T| from 1 at any -180 degree crossing of either X loop, by Tian probe at the sense input (`x_loop_gain_margin`) | ≥ 10 | dB | 17.81 | 17.7 | 17.89 |  | transistors, stage1 extracted | met |
+| X error within 1 % of its peak after a charge-balanced 5 uA kick at either X node; a two-pole loop with 45 deg at 15 to 40 MHz takes 35 ns (`x_kick_settling`) | ≤ 35 | ns | 18.27 | 17.37 | 19.77 |  | transistors, stage1 extracted | met |
+| Band-pass centre error at the best trim code, high passives at 85 C (`trim_centre_hot_high_passives`) | ≤ 3 | % |  |  |  | 17.23 (ss_cold temp=85, 1 run) | transistors, stage1 extracted | missed, pending |
+| Band-pass centre error at the best trim code, low passives at -40 C (`trim_centre_cold_low_passives`) | ≤ 3 | % |  |  |  | 11.12 (ff_hot temp=-40, 1 run) | transistors, stage1 extracted | missed, pending |
+| Phase of the band-pass response at its peak, mid trim code (`bp_phase_at_peak`) | ≥ -2 and ≤ 2 | deg | 0.2179 | 1.126 | -0.7905 |  | transistors, stage1 extracted | met |
+| Band-pass gain at 100 kHz, within 2 dB of the ideal Q = 3 response (`bp_rejection_100k`) | ≤ -33.6 | dB | -35.02 | -35.44 | -35.07 |  | transistors, stage1 extracted | met |
+| Notch output at its deepest against the input, mid trim code (`notch_depth`) | ≤ -30 | dB | -38.34 | -27.47 | -22.72 |  | transistors, stage1 extracted | missed, pending |
+| Smallest Vds above Vdsat of any device carrying current, quiescent point (`saturation_margin`) | ≥ 50 | mV | 66.26 | 60.14 | 50.25 |  | transistors, stage1 extracted | met |
+| (bp - vcm)/vdd at the band-pass centre, mid trim code (`supply_rejection`) | ≤ -30 | dB | -44.08 | -38.19 | -33.53 |  | transistors, stage1 extracted | met |
+| Largest centre step between neighbouring trim codes (`trim_step`) | ≤ 4 | % | 3.563 | 3.7 | 3.422 |  | transistors, stage1 extracted | met |
+| Codes left below the best code (`trim_spare_below`) | ≥ 1 |  |  | 14 | 2 |  | transistors, stage1 extracted | met |
+| Codes left above the best code (`trim_spare_above`) | ≥ 1 |  |  | 1 | 13 |  | transistors, stage1 extracted | met |
+| Envelope distance from its final value when the count window opens, mid code (`envelope_settled`) | ≤ 1 | % | 0.029 | 0.085 | 0.041 |  | transistors, stage1 extracted | met |
+| Change of the supply current over the last 10 us of the power run (`supply_settled`) | ≤ 0.1 | % | 0 |  |  |  | transistors, stage1 extracted | met |
+| Band-pass gain at its centre, high passives at 85 C (`function_hot_high_passives`) | ≥ -1 and ≤ 1 | dB |  |  |  | -0.7104 (ss_cold temp=85, 1 run) | transistors, stage1 extracted | met |
+| Band-pass gain at its centre, low passives at -40 C (`function_cold_low_passives`) | ≥ -1 and ≤ 1 | dB |  |  |  | 0.5168 (ff_hot temp=-40, 1 run) | transistors, stage1 extracted | met |
+| Test-mode frequency against the band-pass centre, high passives at 85 C (`test_correlation_hot_high_passives`) | ≤ 4 | % |  |  |  | 0.673 (ss_cold temp=85, 1 run) | transistors, stage1 extracted | met |
+| Test-mode frequency against the band-pass centre, low passives at -40 C (`test_correlation_cold_low_passives`) | ≤ 4 | % |  |  |  | 0.9884 (ff_hot temp=-40, 1 run) | transistors, stage1 extracted | met |
+| Resistor-return buffer loop phase margin, high passives at 85 C (`vr_loop_stability_hot_high_passives`) | ≥ 45 | deg |  |  |  | 63.68 (ss_cold temp=85, 1 run) | transistors, stage1 extracted | met |
+| Resistor-return buffer loop phase margin, low passives at -40 C (`vr_loop_stability_cold_low_passives`) | ≥ 45 | deg |  |  |  | 63.13 (ff_hot temp=-40, 1 run) | transistors, stage1 extracted | met |
 | Smallest saturation margin, fast and hot at 1.62 V (`saturation_margin_fast_low_supply`) | ≥ 50 | mV |  |  |  | 50.27 (ff_hot vdd=1.62, 1 run) | transistors, stage1 extracted | met |
-| Smallest saturation margin, slow and cold at 1.98 V (`saturation_margin_slow_high_supply`) | ≥ 50 | mV |  |  |  | 63.12 (ss_cold vdd=1.98, 1 run) | transistors, stage1 extracted | met |
+| Smallest saturation margin, slow and cold at 1.98 V (`saturation_margin_slow_high_supply`) | ≥ 50 | mV |  |  |  | 63.08 (ss_cold vdd=1.98, 1 run) | transistors, stage1 extracted | met |
 | Smallest saturation margin, high passives at 85 C (`saturation_margin_hot_high_passives`) | ≥ 50 | mV |  |  |  | 70.93 (ss_cold temp=85, 1 run) | transistors, stage1 extracted | met |
-| Smallest saturation margin, low passives at -40 C (`saturation_margin_cold_low_passives`) | ≥ 50 | mV |  |  |  | 52.21 (ff_hot temp=-40, 1 run) | transistors, stage1 extracted | met |
-| vr buffer DC capability, the weaker way, over the DC return current (`vr_capability`) | ≥ 2 |  | 330.6 | 338.7 | 377.6 |  | transistors, stage1 extracted | met |
-| vr buffer DC capability over the return current, high passives at 85 C (`vr_capability_hot_high_passives`) | ≥ 2 |  |  |  |  | 357.6 (ss_cold temp=85, 1 run) | transistors, stage1 extracted | met |
-| vr buffer DC capability over the return current, low passives at -40 C (`vr_capability_cold_low_passives`) | ≥ 2 |  |  |  |  | 262.4 (ff_hot temp=-40, 1 run) | transistors, stage1 extracted | met |
-| Band-pass response at 100 kHz, mid trim code, high passives at 85 C (`bp_rejection_100k_hot_high_passives`) | ≤ -33.6 | dB |  |  |  | -32.57 (ss_cold temp=85, 1 run) | transistors, stage1 extracted | missed, pending |
-| Phase of the band-pass response at its peak, fast and hot at 1.62 V (`bp_phase_at_peak_fast_low_supply`) | ≥ -2 and ≤ 2 | deg |  |  |  | -1.767 (ff_hot vdd=1.62, 1 run) | transistors, stage1 extracted | met |
-| Test-mode frequency against the band-pass centre, fast and hot at 1.62 V (`test_correlation_fast_low_supply`) | ≤ 4 | % |  |  |  | 1.051 (ff_hot vdd=1.62, 1 run) | transistors, stage1 extracted | met |
-| Phase lead of bp over lp in test mode, fast and hot at 1.62 V (`quadrature_fast_low_supply`) | ≥ 84 and ≤ 96 | deg |  |  |  | 89.54 (ff_hot vdd=1.62, 1 run) | transistors, stage1 extracted | met |
-| vr buffer DC capability over the return current, fixed-seed mismatch samples (`vr_capability_mismatch`) | ≥ 2 |  |  |  |  | 147.6 (tt sample 8, 8 runs) | transistors, stage1 extracted | met |
-| Band-pass gain at its centre, fixed-seed mismatch samples (`function_mismatch`) | ≥ -1 and ≤ 1 | dB |  |  |  | 0.2996 (tt sample 7, 8 runs) | transistors, stage1 extracted | met |
+| Smallest saturation margin, low passives at -40 C (`saturation_margin_cold_low_passives`) | ≥ 50 | mV |  |  |  | 52.26 (ff_hot temp=-40, 1 run) | transistors, stage1 extracted | met |
+| vcm pin buffer loop phase margin, unloaded and with 100 pF on the pin (`vcm_pin_stability`) | ≥ 45 | deg | 90.01 | 90.55 | 89.56 |  | transistors, stage1 extracted | met |
+| vcm pin level change with 0.2 uA drawn from or pushed into the pin, which moves lp by half as much (`vcm_pin_load_shift`) | ≤ 10 | mV | 7.695 | 7.392 | 8.052 |  | transistors, stage1 extracted | met |
+| vr buffer DC capability, the weaker way, over the DC return current (`vr_capability`) | ≥ 2 |  | 331 | 339.8 | 377.5 |  | transistors, stage1 extracted | met |
+| vr buffer DC capability over the return current, high passives at 85 C (`vr_capability_hot_high_passives`) | ≥ 2 |  |  |  |  | 359.6 (ss_cold temp=85, 1 run) | transistors, stage1 extracted | met |
+| vr buffer DC capability over the return current, low passives at -40 C (`vr_capability_cold_low_passives`) | ≥ 2 |  |  |  |  | 262.1 (ff_hot temp=-40, 1 run) | transistors, stage1 extracted | met |
+| Band-pass response at 100 kHz, mid trim code, high passives at 85 C (`bp_rejection_100k_hot_high_passives`) | ≤ -33.6 | dB |  |  |  | -32.75 (ss_cold temp=85, 1 run) | transistors, stage1 extracted | missed, pending |
+| Phase of the band-pass response at its peak, fast and hot at 1.62 V (`bp_phase_at_peak_fast_low_supply`) | ≥ -2 and ≤ 2 | deg |  |  |  | -1.465 (ff_hot vdd=1.62, 1 run) | transistors, stage1 extracted | met |
+| Test-mode frequency against the band-pass centre, fast and hot at 1.62 V (`test_correlation_fast_low_supply`) | ≤ 4 | % |  |  |  | 1.145 (ff_hot vdd=1.62, 1 run) | transistors, stage1 extracted | met |
+| Phase lead of bp over lp in test mode, fast and hot at 1.62 V (`quadrature_fast_low_supply`) | ≥ 84 and ≤ 96 | deg |  |  |  | 89.98 (ff_hot vdd=1.62, 1 run) | transistors, stage1 extracted | met |
+| (bp - vcm)/vdd at the band-pass centre, fast and hot at 1.62 V (`supply_rejection_fast_low_supply`) | ≤ -30 | dB |  |  |  | -24.17 (ff_hot vdd=1.62, 1 run) | transistors, stage1 extracted | missed, pending |
+| (bp - vcm)/vdd at the band-pass centre, slow and cold at 1.98 V (`supply_rejection_slow_high_supply`) | ≤ -30 | dB |  |  |  | -33.6 (ss_cold vdd=1.98, 1 run) | transistors, stage1 extracted | met |
+| (bp - vcm)/vdd at the band-pass centre, high passives at 85 C (`supply_rejection_hot_high_passives`) | ≤ -30 | dB |  |  |  | -23.14 (ss_cold temp=85, 1 run) | transistors, stage1 extracted | missed, pending |
+| (bp - vcm)/vdd at the band-pass centre, low passives at -40 C (`supply_rejection_cold_low_passives`) | ≤ -30 | dB |  |  |  | -29.55 (ff_hot temp=-40, 1 run) | transistors, stage1 extracted | missed, pending |
+| vr buffer DC capability over the return current, fixed-seed mismatch samples (`vr_capability_mismatch`) | ≥ 2 |  |  |  |  | 169.5 (tt sample 6, 8 runs) | transistors, stage1 extracted | met |
+| Band-pass gain at its centre, fixed-seed mismatch samples (`function_mismatch`) | ≥ -1 and ≤ 1 | dB |  |  |  | 0.1129 (tt sample 5, 8 runs) | transistors, stage1 extracted | met |
 
 The drawn stage1 alone, with its own loads:
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Other runs (worst) | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| X-follower loop phase margin of stage1 alone, with the input switch and stage2's loads (`x_loop_stability`) | ≥ 45 | deg | 51.66 | 47.6 | 51.91 |  | stage1 extracted alone | met |
+| X-follower loop phase margin of stage1 alone, with the input switch and stage2's loads (`x_loop_stability`) | ≥ 45 | deg | 63.07 | 64.22 | 61.74 |  | stage1 extracted alone | met |
 <!-- end of results -->
 
 ## Model sweeps
 
-The model follows the transistors' trim sweep within 0.5 % at every code (0.32 to 0.45 % high). Its code nearest 2.00 MHz is the transistors' at ss_cold and ff_hot, and one below it at tt, where the mid code lies 0.75 % above 2.00 MHz on transistors and 1.1 % above on the model. THD on the model reads 0.24 % at 200 mVpp at tt and ff_hot, against 0.32 % and 0.37 % on transistors, and 0.84 % against 0.59 % at ss_cold, where DVCCTA2's X terminal works near the end of its range because lp swings 1.5 times bp. At ss_cold the model passes 1 % near 205 mVpp. The model carries the static curvature of the blocks alone, so its curves above 300 mVpp are a rough guide.
+The model follows the transistors' trim sweep within 0.9 % at every code (0.6 to 0.8 % high). Its code nearest 2.00 MHz is the transistors' at every corner. THD on the model reads 0.26 % at 200 mVpp at tt and 0.23 % at ff_hot, against 0.35 % and 0.39 % on transistors, and 0.95 % against 0.63 % at ss_cold, where DVCCTA2's X terminal works near the end of its range because lp swings 1.5 times bp. At ss_cold the model reaches 1 % near 200 mVpp. The model carries the static curvature of the blocks alone, so its curves above 300 mVpp are a rough guide.
 
 <!-- sweeps: written by doc/datasheet_table.py -->
-Model figures from make model-sweeps, 2026-12-25, commit 1b578fb. The transistor centres come from the trim bench of the results run.
+Model figures from make model-sweeps, 2026-12-25, on the cells of commit 1702a6d. The transistor centres come from the trim bench of the results run.
 
 | Code | tt model | tt transistors | ss_cold model | ss_cold transistors | ff_hot model | ff_hot transistors |
 |---|---|---|---|---|---|---|
-| 0 | 1.6672 | 1.6618 | 1.5189 | 1.5123 | 1.9201 | 1.9129 |
-| 1 | 1.7264 | 1.7208 | 1.5748 | 1.5679 | 1.9863 | 1.9789 |
-| 2 | 1.7799 | 1.7741 | 1.6253 | 1.6181 | 2.0459 | 2.0383 |
-| 3 | 1.8287 | 1.8227 | 1.6712 | 1.6637 | 2.1000 | 2.0922 |
-| 4 | 1.8733 | 1.8672 | 1.7133 | 1.7056 | 2.1496 | 2.1416 |
-| 5 | 1.9145 | 1.9082 | 1.7520 | 1.7441 | 2.1952 | 2.1870 |
-| 6 | 1.9528 | 1.9463 | 1.7879 | 1.7798 | 2.2375 | 2.2291 |
-| 7 | 1.9884 | 1.9818 | 1.8212 | 1.8130 | 2.2767 | 2.2681 |
-| 8 | 2.0218 | 2.0150 | 1.8522 | 1.8440 | 2.3135 | 2.3048 |
-| 9 | 2.0531 | 2.0463 | 1.8813 | 1.8730 | 2.3479 | 2.3390 |
-| 10 | 2.0826 | 2.0756 | 1.9086 | 1.9002 | 2.3803 | 2.3713 |
-| 11 | 2.1105 | 2.1034 | 1.9342 | 1.9258 | 2.4108 | 2.4017 |
-| 12 | 2.1369 | 2.1298 | 1.9583 | 1.9500 | 2.4398 | 2.4306 |
-| 13 | 2.1620 | 2.1547 | 1.9811 | 1.9728 | 2.4672 | 2.4579 |
-| 14 | 2.1858 | 2.1785 | 2.0026 | 1.9944 | 2.4934 | 2.4840 |
-| 15 | 2.2085 | 2.2012 | 2.0229 | 2.0148 | 2.5183 | 2.5088 |
+| 0 | 1.6467 | 1.6355 | 1.5137 | 1.5025 | 1.8851 | 1.8704 |
+| 1 | 1.7054 | 1.6937 | 1.5697 | 1.5581 | 1.9496 | 1.9344 |
+| 2 | 1.7586 | 1.7465 | 1.6205 | 1.6084 | 2.0080 | 1.9922 |
+| 3 | 1.8072 | 1.7948 | 1.6669 | 1.6544 | 2.0611 | 2.0449 |
+| 4 | 1.8520 | 1.8392 | 1.7095 | 1.6967 | 2.1100 | 2.0934 |
+| 5 | 1.8935 | 1.8803 | 1.7489 | 1.7359 | 2.1552 | 2.1382 |
+| 6 | 1.9321 | 1.9187 | 1.7855 | 1.7724 | 2.1972 | 2.1799 |
+| 7 | 1.9683 | 1.9546 | 1.8197 | 1.8064 | 2.2365 | 2.2188 |
+| 8 | 2.0023 | 1.9884 | 1.8518 | 1.8383 | 2.2734 | 2.2555 |
+| 9 | 2.0343 | 2.0202 | 1.8819 | 1.8683 | 2.3082 | 2.2900 |
+| 10 | 2.0647 | 2.0503 | 1.9102 | 1.8967 | 2.3410 | 2.3226 |
+| 11 | 2.0935 | 2.0790 | 1.9370 | 1.9234 | 2.3722 | 2.3535 |
+| 12 | 2.1209 | 2.1062 | 1.9623 | 1.9488 | 2.4019 | 2.3829 |
+| 13 | 2.1470 | 2.1321 | 1.9863 | 1.9728 | 2.4301 | 2.4110 |
+| 14 | 2.1720 | 2.1570 | 2.0090 | 1.9957 | 2.4572 | 2.4378 |
+| 15 | 2.1959 | 2.1807 | 2.0307 | 2.0174 | 2.4831 | 2.4635 |
 
 | Model figure (trim law limits) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Code nearest 2.00 MHz | 7 | 14 | 1 |
-| Centre error at that code, % | 0.5795 (met) | 0.1285 (met) | 0.6855 (met) |
-| Largest step, % | 3.555 (met) | 3.683 (met) | 3.448 (met) |
-| Mid-code centre against the transistors, % | 0.3335 (met) | 0.449 (met) | 0.3775 (met) |
+| Code nearest 2.00 MHz | 8 | 14 | 2 |
+| Centre error at that code, % | 0.1125 (met) | 0.4525 (met) | 0.398 (met) |
+| Largest step, % | 3.565 (met) | 3.704 (met) | 3.423 (met) |
+| Mid-code centre against the transistors, % | 0.6981 (met) | 0.7316 (met) | 0.7949 (met) |
 
 | Target swing, mVpp | tt swing, mVpp | tt THD, % | ss_cold swing, mVpp | ss_cold THD, % | ff_hot swing, mVpp | ff_hot THD, % |
 |---|---|---|---|---|---|---|
-| 50 | 49.9 | 0.039 | 49.9 | 0.117 | 49.9 | 0.062 |
-| 100 | 99.6 | 0.089 | 99.6 | 0.139 | 99.5 | 0.123 |
-| 150 | 148.6 | 0.158 | 148.4 | 0.304 | 148.3 | 0.183 |
-| 200 | 196.6 | 0.244 | 195.0 | 0.845 | 195.8 | 0.244 |
-| 250 | 242.8 | 0.345 | 237.2 | 1.624 (over 1 %) | 241.1 | 0.310 |
-| 300 | 286.4 | 0.453 | 273.6 | 2.505 (over 1 %) | 283.6 | 0.381 |
-| 350 | 327.1 | 0.562 | 304.9 | 3.229 (over 1 %) | 322.9 | 0.455 |
-| 400 | 364.6 | 0.665 | 332.8 | 3.723 (over 1 %) | 359.1 | 0.531 |
+| 50 | 49.9 | 0.041 | 49.9 | 0.138 | 49.9 | 0.065 |
+| 100 | 99.7 | 0.094 | 99.7 | 0.201 | 99.7 | 0.125 |
+| 150 | 149.2 | 0.166 | 148.8 | 0.399 | 149.1 | 0.178 |
+| 200 | 197.9 | 0.257 | 195.7 | 0.954 | 197.7 | 0.225 |
+| 250 | 245.3 | 0.364 | 238.1 | 1.751 (over 1 %) | 244.7 | 0.274 |
+| 300 | 290.6 | 0.480 | 274.2 | 2.629 (over 1 %) | 289.4 | 0.330 |
+| 350 | 333.1 | 0.596 | 305.2 | 3.311 (over 1 %) | 331.2 | 0.396 |
+| 400 | 372.4 | 0.706 | 332.9 | 3.768 (over 1 %) | 369.8 | 0.469 |
 <!-- end of sweeps -->
 
 ## Open rows
@@ -206,14 +218,18 @@ The rows below are not met and stay open in `signoff/pending`.
 <!-- pending: written by doc/datasheet_table.py -->
 | Key | Reason and best figure |
 |---|---|
-| `mimbiq:spec:output_noise` | missed after three recorded attempts (design notes, Noise attempt 1 to 3): best 70.8 uV at tt, 55.5 uV at ss_cold, 88.1 uV at ff_hot against 50 uV, with stage1 extracted inside the whole filter (signoff run, 2026-12-25). R1, R2, OTA1 and the Z copies alone come to 26 times R1's power at ff_hot, so the DDAs cannot close it. Next levers: C1 raised with R1T scaled to match, and vr raised into the X2 window so rho can rise |
-| `mimbiq:spec:trim_centre_hot_high_passives` | missed: 16.6 % at code 15 (1.669 MHz) with high passives at 85 C, stage1 extracted. The measured trim span at tt is -17.5 % to +9.2 % about the mid code. The passives alone spread 1.49 to 1 and a 4-bit trim that follows the fourth root of IB1 with steps under 4 % spans at most 1.37 to 1, so no bias temperature coefficient closes this crossing under the specification's trim law |
-| `mimbiq:spec:trim_centre_cold_low_passives` | missed: 12.6 % at code 0 (2.253 MHz) with low passives at -40 C, stage1 extracted, for the same reason. The measured trim span at tt is -17.5 % to +9.2 % about the mid code |
-| `mimbiq:spec:bp_rejection_100k_hot_high_passives` | missed: -32.57 dB at 100 kHz against -33.6 dB with high passives at 85 C (ss_cold), stage1 extracted. The mid-code centre there is 1.547 MHz (Q 2.86), and an ideal band-pass of that centre and Q reads -32.9 dB, so the miss follows the centre shift that the crossing trim rows also miss, not a loss in the filter. No fix within the trim law |
+| `mimbiq:spec:output_noise` | tool: signoff reads each entry of the locked row's out_of_reach list as the path of a record file and reports 'there is no file Attempt 1: ...', so the row shows as an error and not as out of reach. The three records stand in the design notes (Noise attempt 1 to 3), which is what the list names. The row is missed after those three attempts: 70.18 uV at tt, 54.63 uV at ss_cold, 87.71 uV at ff_hot against 50 uV, with stage1 extracted inside the whole filter (clean-clone CI run at commit 1702a6d, 2026-12-25). R1, R2, OTA1 and the Z copies alone come to 26 times R1's power at ff_hot, so the DDAs cannot close it. Next levers: C1 raised with R1T scaled to match, and vr raised into the X2 window so rho can rise |
+| `mimbiq:spec:trim_centre_hot_high_passives` | missed: 17.23 % at code 15 (1.655 MHz) with high passives at 85 C, stage1 extracted (CI run at 1702a6d). The passives alone spread 1.49 to 1 and a 4-bit trim that follows the fourth root of IB1 with steps under 4 % spans at most 1.37 to 1, so no bias temperature coefficient closes this crossing under the specification's trim law |
+| `mimbiq:spec:trim_centre_cold_low_passives` | missed: 11.12 % at code 0 (2.222 MHz) with low passives at -40 C, stage1 extracted (CI run at 1702a6d), for the same reason |
+| `mimbiq:spec:bp_rejection_100k_hot_high_passives` | missed: -32.75 dB at 100 kHz against -33.6 dB with high passives at 85 C (ss_cold), stage1 extracted (CI run at 1702a6d). The mid-code centre there is 1.527 MHz (Q 2.80), and an ideal band-pass of that centre and Q reads -32.6 dB, so the miss follows the centre shift that the crossing trim rows also miss, not a loss in the filter. No fix within the trim law |
+| `mimbiq:spec:notch_depth` | missed after three recorded attempts (design notes, Notch depth): -38.34 dB at tt, -27.47 dB at ss_cold, -22.72 dB at ff_hot against -30 dB, stage1 extracted at the mid code (CI run at 1702a6d). Attempt 2 read -50.65, -25.23 and -23.28 dB before OTA1's pair was lengthened for the supply rejection. The depth is abs(1 - bp/vin) at the centre once vr1 keeps R2's return current off X1, and the band-pass peak still moves from -0.37 dB (ss_cold) to +0.57 dB (ff_hot) with the phase of the lp return (OTA1, the X2 loop, Z2). 30 dB needs that phase within 0.57 degrees at every corner |
+| `mimbiq:spec:supply_rejection_fast_low_supply` | missed: -24.17 dB at the centre against -30 dB, fast and hot at 1.62 V, stage1 extracted (make crossings and the CI run at 1702a6d). The shares of vdd that cancel the Z copies' and OTA1's flat ripple (XCFC, XCFVC) are set at the corners. At 1.62 V DVCCTA2's Z source XMZS runs about 80 mV above its saturation voltage and its flat ripple grows to 15 uA, which a fixed share does not follow. The supply-rejection attempts 1 to 3 of the design notes aimed at the corners. The levers left are more headroom for the pfet sources (the X2 window work) and a filtered rail for them, neither tried yet |
+| `mimbiq:spec:supply_rejection_hot_high_passives` | missed: -23.14 dB at the centre against -30 dB, high passives at 85 C (ss_cold), stage1 extracted (make crossings and the CI run at 1702a6d), where the pfet sources' output conductance is highest. Same cause and levers as the fast low-supply crossing |
+| `mimbiq:spec:supply_rejection_cold_low_passives` | missed: -29.55 dB at the centre against -30 dB, low passives at -40 C (ff_hot), stage1 extracted (make crossings and the CI run at 1702a6d), where the cancelling shares overshoot. Same cause and levers as the fast low-supply crossing |
 <!-- end of pending -->
 
 ## Layout
 
 ![stage1 layout](stage1_layout.png)
 
-stage1 (DVCCTA1 with C1, R1 and its lead network) is drawn by `layout/stage1.tcl` from the PDK's device generators in batch Magic. The cell is 350 by 734 um. C1 is an array inside a ring of dummies, R1 is six unit resistors with a dummy at each end, the differential pairs are common-centroid and the mirrors interleaved. It is clean in DRC and LVS, and `signoff/stage1.toml` judges its extracted X-follower loop alone.
+stage1 (DVCCTA1 with C1, R1 and its lead network) is drawn by `layout/stage1.tcl` from the PDK's device generators in batch Magic. The cell is 351 by 789 um. C1 is an array inside a ring of dummies, R1 is six unit resistors with a dummy at each end, the differential pairs are common-centroid and the mirrors interleaved. It is clean in DRC and LVS, and `signoff/stage1.toml` judges its extracted X-follower loop alone.
