@@ -655,6 +655,8 @@ Supply rejection attempt 3 later lengthened OTA1's pair and filtered its referen
 
 The notch sits within 0.06 % (tt), 0.29 % (ss_cold) and 0.26 % (ff_hot) of the band-pass centre in that run (``ac`` prints notch_offset_pct). The notch sweep now spans 1 to 4 MHz with the centre sweep. The old 1.5 to 2.7 MHz sweep missed the notch of ff_hot at -40 C, whose centre is 2.76 MHz at the mid code, and read -9.6 dB there on the schematic (-24.9 dB on the full sweep).
 
+Above the band the notch pin rises to +5.25 dB near 11 MHz at tt, +7.28 dB near 9 MHz at ss_cold and +4.66 dB near 14 MHz at ff_hot, where 0 dB is ideal (``ac --at plot=1`` on the cells of commit 1702a6d), against about +2.6 dB near 18 MHz before vr1 was split off. Out of band R1 carries vin/R1, and above vr1's 6 MHz loop bandwidth its buffer leaves a few kilohms on vr1, which X1 carries onto the pin. With vr1 held ideal the peak is +0.75 dB. A filter of 2 kOhm and 30 pF between the buffer and vr1, with the buffer sensing its own output, brought the peak to about 1 dB, but vr1's impedance at the centre then moved bp's phase at its peak to -2.16 degrees fast and hot at 1.62 V (row bp_phase_at_peak_fast_low_supply, limit -2) and cost 2 dB of notch depth at ss_cold and ff_hot, and 1 kOhm still read -2.06 degrees. It was not kept. Holding vr1 over the whole band needs an output stage of about four times the gm, which the 1.0 mA budget does not leave.
+
 vcm pin
 -------
 

@@ -58,7 +58,7 @@ In filter mode the mode matrix connects vin to Y1 of DVCCTA1 and vcm to Y1 of DV
 
 where gm1 is the transconductance of OTA1 and alpha2 the Z current gain of DVCCTA2. R1 sets Q at 3 without moving the centre. C1 is 21 and C2 is 27 units of 30 by 30 um cap_mim_m3_1 (40 pF and 49 pF with wiring), and R1 and R2 are 6 kOhm and 3 kOhm of res_high_po. The notch output is X1, and lp is the voltage on C2. R1 and R1T return to vr1 and R2 to vr, two buffers that follow the filtered level, so that R2's signal current does not reach X1.
 
-The notch is vin - bp, so its depth equals abs(1 - bp/vin) at the centre and follows the band-pass gain there. At the mid code it reads -38.3 dB at tt, -27.5 dB at ss_cold and -22.7 dB at ff_hot, against the 30 dB that the design aims for, and its deepest point lies within 0.06 %, 0.29 % and 0.26 % of the band-pass centre (`ac` bench in the clean-clone CI run at commit 1702a6d, stage1 extracted). At ss_cold and ff_hot the band-pass peak sits 0.37 dB below and 0.57 dB above unity, and the notch depth there is set by that gain error.
+The notch is vin - bp, so its depth equals abs(1 - bp/vin) at the centre and follows the band-pass gain there. At the mid code it reads -38.3 dB at tt, -27.5 dB at ss_cold and -22.7 dB at ff_hot, against the 30 dB that the design aims for, and its deepest point lies within 0.06 %, 0.29 % and 0.26 % of the band-pass centre (`ac` bench in the clean-clone CI run at commit 1702a6d, stage1 extracted). At ss_cold and ff_hot the band-pass peak sits 0.37 dB below and 0.57 dB above unity, and the notch depth there is set by that gain error. Above the band the notch rises to +5.3 dB near 11 MHz at tt, +7.3 dB near 9 MHz at ss_cold and +4.7 dB near 14 MHz at ff_hot, where 0 dB is ideal, because vr1's buffer holds vr1 only up to about 6 MHz (the responses plot below).
 
 Supply ripple at the pilot reaches the output as a difference against the vcm pin, which the stage ahead uses as its reference. With 1 V of ripple on vdd and no input, (bp - vcm)/vdd reads -44.1 dB at tt, -38.2 dB at ss_cold and -33.5 dB at ff_hot at the band-pass centre, and -30.2 to -30.7 dB at 100 kHz. Its worst point from 10 kHz to 20 MHz lies at 10 kHz, -26.8 to -28.0 dB, where bp follows the core's filtered level and the pin. bp alone reads -36.3, -31.2 and -50.9 dB at the centre (`psrr` bench, same run). Outside the corner table the centre figure falls to -24.2 dB fast and hot at 1.62 V and -23.1 dB with high passives at 85 C, and those rows stay open.
 
