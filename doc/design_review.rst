@@ -285,7 +285,7 @@ The built filter, with stage1 drawn and extracted, was reviewed against its netl
    * - R3
      - The notch read -17.7 dB at tt and -14.9 to -20.7 dB over the corners. X1 carried vr, which R2's signal current moved by a tenth of vin at the centre, and the rest is abs(1 - bp/vin) at the centre.
      - misses its own figure
-     - stage1's returns on a buffer of their own (vr1), a lead across R2 that centres the peak gain. The peak gain still spreads by about 0.9 dB over the corners, which limits the depth, and the row stays listed with three attempts.
+     - stage1's returns on a buffer of their own (vr1), a lead across R2 that centres the peak gain. The peak gain still spreads by about 0.9 dB over the corners, which limits the depth, and the row stays listed with three attempts. Out of band the notch now rises to +4.7 to +7.3 dB near 9 to 14 MHz, because vr1's buffer is weak above 6 MHz. A filter on vr1 that removed the rise moved bp's phase at its peak past its limit and was not kept.
      - ``ac`` (notch_depth, listed in ``signoff/pending``), ``vrloop`` (vr1's margin), ``vcmpin`` (vcm_pin_stability, vcm_pin_load_shift)
    * - RW4
      - A -30 dB budget fails at 10 kHz on bp alone, because bp follows vcmf, and at the centre through an unfiltered vr. In the class-A Z copy the ripple of XMZS and XMXB adds.
