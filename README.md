@@ -125,7 +125,7 @@ You need `signoff`, the project's sign-off command, with ngspice 45 (with its d_
 | `make model-sweeps` | Runs the model's 16-code trim sweep and THD against output swing at each corner, into `build/model-sweeps`. |
 | `make plots` | Draws the datasheet plots into `doc/plots` from the runs under `build`. |
 
-The whole `.ci/run` took 14 minutes 31 seconds on 8 cores, on a clean clone of commit 1702a6d with an empty HOME on 2026-12-25, the run that the tables here name. It ended in SIGNOFF PASS for the drawn stage1 and in SIGNOFF OPEN for the filter, with only the rows of `signoff/pending` open, and every planted fault was caught: the vbq filter unit returned to vss by supply_rejection (-12.46 to -16.87 dB), the halved fixed trim current by trim_step, the halved OTA tail in the DVCCTA schematic by model_agreement (17.1 to 18.2 %), the counter window one period long by counter_bench (108 failures) and the tied-off tail finger by LVS.
+The whole `.ci/run` takes about 15 minutes on 8 cores: 14 minutes 31 seconds on a clean clone of commit 1702a6d with an empty HOME on 2026-12-25, the run that the tables here name, and 14 minutes 26 seconds on the documentation commit 0d37736 after it, whose figures came out the same. It ended in SIGNOFF PASS for the drawn stage1 and in SIGNOFF OPEN for the filter, with only the rows of `signoff/pending` open, and every planted fault was caught: the vbq filter unit returned to vss by supply_rejection (-12.46 to -16.87 dB), the halved fixed trim current by trim_step, the halved OTA tail in the DVCCTA schematic by model_agreement (17.1 to 18.2 %), the counter window one period long by counter_bench (108 failures) and the tied-off tail finger by LVS.
 
 ## Pins
 
