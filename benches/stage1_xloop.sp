@@ -9,16 +9,20 @@
 .include pins.sp
 
 * bias and references as in the filter
-Xbias iref trim3 trim2 trim1 trim0 ib1 ib2 ibx1 ibx2 ibv ibc iagc vdd 0 bias
+Xbias iref trim3 trim2 trim1 trim0 ib1 ib1b0 ib1b1 ib1b2 ib1b3 ib2 ib2b0 ib2b1 ib2b2 ib2b3 ibx1 ibx2 ibv ibc iagc vdd 0 bias
 Xvref ibv vcm vcm vcmf vr vr vr1 vr1 vdd 0 vref
 Vib2 ib2 0 0.6
+Vib2b0 ib2b0 0 0.6
+Vib2b1 ib2b1 0 0.6
+Vib2b2 ib2b2 0 0.6
+Vib2b3 ib2b3 0 0.6
 Vibx2 ibx2 0 0.6
 Vibc ibc 0 0.6
 Viagc iagc 0 0.6
 
 * stage1 driven and loaded from the buffered vcm pin, with stage2's loads
 Rin vcm y1 1k
-Xdut y1 bp x xs lp vr1 vcmf ibx1 ib1 vdd 0 stage1
+Xdut y1 bp x xs lp vr1 vcmf ibx1 ib1 ib1b0 ib1b1 ib1b2 ib1b3 vdd 0 stage1
 Cbp bp 0 200f
 Clp lp 0 49p
 Rlp lp vcm 10k

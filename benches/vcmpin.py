@@ -10,10 +10,18 @@ from mimbiq_meas import phase_margin_deg, read_wrdata, read_wrdata_complex, unit
 LOAD_A = 0.2e-6
 LOAD_F = [0.0, 100e-12]
 BODY = f"""* bias and references as in the filter, the rest of the core left out
-Xbias iref trim3 trim2 trim1 trim0 ib1 ib2 ibx1 ibx2 ibv ibc iagc vdd 0 bias
+Xbias iref trim3 trim2 trim1 trim0 ib1 ib1b0 ib1b1 ib1b2 ib1b3 ib2 ib2b0 ib2b1 ib2b2 ib2b3 ibx1 ibx2 ibv ibc iagc vdd 0 bias
 Xvref ibv vcm vcm_sense vcmf vr vr vr1 vr1 vdd 0 vref
 Vib1 ib1 0 0.6
+Vib1b0 ib1b0 0 0.6
+Vib1b1 ib1b1 0 0.6
+Vib1b2 ib1b2 0 0.6
+Vib1b3 ib1b3 0 0.6
 Vib2 ib2 0 0.6
+Vib2b0 ib2b0 0 0.6
+Vib2b1 ib2b1 0 0.6
+Vib2b2 ib2b2 0 0.6
+Vib2b3 ib2b3 0 0.6
 Vibx1 ibx1 0 0.6
 Vibx2 ibx2 0 0.6
 Vibc ibc 0 0.6

@@ -1,6 +1,6 @@
 * Mimbiq bias current generator
 
-.subckt bias iref trim3 trim2 trim1 trim0 ib1 ib2 ibx1 ibx2 ibv ibc iagc vdd vss
+.subckt bias iref trim3 trim2 trim1 trim0 ib1 ib1b0 ib1b1 ib1b2 ib1b3 ib2 ib2b0 ib2b1 ib2b2 ib2b3 ibx1 ibx2 ibv ibc iagc vdd vss
 
 * sink the reference in a self-cascode diode
 XN0 ref_mid iref vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=4 m=4 $ long L for matching and 1/f noise, W=4 keeps Vdsat low
@@ -50,29 +50,30 @@ XTGN3 gate3 trim3 vbp vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 ad=0.29 as=0.29 
 XTGP3 gate3 trim3_n vbp vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XOFF3 gate3 trim3 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* ib1, 33 + 4 x code quarter-microamp steps
-XPIB1F ib1_fixed vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=132 m=132 $ 33 steps keep the code 0 to 1 step under 4 % with stage1 drawn
-XPIB1FC ib1 vcp ib1_fixed vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=132 m=132
-XPIB1B0 ib1_bit0 gate0 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=16 m=16 $ bit 0
-XPIB1B0C ib1 vcp ib1_bit0 vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=16 m=16
-XPIB1B1 ib1_bit1 gate1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=32 m=32 $ bit 1
-XPIB1B1C ib1 vcp ib1_bit1 vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=32 m=32
-XPIB1B2 ib1_bit2 gate2 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=64 m=64 $ bit 2
-XPIB1B2C ib1 vcp ib1_bit2 vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=64 m=64
-XPIB1B3 ib1_bit3 gate3 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=128 m=128 $ bit 3
-XPIB1B3C ib1 vcp ib1_bit3 vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=128 m=128
+* ib1, one line for each slice group of OTA1
+* Every line carries 72 units when on, and the DVCCTA weights the groups by their tail units.
+XPIB1F ib1_fixed vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=72 m=72 $ 4.5 uA, half a slice's tail current
+XPIB1FC ib1 vcp ib1_fixed vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=72 m=72
+XPIB1B0 ib1_bit0 gate0 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=72 m=72 $ bit 0
+XPIB1B0C ib1b0 vcp ib1_bit0 vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=72 m=72
+XPIB1B1 ib1_bit1 gate1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=72 m=72 $ bit 1
+XPIB1B1C ib1b1 vcp ib1_bit1 vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=72 m=72
+XPIB1B2 ib1_bit2 gate2 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=72 m=72 $ bit 2
+XPIB1B2C ib1b2 vcp ib1_bit2 vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=72 m=72
+XPIB1B3 ib1_bit3 gate3 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=72 m=72 $ bit 3
+XPIB1B3C ib1b3 vcp ib1_bit3 vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=72 m=72
 
-* ib2, about an eighth of ib1, for the ibp output alone
-XPIB2F ib2_fixed vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=17 m=17 $ half of 33 rounded up
-XPIB2FC ib2 vcp ib2_fixed vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=17 m=17
-XPIB2B0 ib2_bit0 gate0 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=2 m=2 $ bit 0, eighth
-XPIB2B0C ib2 vcp ib2_bit0 vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=2 m=2
-XPIB2B1 ib2_bit1 gate1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=4 m=4 $ bit 1, eighth
-XPIB2B1C ib2 vcp ib2_bit1 vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=4 m=4
-XPIB2B2 ib2_bit2 gate2 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=8 m=8 $ bit 2, eighth
-XPIB2B2C ib2 vcp ib2_bit2 vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=8 m=8
-XPIB2B3 ib2_bit3 gate3 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=16 m=16 $ bit 3, eighth
-XPIB2B3C ib2 vcp ib2_bit3 vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=16 m=16
+* ib2, an eighth of ib1 on each line, for the ibp output alone
+XPIB2F ib2_fixed vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=9 m=9 $ 0.56 uA
+XPIB2FC ib2 vcp ib2_fixed vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=9 m=9
+XPIB2B0 ib2_bit0 gate0 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=9 m=9 $ bit 0
+XPIB2B0C ib2b0 vcp ib2_bit0 vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=9 m=9
+XPIB2B1 ib2_bit1 gate1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=9 m=9 $ bit 1
+XPIB2B1C ib2b1 vcp ib2_bit1 vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=9 m=9
+XPIB2B2 ib2_bit2 gate2 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=9 m=9 $ bit 2
+XPIB2B2C ib2b2 vcp ib2_bit2 vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=9 m=9
+XPIB2B3 ib2_bit3 gate3 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=9 m=9 $ bit 3
+XPIB2B3C ib2b3 vcp ib2_bit3 vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=9 m=9
 
 * fixed outputs
 XPIBX1 ibx1_src vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=80 m=80 $ 5 uA

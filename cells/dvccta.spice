@@ -1,5 +1,5 @@
 * DVCCTA core
-.subckt dvccta y1 y2 x xs ref z o vcm ibx ibo vdd vss
+.subckt dvccta y1 y2 x xs ref z o vcm ibx ibo ibo0 ibo1 ibo2 ibo3 vdd vss
 
 * bias reference
 XMNB ibx ibx vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2 $ ibx diode, two units
@@ -102,11 +102,30 @@ XMCG z vcg d vss sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40
 XMZS z vbq zs vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 mult=16 m=16 $ 8 ibx, sink minus follower bias
 XRZS vdd zs vss sky130_fd_pr__res_high_po_1p41 l=3.585 $ 1.1 kOhm, XRQ over 15.36, the 0.1 V drop is all that the bp peak leaves
 
-* OTA
-XMOB ibo ibo vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ibo diode
-XMOT to ibo vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=12 m=12 $ tail, 12 ibo
-XMO1 po z to vss sky130_fd_pr__nfet_01v8_lvt W=24 L=2.4 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 mult=2 m=2 $ W/L sets gm1 for 2.00 MHz at the mid code, long to halve the output conductance that turns supply ripple on po into current
-XMO2 o vcmo to vss sky130_fd_pr__nfet_01v8_lvt W=24 L=2.4 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 mult=2 m=2 $ matched to MO1
+* OTA in slices at one current density
+* Each trim group has its own bias line, diode and tail, and a slice of the pair per tail unit.
+* A group whose line is off leaves its slices without current, so gm1 follows the number of
+* slices on, the centre its square root, and the pair's overdrive stays the same at every code.
+XMOB ibo ibo vss vss sky130_fd_pr__nfet_01v8_lvt W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fixed group diode, half a tail unit
+XMOT to ibo vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=14 m=14 $ 14 units, sets the code 0 to 1 step at 3.5 %
+XMO1 po z to vss sky130_fd_pr__nfet_01v8_lvt W=2.4 L=2.4 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 mult=14 m=14 $ one slice a tail unit, W sets gm1 for the span, L halves the output conductance that turns ripple on po into current
+XMO2 o vcmo to vss sky130_fd_pr__nfet_01v8_lvt W=2.4 L=2.4 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 mult=14 m=14 $ matched to MO1
+XMOB0 ibo0 ibo0 vss vss sky130_fd_pr__nfet_01v8_lvt W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit 0 diode
+XMOT0 to0 ibo0 vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMO10 po z to0 vss sky130_fd_pr__nfet_01v8_lvt W=2.4 L=2.4 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XMO20 o vcmo to0 vss sky130_fd_pr__nfet_01v8_lvt W=2.4 L=2.4 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XMOB1 ibo1 ibo1 vss vss sky130_fd_pr__nfet_01v8_lvt W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit 1 diode
+XMOT1 to1 ibo1 vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2
+XMO11 po z to1 vss sky130_fd_pr__nfet_01v8_lvt W=2.4 L=2.4 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 mult=2 m=2
+XMO21 o vcmo to1 vss sky130_fd_pr__nfet_01v8_lvt W=2.4 L=2.4 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 mult=2 m=2
+XMOB2 ibo2 ibo2 vss vss sky130_fd_pr__nfet_01v8_lvt W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit 2 diode
+XMOT2 to2 ibo2 vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=4 m=4
+XMO12 po z to2 vss sky130_fd_pr__nfet_01v8_lvt W=2.4 L=2.4 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 mult=4 m=4
+XMO22 o vcmo to2 vss sky130_fd_pr__nfet_01v8_lvt W=2.4 L=2.4 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 mult=4 m=4
+XMOB3 ibo3 ibo3 vss vss sky130_fd_pr__nfet_01v8_lvt W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit 3 diode
+XMOT3 to3 ibo3 vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=8 m=8
+XMO13 po z to3 vss sky130_fd_pr__nfet_01v8_lvt W=2.4 L=2.4 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 mult=8 m=8
+XMO23 o vcmo to3 vss sky130_fd_pr__nfet_01v8_lvt W=2.4 L=2.4 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 mult=8 m=8
 XMOP1 po po vdd vdd sky130_fd_pr__pfet_01v8_lvt W=15 L=2 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 mult=8 m=8 $ mirror load, long for low output conductance on lp
 XMOP2 o po vdd vdd sky130_fd_pr__pfet_01v8_lvt W=15 L=2 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 mult=8 m=8 $ matched to the mirror load
 

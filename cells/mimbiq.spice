@@ -11,12 +11,12 @@
 .subckt mimbiq_core vin bp lp notch notch_sense x2 x2_sense vr vr_sense vr1 vr1_sense ibp vcm osc_out test_en trim3 trim2 trim1 trim0 iref vdd vss
 
 * references
-Xbias iref trim3 trim2 trim1 trim0 ib1 ib2 ibx1 ibx2 ibv ibc iagc vdd vss bias
+Xbias iref trim3 trim2 trim1 trim0 ib1 ib1b0 ib1b1 ib1b2 ib1b3 ib2 ib2b0 ib2b1 ib2b2 ib2b3 ibx1 ibx2 ibv ibc iagc vdd vss bias
 Xvref ibv vcm vcm vcmf vr vr_sense vr1 vr1_sense vdd vss vref
 
 * biquad
-Xstage1 y1a bp notch notch_sense lp vr1 vcmf ibx1 ib1 vdd vss stage1
-Xstage2 y1b lp x2 x2_sense bp ibp vr vcmf ibx2 ib2 vdd vss stage2
+Xstage1 y1a bp notch notch_sense lp vr1 vcmf ibx1 ib1 ib1b0 ib1b1 ib1b2 ib1b3 vdd vss stage1
+Xstage2 y1b lp x2 x2_sense bp ibp vr vcmf ibx2 ib2 ib2b0 ib2b1 ib2b2 ib2b3 vdd vss stage2
 
 * test mode
 Xmodes test_en vin vcmf bp notch vr1 y1a y1b comp_en iagc vdd vss modes

@@ -1,8 +1,8 @@
 * Lossy integrator stage
-.subckt stage1 y1 bp x xs lp vr vcm ibx ibo vdd vss
+.subckt stage1 y1 bp x xs lp vr vcm ibx ibo ibo0 ibo1 ibo2 ibo3 vdd vss
 
 * DVCCTA1, inputs swapped so that the inverting Z copy charges C1 with (y1 - bp)/R1
-Xcore bp y1 x xs vr bp lp vcm ibx ibo vdd vss dvccta
+Xcore bp y1 x xs vr bp lp vcm ibx ibo ibo0 ibo1 ibo2 ibo3 vdd vss dvccta
 
 * C1
 XC1_1 bp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.82 pF unit at the largest drawn size, 21 make C1 with the 2 pF that the drawn array adds to bp

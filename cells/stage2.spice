@@ -1,8 +1,8 @@
 * Lossless integrator return stage
-.subckt stage2 y1 lp x xs bp ibp vr vcm ibx ibo vdd vss
+.subckt stage2 y1 lp x xs bp ibp vr vcm ibx ibo ibo0 ibo1 ibo2 ibo3 vdd vss
 
 * DVCCTA2, inputs swapped so that the inverting Z copy returns (y1 - lp)/R2 into C1
-Xcore lp y1 x xs vr bp ibp vcm ibx ibo vdd vss dvccta
+Xcore lp y1 x xs vr bp ibp vcm ibx ibo ibo0 ibo1 ibo2 ibo3 vdd vss dvccta
 
 * C2
 XC2_1 lp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.82 pF unit at the largest drawn size, 27 make C2, above C1 to lower OTA1's share
