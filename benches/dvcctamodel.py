@@ -15,12 +15,12 @@ from mimbiq_meas import read_wrdata, read_wrdata_complex  # noqa: E402
 
 OSDI = spicedeck.ROOT / "build" / "model" / "dvccta.osdi"
 MODEL = "dvccta_va"
-PORTS = "y1 y2 x xs ref z o vcm ibx ibo vdd vss"
+PORTS = "y1 y2 x xs ref z o vcm ibx ibo ibo0 ibo1 ibo2 ibo3 vdd vss"
 ROLES = ("one", "two")
 MID_CODE = 8
-STAGE1_PORTS = "y1 bp x xs lp vr vcm ibx ibo vdd vss"
+STAGE1_PORTS = "y1 bp x xs lp vr vcm ibx ibo ibo0 ibo1 ibo2 ibo3 vdd vss"
 PORT_NETS = set(STAGE1_PORTS.split())
-STAGE1_CORE = "Xcore bp y1 x xs vr bp lp vcm ibx ibo vdd vss dvccta_one"
+STAGE1_CORE = "Xcore bp y1 x xs vr bp lp vcm ibx ibo ibo0 ibo1 ibo2 ibo3 vdd vss dvccta_one"
 FREQUENCY_HZ = 2.00e6
 
 # The spans cover 200 mVpp at bp with margin, and the model runs on the tangent beyond
@@ -36,7 +36,7 @@ LOCAL_SPAN = 0.03
 BLOCKS = """* DVCCTA blocks on their own bias
 Viref_block iref_block_src 0 10.7
 Riref_block iref_block_src iref_block 1meg
-Xbias_block iref_block trim3 trim2 trim1 trim0 ibo_one_src ibo_two_src ibx_one_src ibx_two_src ibv_block ibc_block iagc_block vdd 0 bias
+Xbias_block iref_block trim3 trim2 trim1 trim0 ibo_one_src ibo0_one ibo1_one ibo2_one ibo3_one ibo_two_src ibo0_two ibo1_two ibo2_two ibo3_two ibx_one_src ibx_two_src ibv_block ibc_block iagc_block vdd 0 bias
 Xvref_block ibv_block vcm_block vcm_block vcmf_block vr_block vr_block vr1_block vr1_block vdd 0 vref
 Rbc_block ibc_block 0 50k
 Rbagc_block iagc_block 0 50k
@@ -57,7 +57,7 @@ Vo_{role} o_{role} vcm_hold dc 0 ac 0
 Iinject_{role} 0 x_{role} dc 0
 Vix_{role} x_{role} xr_{role}_0 0
 {load}
-Xd_{role} y1_{role} y2_{role} x_{role} x_{role} vr_hold z_{role} o_{role} vcm_hold ibx_{role} ibo_{role} vdd 0 dvccta
+Xd_{role} y1_{role} y2_{role} x_{role} x_{role} vr_hold z_{role} o_{role} vcm_hold ibx_{role} ibo_{role} ibo0_{role} ibo1_{role} ibo2_{role} ibo3_{role} vdd 0 dvccta
 """
 
 # X loads as in the stages: R1 is six 1 kOhm units, R2 three
@@ -307,7 +307,7 @@ def model_cards(params):
         lines += [
             f".model dvccta_{role}_card {MODEL} {values}",
             f".subckt dvccta_{role} {PORTS}",
-            f"Ncore y1 y2 x xs ref z o vcm ibx ibo vdd vss dvccta_{role}_card",
+            f"Ncore {PORTS} dvccta_{role}_card",
             ".ends",
         ]
     return "\n".join(lines)

@@ -1,9 +1,9 @@
 // DVCCTA behavioural model
 `include "disciplines.vams"
 
-module dvccta_va(y1, y2, x, xs, ref, z, o, vcm, ibx, ibo, vdd, vss);
-    inout y1, y2, x, xs, ref, z, o, vcm, ibx, ibo, vdd, vss;
-    electrical y1, y2, x, xs, ref, z, o, vcm, ibx, ibo, vdd, vss;
+module dvccta_va(y1, y2, x, xs, ref, z, o, vcm, ibx, ibo, ibo0, ibo1, ibo2, ibo3, vdd, vss);
+    inout y1, y2, x, xs, ref, z, o, vcm, ibx, ibo, ibo0, ibo1, ibo2, ibo3, vdd, vss;
+    electrical y1, y2, x, xs, ref, z, o, vcm, ibx, ibo, ibo0, ibo1, ibo2, ibo3, vdd, vss;
 
     // X terminal: offset, tracking gains, and the DDA curvature up to fifth order
     parameter real vx0 = 0.0;
@@ -45,7 +45,7 @@ module dvccta_va(y1, y2, x, xs, ref, z, o, vcm, ibx, ibo, vdd, vss);
     parameter real cy = 0.0 from [0:inf);
     parameter real cxs = 0.0 from [0:inf);
     parameter real rbx = 1e5 from (0:inf);
-    parameter real rbo = 1e5 from (0:inf);
+    parameter real rbo = 1e5 from (0:inf); // every OTA bias line has the same diode
 
     // rail guard on the X, Z and O currents
     parameter real rail_margin = 0.05 from (0:inf);
@@ -121,5 +121,9 @@ module dvccta_va(y1, y2, x, xs, ref, z, o, vcm, ibx, ibo, vdd, vss);
         I(xs, vss) <+ cxs * ddt(V(xs, vss));
         I(ibx, vss) <+ V(ibx, vss) / rbx;
         I(ibo, vss) <+ V(ibo, vss) / rbo;
+        I(ibo0, vss) <+ V(ibo0, vss) / rbo;
+        I(ibo1, vss) <+ V(ibo1, vss) / rbo;
+        I(ibo2, vss) <+ V(ibo2, vss) / rbo;
+        I(ibo3, vss) <+ V(ibo3, vss) / rbo;
     end
 endmodule
