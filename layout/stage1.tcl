@@ -266,7 +266,7 @@ proc capacitors {base list} {
 
 # spines, vdd and vss widest and bp, x and the follower gate nearest the block
 foreach net {vdd vss} { spine $net 2.0 }
-foreach net {vbpd vbp vsnd vsn vbqd vbq sq pa pb zs vpd ng nsd ns ibo to po lp vcm vcmo ibx t1 t2 vcn vcp vcg ma sa sb na nb y1 vr xs xp d gf x bp} {
+foreach net {vbpd vbp vsnd vsn vbqd vbq sq pa pb zs vpd ng nsd ns ibo ibo3 ibo2 ibo1 ibo0 to to3 to2 to1 to0 po lp vcm vcmo ibx t1 t2 vcn vcp vcg ma sa sb na nb y1 vr xs xp d gf x bp} {
     spine $net
 }
 set block_x [expr {$spine_x + 3.0}]
@@ -314,19 +314,26 @@ set references {{2 2 1 ibx ibx vss} {2 2 1 vbpd ibx vss} {2 2 1 vcp ibx vss} {2 
 set mirror [concat [list $dn] $pairs $references [lreverse $pairs] [list $t1 $t2 $dn]]
 set y [row $y nfet_01v8_lvt [list $mirror] {vss t1 t2 ibx vbpd vbqd vcp} {ibx vss}]
 
-# input pairs, common centroid, and the OTA pair
+# input pairs, common centroid, and the OTA slices
 set m1 {1 5.75 1 na bp t1}
 set m2 {1 5.75 1 nb y1 t1}
 set m3 {1 5.75 1 nb xs t2}
 set m4 {1 5.75 1 na vr t2}
 set dp {1 5.75 1 vss vss vss}
-set o1 {2.4 24 1 po bp to}
-set o2 {2.4 24 1 lp vcmo to}
-set dm {2.4 24 1 vss vss vss}
+set dm {2.4 2.4 1 vss vss vss}
+
+# interleave each group's slices, fixed group first
+set slices [list $dm]
+foreach {tail nf} {to 7 to3 4 to2 2 to1 1} {
+    set o1 [list 2.4 2.4 $nf po bp $tail]
+    set o2 [list 2.4 2.4 $nf lp vcmo $tail]
+    lappend slices $o1 $o2 $o2 $o1
+}
+lappend slices {2.4 2.4 1 po bp to0} {2.4 2.4 1 lp vcmo to0} $dm
 set y [row $y nfet_01v8_lvt [list \
     [list $dp $m1 $m2 $m3 $m4 $m4 $m3 $m2 $m1 $dp] \
-    [list $dm $o1 $o2 $o2 $o1 $dm]] \
-    {na nb vss t1 t2 po lp to} {bp y1 xs vr vcmo vss}]
+    $slices] \
+    {na nb vss t1 t2 po lp to to3 to2 to1 to0} {bp y1 xs vr vcmo vss}]
 
 # folding sources, interleaved, and their cascodes
 set pa_ {4 15.5 1 na vbq pa}
@@ -356,8 +363,7 @@ set y [row $y pfet_01v8_lvt [list \
 # X-loop compensation between the follower and the output mirror
 set y [capacitors $y {{20 gf vss}}]
 
-# output mirror and cascodes, Z sink and common gate, ibo mirror and bias diodes
-set ot {2 2 1 to ibo vss}
+# output mirror and cascodes, Z sink and common gate, OTA tails and bias diodes
 set dn {2 2 1 vss vss vss}
 set ca {0.5 6 1 ma vcn sa}
 set cb {0.5 6 1 gf vcn sb}
@@ -365,13 +371,22 @@ set dc {0.5 6 1 vss vss vss}
 set na_ {1 3 1 sa ma vss}
 set nb_ {1 3 1 sb ma vss}
 set dl {1 3 1 vss vss vss}
+
+# split each group's tail units around its diode
+set tails [list $dn]
+foreach {bit units} {{} 7 3 4 2 2 1 1} {
+    set unit [list 2 2 1 to$bit ibo$bit vss]
+    lappend tails {*}[lrepeat $units $unit] [list 2 1 1 ibo$bit ibo$bit vss] {*}[lrepeat $units $unit]
+}
+lappend tails {2 1 1 ibo0 ibo0 vss} {2 2 1 to0 ibo0 vss} $dn
 set y [row $y nfet_01v8_lvt [list \
     [list $dc $ca $cb $dc] \
     [list $dl $na_ $nb_ $dl] \
     {{2 16 8 d vsn ns} {0.5 20 4 bp vcg d}} \
-    [concat [list $dn] [lrepeat 6 $ot] {{2 2 1 ibo ibo vss}} [lrepeat 6 $ot] [list $dn]] \
+    $tails \
     {{5 1 1 vcn vcn vss} {3 1 1 vcg vcg ng} {2 4 1 vsnd vsnd nsd}}] \
-    {vss ma gf sa sb d ns bp to ibo vcn vcg ng vsnd nsd} {ma vcn vsn vcg ibo vsnd vss}]
+    {vss ma gf sa sb d ns bp to to3 to2 to1 to0 ibo ibo3 ibo2 ibo1 ibo0 vcn vcg ng vsnd nsd} \
+    {ma vcn vsn vcg ibo ibo3 ibo2 ibo1 ibo0 vsnd vss}]
 
 # vbp family and the Z source, L = 4
 set xb {4 12 1 x vbp vdd}
@@ -396,7 +411,7 @@ foreach net [dict keys $spines] {
     set ys [lsort -real $reach($net)]
     rect m3 [expr {$x - $half}] [expr {[lindex $ys 0] - 0.3}] [expr {$x + $half}] [expr {[lindex $ys end] + 0.3}]
 }
-foreach port {y1 bp x xs lp vr vcm ibx ibo vdd vss} {
+foreach port {y1 bp x xs lp vr vcm ibx ibo ibo0 ibo1 ibo2 ibo3 vdd vss} {
     set x [dict get $spines $port]
     set y0 [lindex [lsort -real $reach($port)] 0]
     box [grid [expr {$x - 0.2}]]um [grid $y0]um [grid [expr {$x + 0.2}]]um [grid [expr {$y0 + 0.4}]]um
