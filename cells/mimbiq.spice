@@ -19,7 +19,7 @@ Xstage1 y1a bp notch notch_sense lp vr1 vcmf ibx1 ib1 ib1b0 ib1b1 ib1b2 ib1b3 vd
 Xstage2 y1b lp x2 x2_sense bp ibp vr vcmf ibx2 ib2 ib2b0 ib2b1 ib2b2 ib2b3 vdd vss stage2
 
 * test mode
-Xmodes test_en vin vcmf bp notch vr1 y1a y1b comp_en iagc vdd vss modes
+Xmodes test_en vin vcmf bp notch vr1 vr y1a y1b comp_en iagc vdd vss modes
 Xcomp bp vcmf comp_en ibc osc_out vdd vss comparator
 
 * vr decoupling, keeps the resistor returns quiet above the buffer bandwidth

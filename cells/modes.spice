@@ -1,5 +1,5 @@
 * Mode matrix and amplitude loop
-.subckt modes test_en vin vcm bp x1 vr y1a y1b comp_en iagc vdd vss
+.subckt modes test_en vin vcm bp x1 vr vrb y1a y1b comp_en iagc vdd vss
 
 * buffer test enable
 XMI1N tb test_en vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter
@@ -46,10 +46,12 @@ XMAGC rt vctl vr vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=1 ad=2.32 as=2.32 pd
 * Near 110 mV at bp the DVCCTA1 X node stops following, so the loss through R1T stops
 * growing and an overshoot past that point holds the filter in clipping. XMAGB loads bp
 * directly to pull it back. Keep it small, because loss on bp lowers the test frequency,
-* and its share of the rest loss costs start-up margin under mismatch.
+* and its share of the rest loss costs start-up margin under mismatch. It returns to vr
+* (vrb), because on a clip the loss through R1T drives vr1 beyond its small buffer, vr1
+* then follows bp, and a loss returned there would vanish.
 XSGN bp te loss vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as XSEN
 XSGP bp tb loss vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ about 300 Ohm on, small against XMAGB
-XMAGB loss vctl vr vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ triode, clears a full clip within 1 us at ff_hot and 1.62 V
+XMAGB loss vctl vrb vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ triode, clears a full clip within 1 us at ff_hot and 1.62 V
 
 * start kick
 XCK bp te sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 100 fF into C1 on the enable edge
