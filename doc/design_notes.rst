@@ -50,6 +50,10 @@ Departures from the plan
      - one divider node
      - divider tap, buffered pin, and a 9 MOhm, 25 pF filter (vcmf) for the core
      - The pin serves the stage ahead, and the core's vcm is quiet above 1 kHz.
+   * - Trim
+     - IB1 = 33 + 4 code units into one OTA1 pair, the centre near the fourth root of IB1
+     - OTA1 in 14 + code slices at one current density, the centre near the square root of the slices on
+     - Under the fourth-root law, steps below 4 % allow at most 1.37 to 1, less than the 1.46 to 1 between the slow, high-passive and the fast, low-passive parts at 27 C (see Trim range at room temperature).
    * - Test-mode amplitude
      - 50 mV
      - 66 to 98 mV
@@ -622,7 +626,7 @@ Notch depth
 
 The notch output is X1, which the DDA holds at vr + bp - vin. Two things leave a residue on it at the centre. The first was vr itself: R2 returns 0.5 mA for every volt of lp into vr at the centre, and the vr buffer's 200 Ohm there moved vr by 0.105 of vin, which X1 carries onto the pin. X1 - vr alone read -29.9 dB at tt, so neither the DDA's common-mode rejection nor the X loop's gain limited the notch (the Y pair's tail current at 2 MHz is under 0.5 uA per volt, and the loop's error scales with bp - vin, which is small at the centre). The second is the band-pass gain at the centre, because the depth is exactly abs(1 - bp/vin) there. A lag of phi in the lp return acts as a conductance of -phi Q / R1 on bp, so a gain within 0.27 dB of unity needs the return path's phase within about 0.57 degrees at every corner.
 
-stage1's returns (R1, R1T, the lead network and the amplitude loop) now go to vr1, a small class-AB buffer of their own in ``vref`` (7.5 uA quiescent, 64 degrees of loop margin at tt with its 1.8 pF). In filter mode R1 carries almost no signal current at the centre, so vr1 stays quiet there and the notch sees only the gain error. The figures below are from ``signoff sim signoff/mimbiq.toml ac --corner C`` with stage1 extracted, at the mid code.
+stage1's returns (R1, R1T, the lead network and the amplitude loop across R1T) go to vr1, a small class-AB buffer of their own in ``vref`` (7.5 uA quiescent, 64 degrees of loop margin at tt with its 1.8 pF). In filter mode R1 carries almost no signal current at the centre, so vr1 stays quiet there and the notch sees only the gain error. The figures below are from ``signoff sim signoff/mimbiq.toml ac --corner C`` with stage1 extracted, at the mid code.
 
 .. list-table::
    :header-rows: 1
@@ -886,7 +890,7 @@ THD at ss_cold
    At ss_cold the X2 low peak drove the follower's gate into the floor of the DDA output and THD reached 1.5 %. DVCCTA2's branch current was raised to 12 uA a unit and the follower widened to W = 80, which brings THD to 0.49 %.
 
 Trim range at the crossings
-   With high passives at 85 C the best code gives 1.685 MHz, 15.7 % low, and with low passives at -40 C 2.285 MHz, 14.3 % high. A 4-bit trim that follows the fourth root of IB1 with steps under 4 % cannot cover the passives' spread together with the mobility loss, so both rows are listed as missed in ``signoff/pending``.
+   With high passives at 85 C the best code gave 1.685 MHz, 15.7 % low, and with low passives at -40 C 2.285 MHz, 14.3 % high. A 4-bit trim that follows the fourth root of IB1 with steps under 4 % could not cover the passives' spread together with the mobility loss, so both rows were listed as missed in ``signoff/pending``. The slice trim of Trim range at room temperature narrows the first miss and leaves both listed.
 
 Z sink in triode
    DVCCTA2's degenerated Z sink sat in triode at tt (Vds 0.097 V against Vdsat 0.223 V), because two stacked diodes set the common-gate level without regard to the drop on the degeneration resistor. 11 % of the Z2 current was lost and lp sat 37 mV off vcm. The common-gate level now comes from a weak diode over a copy of the sink reference resistor (XMNG1 over XRG), so it follows the sink source with ibx. The sink is widened to W = 128 for a lower Vdsat and its resistor lowered to 1.62 kOhm. The smallest quiescent margin is now 63.8 mV at tt, 54.5 mV at ss_cold and 50.25 mV at ff_hot (``ac``), lp sits within 8 mV of vcm at every corner, and the common-gate bias no longer appears in the noise.
@@ -898,7 +902,7 @@ Phase at the peak
    bp's phase at its peak was -5.19 degrees at tt. Before any change to OTA1 the loop was measured on the same deck: lp/bp read 12.0 at 1 kHz with the vcm pin following vin (the bench artefact of the unbuffered pin) and the plan's ideal-source run put OTA1's DC gain near 50. With the pin buffered lp/bp reads 54.0 at 1 kHz, so OTA1's gain was never the cause. The lp/bp phase at f0 was -88.3 degrees and the X-loop lag 2.49 ns. Mending the Z2 sink and the DDA mirror brought the phase at the peak to about -3 degrees (-2.76 degrees on the final cells without the lead network) and the lag to 1.67 ns. The rest is the X1 loop and Z1 copy lag of about 3.5 ns, which a lead network across R1 (XRP, 10 kOhm, with XCP, 0.52 pF) cancels, because XCP's current passes through the Z copy beside R1's. The phase at the peak is now -0.52, -0.07 and -1.05 degrees at tt, ss_cold and ff_hot.
 
 Trim step
-   With IB1 = (25 + 4 code) units the code 0 to 1 step was 4.40 %. The fixed part is now 29 units, and the largest step is 3.91, 3.89 and 3.90 % at tt, ss_cold and ff_hot, with codes 7, 11 and 2 chosen and spare codes at both ends (``trim``). The larger fixed part shrinks the span, which is why the crossing trim rows stay out of reach.
+   With IB1 = (25 + 4 code) units the code 0 to 1 step was 4.40 %. The fixed part was raised to 29 units, and the largest step was 3.91, 3.89 and 3.90 % at tt, ss_cold and ff_hot, with codes 7, 11 and 2 chosen and spare codes at both ends (``trim``). The larger fixed part shrank the span.
 
 Envelope settling
    The integrating amplitude loop wound up while the envelope grew, overshot to 130 % at ss_cold and opened the count on an envelope still 5 % from its final value at code 0. The loop is now proportional, with its load referred to a replica of the loss device (XMR1), so it needs no anti-windup clamp. The clamp device that fought the loop (XMOFF, XMCL, 730 mV out of saturation) is gone. The envelope is within 0.17 % of its final value when the count opens at every corner, crossing and code (``make osc-codes``, ``make crossings``).
@@ -937,7 +941,7 @@ Saturation margin with drawn units
    Writing the schematic with the drawn units moved two devices. The output mirror and its cascodes split into half-width units lost 7 mV (45.1 mV at ff_hot and -40 C). With the follower drawn as eight 10 um fingers, and again as four 20 um fingers, DVCCTA2's output cascode, whose drain is the follower's gate, kept only 43 mV at ss_cold. The mirror and cascodes are single units again, and the follower is five 20 um fingers (W = 100), whose lower overdrive lifts its gate. The smallest quiescent margin is 66.3, 59.3 and 50.25 mV at tt, ss_cold and ff_hot with stage1 extracted.
 
 Trim step with stage1 drawn
-   With stage1 extracted and IB1 = (29 + 4 code) units the code 0 to 1 step was 4.13 % at tt and 4.27 % at ss_cold, and the mid-code centre fell 3.1 % at tt, which left ss_cold without a spare code above. The fixed part is now 33 units (and ib2's 17), and C1 is 21 units. The largest step is 3.55, 3.68 and 3.45 % at tt, ss_cold and ff_hot, with codes 8, 14 and 1 chosen and a spare code at each end (``trim``).
+   With stage1 extracted and IB1 = (29 + 4 code) units the code 0 to 1 step was 4.13 % at tt and 4.27 % at ss_cold, and the mid-code centre fell 3.1 % at tt, which left ss_cold without a spare code above. The fixed part was raised to 33 units (and ib2's 17), and C1 to 21 units. The largest step was then 3.55, 3.68 and 3.45 % at tt, ss_cold and ff_hot, with codes 8, 14 and 1 chosen and a spare code at each end (``trim``). The trim has since moved to OTA1 slices (Trim range at room temperature).
 
 Capacitor placement from the abutment box
    The first script stepped the capacitor units by the generator's abutment box, which for cap_mim_m3_1 is smaller than the drawn plates. The bottom plates of neighbouring units overlapped, so every row shared one floating bottom plate and LVS found 11 capacitor groups where the schematic has 6. Units are now stepped by their drawn bounding box.
@@ -996,3 +1000,8 @@ vcmf slowed by the OTA reference filters
 Capacitor bars crossing in the stage1 drawing
    The first drawing of the supply shares put the vsn share (13 um) before the vcmo share (16.7 um) at the end of a row of vcmo units. A row's top-plate bars run from the spines to their net's rightmost unit, and the first net's bar lies nearest the row, so the vcmo bar ran across the stub that climbs from the vsn unit to its own bar, and LVS found vsn joined to vcmo. The vcmo share now sits before the vsn share, so each net's units lie together, and stage1 passes LVS. The shares, the OTA reference filter and the longer OTA pair grow the cell from 350 by 734 um to 351 by 789 um.
 
+Trim range at room temperature
+   The trim rows of the corner table held, but slow devices with high passives at 27 C and 1.8 V, a part that the supply and temperature ranges allow, read 8.88 % at code 15 (1.822 MHz) with stage1 extracted (``signoff sim signoff/mimbiq.toml trim --corner ss_cold --at temp=27 --at vdd=1.8``). At a fixed code the centre falls by about 0.15 % per kelvin, because gm1 of a strong-inversion pair at a fixed current falls with mobility, and the -40 C of ss_cold lifts the centre by about 10 %, which had hidden the shortfall. At 27 C that part and fast devices with low passives lay 1.46 to 1 apart at the mid code, while the sixteen codes spanned 1.33 to 1. With IB1 linear in the code and the centre near its fourth root, steps under 4 % allow at most 1.37 to 1, so no other fixed part or step could close it, and a temperature coefficient on IB1 would not help, because both parts sit at 27 C. The two parts at 27 C are now rows (trim_centre_room_high_passives, trim_centre_room_low_passives). OTA1 is split into slices at one current density, 14 fixed and 1, 2, 4 and 8 on the trim bits, and each group has its own bias line, diode and tail, so the centre follows the square root of 14 + code. The codes span 1.43 to 1 at tt with a largest step of 3.45 %, the two room-temperature rows read 0.578 % at code 15 and 0.403 % at code 0, and every corner keeps a spare code at each end (clean-clone CI run at commit 8d4f383, stage1 extracted). The range is centred on the parts at 27 C, so the mid code reads 3.27 % high at tt and Q there is 3.23. The crossing with high passives at 85 C improved from 17.23 to 8.85 %, and the one with low passives at -40 C moved from 11.12 to 12.80 %, both still listed. The supply current at the tt code rose from 0.970 to 0.982 mA, because each trim group's line carries 4.5 uA. The slice groups, their tails and diodes, drawn common-centroid group by group, take stage1 from 351 by 789 um to 361 by 787 um, with 137 devices after merging and 15 ports in LVS (``signoff run signoff/stage1.toml``, SIGNOFF PASS).
+
+Test-mode latch through vr1
+   With the slices in, mismatch sample 7 at tt latched in test mode at 184 mV and 2.240 MHz against a 2.069 MHz centre (test_correlation_mismatch 8.27 %, ``signoff run signoff/mimbiq.toml`` at commit de2d3f8). The cells before the slices latched the same way in one of 16 further seeds (205 mV, 4.44 %, ``signoff sim signoff/mimbiq.toml osc --corner tt --samples 16 --seed 101`` at commit 94edd3d), so the new draws had exposed a weakness of the vr1 split and not of the trim. The start-up overshoot passed the point where X1 stops following bp, vctl fell to 0.04 V, and the loss current through R1T and XMAGC drove vr1 beyond its 7.5 uA buffer, so vr1 swung 220 mVpp in phase with bp. XMAGB, which returned to vr1, then lost the voltage that it works with, and no loss cleared the clip. Returning the whole amplitude loop to vr cleared the latch but put the test frequency 3.2 to 3.6 % below the centre at the corners, because R1T then saw vr's ripple against the vr1 that DVCCTA1's ref senses. XMAGB alone now returns to vr (the modes port vrb). The corners read 0.41 to 0.57 % and the eight samples 0.15 to 0.91 % (CI run at commit 8d4f383), and 16 further seeds 0.02 to 1.40 % with no latch. Two of those 16 still clipped at start-up and took about 7 us to recover, so their envelope was 14 and 22 % from its final value when the count opened. No row judges the envelope under mismatch, and this is recorded here as a remaining weakness of the amplitude loop.

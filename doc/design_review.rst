@@ -261,7 +261,7 @@ The model was held against the transistor filter at each corner, and the counter
 Review of the built filter
 --------------------------
 
-The built filter, with stage1 drawn and extracted, was reviewed against its netlists, benches and waveforms, and the review measured what the benches did not show. R1 to R3 are its findings on the loops, the supply and the notch, and RW4 is the plan's own review of the supply-rejection budget.
+The built filter, with stage1 drawn and extracted, was reviewed against its netlists, benches and waveforms, and the review measured what the benches did not show. R1 to R3 and R4 are its findings on the loops, the supply, the notch and the trim, and RW4 is the plan's own review of the supply-rejection budget.
 
 .. list-table::
    :header-rows: 1
@@ -292,3 +292,8 @@ The built filter, with stage1 drawn and extracted, was reviewed against its netl
      - blocks the supply-rejection row
      - Rejection judged on bp - vcm with the pin buffered from vcmf. A table of ripple currents path by path came first (design notes, Supply rejection). vr and vr1 follow the filtered level, and bp's ripple through them is in the table. The filtered rail for the pfet sources stays the next lever for the crossings.
      - ``psrr`` prints bp - vcm and bp alone, at the centre, at 100 kHz and the worst from 10 kHz to 20 MHz
+   * - R4
+     - Slow devices with high passives at 27 C read 8.9 % low at code 15, hidden by the cold of ss_cold.
+     - misses trim_centre
+     - OTA1 trimmed by slices at one current density.
+     - ``trim`` (trim_centre_room_high_passives, trim_centre_room_low_passives)

@@ -38,9 +38,9 @@ ZOOM_US = (27.0, 28.5)
 
 TRANSISTORS = "transistors, stage1 extracted"
 MODEL = "model DVCCTA cores, rest transistors"
-SIGNOFF_RUN = "CI run 2026-12-25 (1702a6d)"
-AC_RUN = "signoff sim ac --at plot=1, 2026-12-25 (cells of 1702a6d)"
-MODEL_RUN = "make model-sweeps 2026-12-25 (cells of 1702a6d)"
+SIGNOFF_RUN = "CI run 2026-12-26 (8d4f383)"
+AC_RUN = "signoff sim ac --at plot=1, 2026-12-26 (cells of 8d4f383)"
+MODEL_RUN = "make model-sweeps 2026-12-26 (cells of 8d4f383)"
 
 
 class PlotError(Exception):
