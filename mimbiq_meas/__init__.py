@@ -14,7 +14,7 @@ from .loop import (
     unity_gain_frequency,
 )
 from .operating import drift_pct, largest_step_pct, saturation_margin
-from .ranking import best_code, worst
+from .ranking import best_code, largest_passing, worst
 from .step import (
     biquad_response,
     damping_ratio,
@@ -55,6 +55,7 @@ __all__ = [
     "frequency",
     "gain_db_at",
     "gain_margin_db",
+    "largest_passing",
     "largest_step_pct",
     "lobes",
     "loop_crossings",

@@ -575,6 +575,31 @@ def test_best_code_rejects_bad_input():
         meas.best_code({1: 0.2, 2: math.nan})
 
 
+def test_largest_passing_interpolates_in_log_load():
+    limit, bounded = meas.largest_passing([1.0, 10.0, 100.0], [60.0, 50.0, 40.0], 45.0)
+    assert bounded
+    assert limit == pytest.approx(math.sqrt(1000.0), rel=1e-9)
+    limit, bounded = meas.largest_passing([1.0, 2.0, 4.0], [50.0, 45.0, 30.0], 45.0)
+    assert (limit, bounded) == (pytest.approx(2.0), True)
+
+
+def test_largest_passing_stops_at_the_first_failure():
+    limit, _ = meas.largest_passing([1.0, 2.0, 4.0, 8.0], [50.0, 40.0, 50.0, 60.0], 45.0)
+    assert limit == pytest.approx(2.0 ** 0.5)
+
+
+def test_largest_passing_ends_of_the_sweep():
+    assert meas.largest_passing([0.1, 0.2, 0.5], [60.0, 55.0, 50.0], 45.0) == (0.5, False)
+    assert meas.largest_passing([0.1, 0.2, 0.5], [44.0, 55.0, 60.0], 45.0) == (None, True)
+
+
+def test_largest_passing_rejects_bad_input():
+    for loads, margins in (([1.0], [50.0]), ([1.0, 2.0], [50.0]), ([2.0, 1.0], [50.0, 40.0]),
+                           ([0.0, 1.0], [50.0, 40.0]), ([1.0, 2.0], [50.0, math.nan])):
+        with pytest.raises(MeasurementError):
+            meas.largest_passing(loads, margins, 45.0)
+
+
 # Common input checks
 
 
