@@ -549,13 +549,13 @@ Q runs from 2.75 to 3.56 at the crossings, outside the 2.7 to 3.3 that function_
 X loop on the loop itself
 -------------------------
 
-The X loop of each DVCCTA (DDA, follower and sense input) sits inside the two biquad loops, and ``xloop`` measures it on its own. Each loop is broken at its sense input by a Tian probe. One AC run drives a series voltage source between the X node and the sense input, a second drives a shunt current into the X node, and the two runs are combined into the loop gain (``mimbiq_meas.tian_loop_gain``). The sweep runs from 10 kHz to 1 GHz at 100 points a decade. The bench holds bp, lp, vr and vr1 with 1 mF each, which leaves the operating point alone and takes the outer loops out of the sweep. ``benches/stage1_xloop.sp`` probes stage1 alone in the same way for ``signoff/stage1.toml``.
+The X loop of each DVCCTA (DDA, follower and sense input) sits inside the two biquad loops, and ``xloop`` measures it on its own. Each loop is broken at its sense input by a Tian probe. One AC run drives a series voltage source between the X node and the sense input, a second drives a shunt current into the X node, and the two runs are combined into the loop gain (``mimbiq_meas.tian_loop_gain``). The sweep runs from 10 kHz to 1 GHz at 100 points a decade. The bench holds bp, lp, vr and vr1 with 1 mF each, which leaves the operating point alone and takes the outer loops out of the sweep. ``benches/stage1_xloop.sp`` probes stage1 alone in the same way for ``signoff/stage1.toml``. X1 is also broken at its follower gate in a copy of the netlist (``benches/gatebreak.py``), with bp, lp and vr held and vr1 free, for 0.1 to 10 pF on notch. Every path from the DDA output back to its inputs passes that break, through the sense input and through R1, vr1 and the ref input alike, so it reads the whole X1 loop with vr1 as in the filter (row x1_loop_stability_vr1_free, at 100 fF). With the returns held the gate break must read the sense-input margin within 1 degree, or the bench stops. The bench prints the largest load on notch that keeps 45 degrees.
 
 The first bench broke each loop with a voltage source alone and swept from 15 MHz (X1) and 30 MHz (X2), because below about 20 MHz its phase wound through 180 degrees. Swept from 10 kHz with nothing held, that break shows the biquad as much as the X loop. At tt the X1 reading falls to \|T\| = 0.12 at 2.0 MHz, crosses 1 at 1.66 and 2.34 MHz and crosses -180 degrees at 6.9 MHz with \|T\| = 13, and the X2 reading starts at \|T\| = 0.009 and crosses -180 degrees at 8.7 MHz with \|T\| = 5.1. The margin code unwrapped the phase from the first point with no bound, so a negated loop read its margin plus 180 degrees (a two-pole loop of 65.5 degrees read 245.5), and such a reading passed the 45 degree row.
 
 Holding bp and lp is not enough. x returns through R1 or R2 to its resistor return (vr1 or vr), which is also that DDA's ref input, and the vr buffer presents about 21 Ohm at low frequency. With the sense input broken, the DDA sees that return at its full open-loop gain, a gain of about 1.8 (X1) and 3.7 (X2) in phase at 10 kHz, so the broken loop starts at 180 degrees (T = -627 for X1 and -194 for X2 at 10 kHz, tt). With vr held too, both loops start within 10 degrees of 0 at every corner, and stage1 alone within 12. As a check that holding vr does not flatter the loops, each loop was also broken at its follower's gate in a copy of the netlist, a point that every path through the DDA passes, with bp and lp held and vr free. That break reads more margin at every corner (last column below), so the bench's figures err low.
 
-The measure refuses a loop whose phase at the first point is more than 45 degrees from 0, and any phase margin above 180 degrees. It gives the phase margin at every unity crossing and the gain margin at every crossing of an odd multiple of 180 degrees. ``phase_margin_deg`` is the smallest phase margin of both loops (row x_loop_stability), and ``gain_margin_db`` is the smallest distance of \|T\| from 1, in dB, at any such crossing (row x_loop_gain_margin, at least 10 dB). A loop with no such crossing inside the sweep stops the bench, because its gain margin is then unknown. The vr loop (``vrloop``) uses the same measure. Its sweep from 1 kHz starts at -4.5 degrees at tt, and it reads 61.1, 48.0 and 65.8 degrees at tt, ss_cold and ff_hot.
+The measure refuses a loop whose phase at the first point is more than 45 degrees from 0, and any phase margin above 180 degrees. It gives the phase margin at every unity crossing and the gain margin at every crossing of an odd multiple of 180 degrees. ``phase_margin_deg`` is the smallest phase margin of both loops and of X1 at its gate (row x_loop_stability), and ``gain_margin_db`` is the smallest distance of \|T\| from 1, in dB, at any such crossing (row x_loop_gain_margin, at least 10 dB). A loop with no such crossing inside the sweep stops the bench, because its gain margin is then unknown. The vr loop (``vrloop``) uses the same measure. Its sweep from 1 kHz starts at -4.5 degrees at tt, and it reads 61.1, 48.0 and 65.8 degrees at tt, ss_cold and ff_hot.
 
 The figures come from ``signoff sim signoff/mimbiq.toml xloop --corner CORNER --samples 0`` with stage1 extracted, and for stage1 alone from ``signoff run signoff/stage1.toml``, on 2026-12-25. Every loop crosses 1 once and -180 degrees once inside the sweep.
 
@@ -1005,3 +1005,6 @@ Trim range at room temperature
 
 Test-mode latch through vr1
    With the slices in, mismatch sample 7 at tt latched in test mode at 184 mV and 2.240 MHz against a 2.069 MHz centre (test_correlation_mismatch 8.27 %, ``signoff run signoff/mimbiq.toml`` at commit de2d3f8). The cells before the slices latched the same way in one of 16 further seeds (205 mV, 4.44 %, ``signoff sim signoff/mimbiq.toml osc --corner tt --samples 16 --seed 101`` at commit 94edd3d), so the new draws had exposed a weakness of the vr1 split and not of the trim. The start-up overshoot passed the point where X1 stops following bp, vctl fell to 0.04 V, and the loss current through R1T and XMAGC drove vr1 beyond its 7.5 uA buffer, so vr1 swung 220 mVpp in phase with bp. XMAGB, which returned to vr1, then lost the voltage that it works with, and no loss cleared the clip. Returning the whole amplitude loop to vr cleared the latch but put the test frequency 3.2 to 3.6 % below the centre at the corners, because R1T then saw vr's ripple against the vr1 that DVCCTA1's ref senses. XMAGB alone now returns to vr (the modes port vrb). The corners read 0.41 to 0.57 % and the eight samples 0.15 to 0.91 % (CI run at commit 8d4f383), and 16 further seeds 0.02 to 1.40 % with no latch. Two of those 16 still clipped at start-up and took about 7 us to recover, so their envelope was 14 and 22 % from its final value when the count opened. No row judges the envelope under mismatch, and this is recorded here as a remaining weakness of the amplitude loop.
+
+X1 read at its sense input with vr1 free
+   With vr1 free and the loop broken at its sense input, X1 read 43.87 degrees at 21.9 MHz at tt and 42.31 degrees at ff_hot at its highest unity crossing, under the 45 degrees of x_loop_stability, while ``xloop`` held vr1 and read 57.22 and 56.66 degrees. That broken loop starts at 177 degrees at 10 kHz. With the sense input open, R1's return through vr1 and the ref input closes a positive loop of its own through the DDA, above unity gain at low frequency, so the broken loop has a pole in the right half-plane and its margin does not describe the closed loop. Broken at the follower gate, which both returns pass, the loop with vr1 free reads 72.21, 79.72 and 66.22 degrees at tt, ss_cold and ff_hot, and 69.45 to 75.12 degrees at the four crossings (``signoff sim signoff/mimbiq.toml xloop --corner CORNER`` with stage1 extracted, cells of commit 058285c). The closed filter agrees: the kick in ``xstep`` rings with a damping ratio of 0.65 at tt and 0.68 at ff_hot and 6.9 and 5.5 % of overshoot, as a two-pole loop near 65 degrees would. vr1's return lowers the X1 crossover from 28 to 20 MHz and adds margin, so no cell changed. The gate break now runs in every ``xloop`` run, and with 1 pF on notch X1 keeps 62.95 degrees at tt and 56.52 degrees at ff_hot. The largest load on notch that keeps 45 degrees is 2.36 pF at ff_hot, 3.36 pF at tt and 6.53 pF at ss_cold, and 2.83, 4.48, 4.30 and 2.88 pF at the crossings (ff_hot at 1.62 V, ss_cold at 1.98 V, ss_cold at 85 C, ff_hot at -40 C).

@@ -261,7 +261,7 @@ The model was held against the transistor filter at each corner, and the counter
 Review of the built filter
 --------------------------
 
-The built filter, with stage1 drawn and extracted, was reviewed against its netlists, benches and waveforms, and the review measured what the benches did not show. R1 to R3 and R4 are its findings on the loops, the supply, the notch and the trim, and RW4 is the plan's own review of the supply-rejection budget.
+The built filter, with stage1 drawn and extracted, was reviewed against its netlists, benches and waveforms, and the review measured what the benches did not show. R1 to R5 are its findings on the loops, the supply, the notch and the trim, and RW4 is the plan's own review of the supply-rejection budget.
 
 .. list-table::
    :header-rows: 1
@@ -297,3 +297,8 @@ The built filter, with stage1 drawn and extracted, was reviewed against its netl
      - misses trim_centre
      - OTA1 trimmed by slices at one current density.
      - ``trim`` (trim_centre_room_high_passives, trim_centre_room_low_passives)
+   * - R5
+     - With vr1 free, X1 broken at its sense input read 43.9 degrees, because R1's return through the ref input closes a loop of its own there.
+     - misreads x_loop_stability
+     - X1 broken at its follower gate, 66 degrees or more.
+     - ``xloop`` (x1_loop_stability_vr1_free)

@@ -68,6 +68,7 @@ stage1 (DVCCTA1 with C1, R1, the lead network and the supply shares) is drawn in
 | Supply current, filter mode, settled | at most 1.0 mA | 0.982 | | |
 | X-loop phase margin, both DVCCTAs, Tian probe | at least 45 deg | 57.2 | 57.4 | 56.7 |
 | X-loop gain margin, both DVCCTAs | at least 10 dB | 17.7 | 17.6 | 17.8 |
+| X1 loop phase margin with vr1 free, follower-gate probe | at least 45 deg | 72.2 | 79.7 | 66.2 |
 | X-node kick, settling to 1 % | at most 35 ns | 18.3 | 17.4 | 19.8 |
 | X-loop phase margin, extracted stage1 alone | at least 45 deg | 63.0 | 64.0 | 61.7 |
 | vr and vr1 loop phase margin, the worse | at least 45 deg | 64.1 | 50.7 | 68.4 |
@@ -79,7 +80,7 @@ stage1 (DVCCTA1 with C1, R1, the lead network and the supply shares) is drawn in
 | Routed counter slack, slow and fast Liberty, 5 % derate | at least 0 ns | 0.578, 0.108 | | |
 | Routed counter detailed-routing violations | 0 | 0 | | |
 
-The model row comes from the filter built on the Verilog-A DVCCTA (both cores as the model, every other block as transistors) against the transistor filter, the counter rows from the RTL in Icarus and in ngspice through d_cosim on the oscillator built from the model, and the slack rows from the counter routed by the stock OpenROAD flow. Figures in bold miss their limit and stand in `signoff/pending`, with three recorded noise attempts and three notch attempts in `doc/design_notes.rst`. Q is held to 2.7 to 3.3 at tt alone, and it runs from 3.07 to 3.48 over the corners at the mid code, which sits above the best code at tt and ss_cold. The stage1-alone margins come from `signoff run signoff/stage1.toml`, which ends in SIGNOFF PASS. The notch is vin - bp, so its depth follows the band-pass gain at the centre, which spreads from -0.43 to +0.63 dB over the corners.
+The model row comes from the filter built on the Verilog-A DVCCTA (both cores as the model, every other block as transistors) against the transistor filter, the counter rows from the RTL in Icarus and in ngspice through d_cosim on the oscillator built from the model, and the slack rows from the counter routed by the stock OpenROAD flow. Figures in bold miss their limit and stand in `signoff/pending`, with three recorded noise attempts and three notch attempts in `doc/design_notes.rst`. Q is held to 2.7 to 3.3 at tt alone, and it runs from 3.07 to 3.48 over the corners at the mid code, which sits above the best code at tt and ss_cold. The stage1-alone margins come from `signoff run signoff/stage1.toml`, which ends in SIGNOFF PASS. The X1 row with vr1 free comes from `signoff sim signoff/mimbiq.toml xloop` at the three corners on the cells of commit 058285c, the same cells as that CI run, whose xloop did not yet break X1 at its follower gate. The notch is vin - bp, so its depth follows the band-pass gain at the centre, which spreads from -0.43 to +0.63 dB over the corners.
 
 At the crossings outside the corner table, which the configuration runs as rows of their own, the trim misses with high MIM and resistor values at 85 C, 8.85 % at code 15 (1.823 MHz), and with low values at -40 C, 12.80 % at code 0 (2.256 MHz). At 27 C and 1.8 V it holds at both ends, 0.58 % at code 15 with slow devices and high passives and 0.40 % at code 0 with fast devices and low passives. bp at 100 kHz reads -33.29 dB with high passives at 85 C, where the mid-code centre is 1.595 MHz. The supply rejection reads -24.18 dB fast and hot at 1.62 V, -23.17 dB with high passives at 85 C and -29.09 dB with low passives at -40 C, and -33.74 dB slow and cold at 1.98 V. Every other crossing row holds.
 
@@ -134,7 +135,8 @@ The whole `.ci/run` takes about 16 minutes on 8 cores: 16 minutes 29 seconds on 
 | vdd, vss | supply | 1.62 to 1.98 V |
 | iref | input | 10 uA reference, sunk by the IP |
 | vin | input | Filter input, high impedance, biased at vcm |
-| bp, lp, notch | output | Band-pass, low-pass and notch voltages |
+| bp, lp | output | Band-pass and low-pass voltages |
+| notch | output | Notch voltage, the output of the X1 follower inside its loop, which keeps 45 degrees of margin with up to 2.3 pF on the pin at every corner and crossing (`xloop`, stage1 extracted) |
 | ibp | output | Band-pass current, terminated in 2 kOhm at 0.71 VDD |
 | vcm | output | Common-mode level (0.71 VDD) for the stage ahead, buffered from the filtered level, for DC loads of at most 0.2 uA and up to 100 pF |
 | test_en | input | 1 selects the oscillator |

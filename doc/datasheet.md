@@ -31,7 +31,8 @@ Mimbiq is a band-pass filter IP on SKY130 that extracts the 2.00 MHz supervisory
 | vdd, vss | supply | 1.62 to 1.98 V |
 | iref | input | 10 uA reference, sunk by the IP |
 | vin | input | Filter input, high impedance, biased at vcm |
-| bp, lp, notch | output | Band-pass, low-pass and notch voltages |
+| bp, lp | output | Band-pass and low-pass voltages |
+| notch | output | Notch voltage, the output of the X1 follower inside its loop. The loop keeps 45 degrees of phase margin with up to 2.3 pF on the pin at every corner and crossing (2.36 pF at ff_hot, `xloop` with stage1 extracted, cells of commit 058285c) |
 | ibp | output | Band-pass current, for a 2 kOhm load at 0.71 VDD |
 | vcm | output | Common-mode level (0.71 VDD) for the stage ahead, buffered from the filtered level. DC load at most 0.2 uA either way (the level moves 7.4 to 8.1 mV, output resistance near 40 kOhm), capacitance up to 100 pF (loop margin 89.6 degrees or more, `vcmpin` bench). The buffer cannot source or sink more than its 2.5 uA tail current |
 | test_en | input | 1 selects the oscillator |
