@@ -2,6 +2,8 @@
 
 import re
 
+from ripplepaths import joined
+
 CELL = "stage1"
 CORE = "dvccta"
 COPY = "dvccta_gate_break"
@@ -13,16 +15,6 @@ KIT_PFET = re.compile(r"^sky130_fd_pr__pfet_\w+$", re.I)
 
 class BreakError(ValueError):
     pass
-
-
-def _joined(text):
-    lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
-    return lines
 
 
 def _definitions(lines):
@@ -69,7 +61,7 @@ def break_follower_gate(text):
     Returns the text and the driving net, driven net, series source and shunt source, each
     as a path inside stage1.
     """
-    lines = _joined(text)
+    lines = joined(text)
     definitions = _definitions(lines)
     if CELL not in definitions:
         raise BreakError(f"no subcircuit {CELL} in the netlist")

@@ -24,7 +24,8 @@ class SplitError(ValueError):
     pass
 
 
-def _joined(text):
+def joined(text):
+    """Netlist lines with continuations joined and comments kept."""
     lines = []
     for raw in text.splitlines():
         if raw.startswith("+") and lines:
@@ -136,7 +137,7 @@ def split_supply(text, drawn=None):
     drawn = {
         cell.lower(): {key.lower(): value for key, value in names.items()} for cell, names in (drawn or {}).items()
     }
-    parts = _blocks(_joined(text))
+    parts = _blocks(joined(text))
     subcircuits = {part[0]: part for part in parts if isinstance(part, list)}
 
     # copy the DVCCTA for each stage that instantiates it
