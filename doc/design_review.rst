@@ -261,7 +261,7 @@ The model was held against the transistor filter at each corner, and the counter
 Review of the built filter
 --------------------------
 
-The built filter, with stage1 drawn and extracted, was reviewed against its netlists, benches and waveforms, and the review measured what the benches did not show. R1 to R5 are its findings on the loops, the supply, the notch and the trim, and RW4 is the plan's own review of the supply-rejection budget.
+The built filter, with stage1 drawn and extracted, was reviewed against its netlists, benches and waveforms, and the review measured what the benches did not show. R1 to R6 are its findings on the loops, the supply, the notch, the trim and the documents, and RW4 is the plan's own review of the supply-rejection budget.
 
 .. list-table::
    :header-rows: 1
@@ -302,3 +302,8 @@ The built filter, with stage1 drawn and extracted, was reviewed against its netl
      - misreads x_loop_stability
      - X1 broken at its follower gate, 66 degrees or more.
      - ``xloop`` (x1_loop_stability_vr1_free)
+   * - R6
+     - Supply rejection without its input and pin load, trim without temperature, no test_en wait after power-up, no output loads.
+     - misleads an integrator
+     - Stated where a reader looks.
+     - ``doc/datasheet.md`` (Pins, Filter mode, Trimming, Test mode)

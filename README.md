@@ -41,7 +41,7 @@ DVCCTA1 is a lossy integrator: its X terminal drives R1 and its Z current charge
 
 ## Results
 
-stage1 (DVCCTA1 with C1, R1, the lead network and the supply shares) is drawn in Magic, clean in DRC and LVS, and every filter figure below comes from the whole filter with the extracted stage1 inside and every other block as its schematic (transistors with junction areas and estimated wire loads). They are the values that `signoff run signoff/mimbiq.toml` judged in the clean-clone CI run of 2026-12-26 at commit 8d4f383. The trim-dependent rows are taken at the best code of each corner (tt 7, ss_cold 10, ff_hot 2), the others at the mid code 8. The datasheet (`doc/datasheet.md`) lists every row with its source and run.
+stage1 (DVCCTA1 with C1, R1, the lead network and the supply shares) is drawn in Magic, clean in DRC and LVS, and every filter figure below comes from the whole filter with the extracted stage1 inside and every other block as its schematic (transistors with junction areas and estimated wire loads). They are the values that `signoff run signoff/mimbiq.toml` judged in the clean-clone CI run of 2026-12-26 at commit 8269891. The trim-dependent rows are taken at the best code of each corner (tt 7, ss_cold 10, ff_hot 2), the others at the mid code 8. The datasheet (`doc/datasheet.md`) lists every row with its source and run.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -50,7 +50,7 @@ stage1 (DVCCTA1 with C1, R1, the lead network and the supply shares) is drawn in
 | Phase of bp at its peak | -2 to 2 deg | +0.11 | +1.00 | -0.90 |
 | bp at 100 kHz | at most -33.6 dB | -35.48 | -35.94 | -35.52 |
 | Notch depth, mid code | at most -30 dB | -38.83 | **-26.10** | **-21.66** |
-| Supply rejection, (bp - vcm)/vdd at the centre | at most -30 dB | -40.17 | -32.20 | -32.55 |
+| Supply rejection, (bp - vcm)/vdd at the centre, quiet input and nothing else on the vcm pin | at most -30 dB | -40.17 | -32.20 | -32.55 |
 | Smallest quiescent saturation margin | at least 50 mV | 66.3 | 59.8 | 50.25 |
 | Centre error at the best code | at most 3 % | 0.94 | 0.19 | 0.08 |
 | Centre error at the mid code | reported | +3.27 | -3.95 | +16.66 |
@@ -80,7 +80,7 @@ stage1 (DVCCTA1 with C1, R1, the lead network and the supply shares) is drawn in
 | Routed counter slack, slow and fast Liberty, 5 % derate | at least 0 ns | 0.578, 0.108 | | |
 | Routed counter detailed-routing violations | 0 | 0 | | |
 
-The model row comes from the filter built on the Verilog-A DVCCTA (both cores as the model, every other block as transistors) against the transistor filter, the counter rows from the RTL in Icarus and in ngspice through d_cosim on the oscillator built from the model, and the slack rows from the counter routed by the stock OpenROAD flow. Figures in bold miss their limit and stand in `signoff/pending`, with three recorded noise attempts and three notch attempts in `doc/design_notes.rst`. Q is held to 2.7 to 3.3 at tt alone, and it runs from 3.07 to 3.48 over the corners at the mid code, which sits above the best code at tt and ss_cold. The stage1-alone margins come from `signoff run signoff/stage1.toml`, which ends in SIGNOFF PASS. The X1 row with vr1 free comes from `signoff sim signoff/mimbiq.toml xloop` at the three corners on the cells of commit 058285c, the same cells as that CI run, whose xloop did not yet break X1 at its follower gate. The notch is vin - bp, so its depth follows the band-pass gain at the centre, which spreads from -0.43 to +0.63 dB over the corners.
+The model row comes from the filter built on the Verilog-A DVCCTA (both cores as the model, every other block as transistors) against the transistor filter, the counter rows from the RTL in Icarus and in ngspice through d_cosim on the oscillator built from the model, and the slack rows from the counter routed by the stock OpenROAD flow. Figures in bold miss their limit and stand in `signoff/pending`, with three recorded noise attempts and three notch attempts in `doc/design_notes.rst`. Q is held to 2.7 to 3.3 at tt alone, and it runs from 3.07 to 3.48 over the corners at the mid code, which sits above the best code at tt and ss_cold. The stage1-alone margins come from `signoff run signoff/stage1.toml`, which ends in SIGNOFF PASS. The notch is vin - bp, so its depth follows the band-pass gain at the centre, which spreads from -0.43 to +0.63 dB over the corners. The supply rejection holds with a quiet input and nothing else on the vcm pin, where part of bp's ripple cancels against the pin's. With the stage ahead following the pin, or capacitance on it, the difference is about that of bp alone, -37.3, -30.7 and -45.3 dB at the centre in the same run.
 
 At the crossings outside the corner table, which the configuration runs as rows of their own, the trim misses with high MIM and resistor values at 85 C, 8.85 % at code 15 (1.823 MHz), and with low values at -40 C, 12.80 % at code 0 (2.256 MHz). At 27 C and 1.8 V it holds at both ends, 0.58 % at code 15 with slow devices and high passives and 0.40 % at code 0 with fast devices and low passives. bp at 100 kHz reads -33.29 dB with high passives at 85 C, where the mid-code centre is 1.595 MHz. The supply rejection reads -24.18 dB fast and hot at 1.62 V, -23.17 dB with high passives at 85 C and -29.09 dB with low passives at -40 C, and -33.74 dB slow and cold at 1.98 V. Every other crossing row holds.
 
@@ -126,7 +126,7 @@ You need `signoff`, the project's sign-off command, with ngspice 45 (with its d_
 | `make model-sweeps` | Runs the model's 16-code trim sweep and THD against output swing at each corner, into `build/model-sweeps`. |
 | `make plots` | Draws the datasheet plots into `doc/plots` from the runs under `build`. |
 
-The whole `.ci/run` takes about 16 minutes on 8 cores: 16 minutes 29 seconds on a clean clone of commit 8d4f383 with an empty HOME on 2026-12-26, the run that the tables here name. It ended in SIGNOFF PASS for the drawn stage1 and in SIGNOFF OPEN for the filter, with only the rows of `signoff/pending` open, and every planted fault was caught: the vbq filter unit returned to vss by supply_rejection (-12.63 to -16.9 dB), the halved fixed trim line by trim_step (5.06 to 5.14 %), the halved fixed OTA tail in the DVCCTA schematic by model_agreement (10.24 to 10.49 %), the counter window one period long by counter_bench (106 failures) and the tied-off tail finger by LVS.
+The whole `.ci/run` takes about 17 minutes on 8 cores: 17 minutes 11 seconds on a clean clone of commit 8269891 with an empty HOME on 2026-12-26, the run that the tables here name. It ended in SIGNOFF PASS for the drawn stage1 and in SIGNOFF OPEN for the filter, with only the rows of `signoff/pending` open, and every planted fault was caught: the vbq filter unit returned to vss by supply_rejection (-12.63 to -16.9 dB), the halved fixed trim line by trim_step (5.06 to 5.14 %), the halved fixed OTA tail in the DVCCTA schematic by model_agreement (10.24 to 10.49 %), the counter window one period long by counter_bench (106 failures) and the tied-off tail finger by LVS.
 
 ## Pins
 
@@ -135,7 +135,7 @@ The whole `.ci/run` takes about 16 minutes on 8 cores: 16 minutes 29 seconds on 
 | vdd, vss | supply | 1.62 to 1.98 V |
 | iref | input | 10 uA reference, sunk by the IP |
 | vin | input | Filter input, high impedance, biased at vcm |
-| bp, lp | output | Band-pass and low-pass voltages |
+| bp, lp | output | Band-pass and low-pass voltages. The figures hold with 100 fF on each of bp, lp and notch, as in the bench fixture, and more load on bp and lp lowers the centre |
 | notch | output | Notch voltage, the output of the X1 follower inside its loop, which keeps 45 degrees of margin with up to 2.3 pF on the pin at every corner and crossing (`xloop`, stage1 extracted) |
 | ibp | output | Band-pass current, terminated in 2 kOhm at 0.71 VDD |
 | vcm | output | Common-mode level (0.71 VDD) for the stage ahead, buffered from the filtered level, for DC loads of at most 0.2 uA and up to 100 pF |

@@ -31,7 +31,7 @@ Mimbiq is a band-pass filter IP on SKY130 that extracts the 2.00 MHz supervisory
 | vdd, vss | supply | 1.62 to 1.98 V |
 | iref | input | 10 uA reference, sunk by the IP |
 | vin | input | Filter input, high impedance, biased at vcm |
-| bp, lp | output | Band-pass and low-pass voltages |
+| bp, lp | output | Band-pass and low-pass voltages. The figures of this datasheet hold with 100 fF on each of bp, lp and notch, as in the bench fixture. More load on bp and lp adds to C1 and C2 and lowers the centre, which the trim takes up |
 | notch | output | Notch voltage, the output of the X1 follower inside its loop. The loop keeps 45 degrees of phase margin with up to 2.3 pF on the pin at every corner and crossing (2.36 pF at ff_hot, `xloop` with stage1 extracted, cells of commit 058285c) |
 | ibp | output | Band-pass current, for a 2 kOhm load at 0.71 VDD |
 | vcm | output | Common-mode level (0.71 VDD) for the stage ahead, buffered from the filtered level. DC load at most 0.2 uA either way (the level moves 7.4 to 8.1 mV, output resistance near 40 kOhm), capacitance up to 100 pF (loop margin 89.6 degrees or more, `vcmpin` bench). The buffer cannot source or sink more than its 2.5 uA tail current |
@@ -61,7 +61,7 @@ where gm1 is the transconductance of OTA1 and alpha2 the Z current gain of DVCCT
 
 The notch is vin - bp, so its depth equals abs(1 - bp/vin) at the centre and follows the band-pass gain there. At the mid code it reads -38.8 dB at tt, -26.1 dB at ss_cold and -21.7 dB at ff_hot, against the 30 dB that the design aims for, and its deepest point lies within 0.03 %, 0.25 % and 0.29 % of the band-pass centre (`ac` bench in the clean-clone CI run at commit 8d4f383, stage1 extracted). At ss_cold and ff_hot the band-pass peak sits 0.43 dB below and 0.63 dB above unity, and the notch depth there is set by that gain error. Above the band the notch rises to +5.3 dB near 11 MHz at tt, +7.3 dB near 9 MHz at ss_cold and +4.7 dB near 14 MHz at ff_hot, where 0 dB is ideal, because vr1's buffer holds vr1 only up to about 6 MHz (the responses plot below).
 
-Supply ripple at the pilot reaches the output as a difference against the vcm pin, which the stage ahead uses as its reference. With 1 V of ripple on vdd and no input, (bp - vcm)/vdd reads -40.2 dB at tt, -32.2 dB at ss_cold and -32.6 dB at ff_hot at the band-pass centre, and -30.1 to -30.4 dB at 100 kHz. Its worst point from 10 kHz to 20 MHz lies near 10 kHz, -26.5 to -28.0 dB, where bp follows the core's filtered level and the pin. bp alone reads -37.3, -30.7 and -45.3 dB at the centre (`psrr` bench, same run). Outside the corner table the centre figure falls to -24.2 dB fast and hot at 1.62 V and -23.2 dB with high passives at 85 C, and those rows stay open.
+Supply ripple at the pilot reaches the output as a difference against the vcm pin, which the stage ahead uses as its reference. With 1 V of ripple on vdd, vin AC-coupled from a grounded 500 Ohm source and biased from the pin through 1 MOhm, and nothing else on the pin, (bp - vcm)/vdd reads -40.2 dB at tt, -32.2 dB at ss_cold and -32.6 dB at ff_hot at the band-pass centre, and -30.1 to -30.4 dB at 100 kHz. Its worst point from 10 kHz to 20 MHz lies near 10 kHz, -26.5 to -28.0 dB, where bp follows the core's filtered level and the pin. Part of bp's ripple then cancels against the pin's. When the stage ahead follows the vcm pin, or the pin carries capacitance, the pin no longer carries that ripple, and the difference falls to about bp alone, which reads -37.3, -30.7 and -45.3 dB at the centre (`psrr` bench, same run). Outside the corner table the centre figure falls to -24.2 dB fast and hot at 1.62 V and -23.2 dB with high passives at 85 C, and those rows stay open.
 
 ![Band-pass, low-pass and notch responses](plots/responses.png)
 
@@ -69,11 +69,15 @@ Supply ripple at the pilot reaches the output as a difference against the vcm pi
 
 OTA1 is built of slices, 14 always on and 1, 2, 4 and 8 switched by trim0 to trim3, and each group has its own bias line at the same current a slice. gm1 follows the number of slices on (14 + code) and the centre its square root, so the 16 codes span about -20 % to +14 % about the mid code 8 at tt, 1.43 to 1, with steps under 3.5 %. To trim a part, you measure the band-pass centre at each code (or the test-mode frequency, which tracks it within 0.6 % at the corners of the table at the mid code) and keep the code nearest 2.00 MHz. At the corners of the table below the best codes are 7 (tt), 10 (ss_cold) and 2 (ff_hot), each leaving at least one spare code at both ends. At 27 C and 1.8 V the slow part with high passives trims at code 15 (0.58 %) and the fast part with low passives at code 0 (0.40 %).
 
+A code holds the centre within 3 % only near the temperature at which it was chosen, because at a fixed code the centre falls by about 0.15 % per kelvin. With slow transistors and high passives the mid code gives 1.921 MHz at -40 C, 1.738 MHz at 27 C and 1.595 MHz at 85 C, and code 15, chosen at 27 C, reads 9.8 % high at -40 C and 8.9 % low at 85 C. With fast transistors and low passives code 0, chosen at 27 C, reads 12.8 % high at -40 C and 6.4 % low at 85 C (`trim` bench in the CI run at commit 8d4f383). You should therefore trim a part within about 20 K of the temperature at which it will work, for example in the system through the test mode and the counter.
+
 ![Band-pass centre against trim code](plots/trim.png)
 
 ## Test mode
 
 When `test_en` rises, Y1 of DVCCTA1 goes to vcm, Y1 of DVCCTA2 goes to bp and R1T is switched across R1. The net conductance on C1 turns negative and the oscillation grows from the enable edge. An amplitude loop limits it in the R1T path, so the frequency stays set by gm1, C1, C2 and R2, and bp leads lp by 90 degrees. The comparator squares bp onto `osc_out`, which can stay high for up to 2.6 us after the enable edge.
+
+`test_en` must rise only after vcmf, the core's filtered common-mode level, has settled from power-up. vcmf follows the vdd divider through its 1 kHz filter and takes over 1 ms to settle (the `power` bench runs 2.4 ms, after which vcmf moves by 3.8 uV in 10 us at tt). With `test_en` high from the start of a 5 us supply ramp, vcmf had reached only 0.29 V at tt and 0.23 V at ss_cold 60 us later, and `osc_out` made no full-swing cycle after the first 10 us, so the oscillator fails to start within the 15 us of the start-up figure (the `osc` bench deck with `test_at` and `vdd_start` at 0, run for 60 us without its AC part, cells of commit 8269891).
 
 To test a part, you assert `enable` of the period counter together with `test_en`. The counter lets 16 periods pass while the amplitude settles and the enable pulse is absorbed, then counts 20 MHz cycles over the next 16 periods. In the counter bench at tt (CI run at commit 8d4f383) the oscillator built from the model runs at 2.0579 MHz at the mid code, and the counter reads 155 and passes. At code 15 it runs at 2.3553 MHz, and the counter reads 136 and fails. `done` rises three clock cycles after the closing edge, and `pass` says whether the count lies from 153 to 168. One count is 0.6 % of the period. If no edge arrives for 1024 cycles while periods are skipped, the counter finishes with a count of 0, and a window longer than 254 cycles finishes with 255. Both read as a fail.
 
@@ -94,7 +98,7 @@ The `model` bench takes every parameter from block runs of the transistor DVCCTA
 Each figure names where it comes from. "Transistors, stage1 extracted" is the whole filter with the drawn stage1 extracted (capacitance only) and every other block as its schematic, with junction areas and estimated wire loads. "Model against transistors" is the filter on the model, held against those transistors. The counter rows come from the RTL in Icarus, and in ngspice through d_cosim on the oscillator built from the model, and from the routed counter. Rows with an `at` setting or mismatch samples are shown in the column of other runs, at their worst. The tables of this section, of the model sweeps and of the open rows are written by `doc/datasheet_table.py` from the runs that they name.
 
 <!-- results: written by doc/datasheet_table.py -->
-Figures from the CI run of signoff/mimbiq.toml and signoff/stage1.toml on a clean clone, 2026-12-26, commit 8d4f383.
+Figures from the CI run of signoff/mimbiq.toml and signoff/stage1.toml on a clean clone, 2026-12-26, commit 8269891.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Other runs (worst) | Source | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -121,6 +125,7 @@ Figures from the CI run of signoff/mimbiq.toml and signoff/stage1.toml on a clea
 | Worst setup or hold slack of the routed counter, fast corner (`counter_slack_fast`) | ≥ 0 | ns | 0.108 |  |  |  | routed counter | met |
 | Detailed-routing violations of the counter (`counter_routing`) | ≤ 0 |  | 0 |  |  |  | routed counter | met |
 | Smallest distance of |T| from 1 at any -180 degree crossing of either X loop, by Tian probe at the sense input (`x_loop_gain_margin`) | ≥ 10 | dB | 17.71 | 17.6 | 17.79 |  | transistors, stage1 extracted | met |
+| X1 loop phase margin with vr1 free, by Tian probe at the follower gate, 100 fF on notch (`x1_loop_stability_vr1_free`) | ≥ 45 | deg | 72.21 | 79.72 | 66.22 |  | transistors, stage1 extracted | met |
 | X error within 1 % of its peak after a charge-balanced 5 uA kick at either X node; a two-pole loop with 45 deg at 15 to 40 MHz takes 35 ns (`x_kick_settling`) | ≤ 35 | ns | 18.29 | 17.4 | 19.79 |  | transistors, stage1 extracted | met |
 | Band-pass centre error at the best trim code, high passives at 85 C (`trim_centre_hot_high_passives`) | ≤ 3 | % |  |  |  | 8.849 (ss_cold temp=85, 1 run) | transistors, stage1 extracted | missed, pending |
 | Band-pass centre error at the best trim code, low passives at -40 C (`trim_centre_cold_low_passives`) | ≤ 3 | % |  |  |  | 12.8 (ff_hot temp=-40, 1 run) | transistors, stage1 extracted | missed, pending |
