@@ -2,7 +2,7 @@
 
 import re
 
-from ripplepaths import joined
+from ripplepaths import blocks, element_model, element_nodes, joined, written
 
 CELL = "stage1"
 CORE = "dvccta"
@@ -17,38 +17,35 @@ class BreakError(ValueError):
     pass
 
 
-def _definitions(lines):
-    """{name: (first line index, .ends line index)} of the first definition of each subcircuit."""
-    found, start, name = {}, None, None
-    for index, line in enumerate(lines):
-        words = line.lower().split()
-        if words[:1] == [".subckt"]:
-            start, name = index, words[1]
-        elif words[:1] == [".ends"] and start is not None:
-            found.setdefault(name, (start, index))
-            start = None
+def _first_definitions(parts):
+    """{name: [name, header, body]} of the first definition of each subcircuit, as ngspice keeps it."""
+    found = {}
+    for part in parts:
+        if isinstance(part, list):
+            found.setdefault(part[0], part)
     return found
 
 
-def _positional(words):
-    return [index for index, word in enumerate(words) if index > 0 and "=" not in word]
+def _words(line):
+    return line.split("$")[0].split()
 
 
 def _split_followers(body, gate, source, driven):
-    """Body lines with the gate of each pfet follower (source or drain and bulk on x) moved to driven."""
+    """Move the gate of each pfet follower (source or drain and bulk on x) to driven, and count them."""
     count = 0
-    out = []
-    for line in body:
-        words = line.split("$")[0].split()
-        places = _positional(words) if words and words[0][0].lower() == "x" else []
-        if len(places) == 5 and KIT_PFET.match(words[places[4]]):
-            drain, node, other, bulk = (words[place].lower() for place in places[:4])
-            if node == gate and bulk == source and source in (drain, other):
-                words[places[1]] = driven
-                line = " ".join(words)
-                count += 1
-        out.append(line)
-    return out, count
+    for index, line in enumerate(body):
+        words = _words(line)
+        if not words or not words[0].lower().startswith("x") or not KIT_PFET.match(element_model(words)):
+            continue
+        places = element_nodes(words)
+        if len(places) != 4:
+            continue
+        drain, node, other, bulk = (words[place].lower() for place in places)
+        if node == gate and bulk == source and source in (drain, other):
+            words[places[1]] = driven
+            body[index] = " ".join(words)
+            count += 1
+    return count
 
 
 def break_follower_gate(text):
@@ -61,34 +58,30 @@ def break_follower_gate(text):
     Returns the text and the driving net, driven net, series source and shunt source, each
     as a path inside stage1.
     """
-    lines = joined(text)
-    definitions = _definitions(lines)
-    if CELL not in definitions:
+    parts = blocks(joined(text))
+    subcircuits = _first_definitions(parts)
+    if CELL not in subcircuits:
         raise BreakError(f"no subcircuit {CELL} in the netlist")
-    start, end = definitions[CELL]
-    body = lines[start + 1:end]
+    body = subcircuits[CELL][2]
     gate, driven = f"xcore_{GATE}", f"xcore_{GATE}_follower"
-    split, count = _split_followers(body, gate, SOURCE, driven)
-    if count:
-        probe = [f"{PROBE[0]} {driven} {gate} dc 0 ac 0", f"{PROBE[1]} 0 {gate} dc 0 ac 0"]
-        lines = lines[:start + 1] + split + probe + lines[end:]
-        return "\n".join(lines) + "\n", gate, driven, PROBE[0].lower(), PROBE[1].lower()
+    if _split_followers(body, gate, SOURCE, driven):
+        body += [f"{PROBE[0]} {driven} {gate} dc 0 ac 0", f"{PROBE[1]} 0 {gate} dc 0 ac 0"]
+        return written(parts), gate, driven, PROBE[0].lower(), PROBE[1].lower()
 
     # schematic stage1: its core becomes a copy of the DVCCTA with the break inside
     cores = [
         index for index, line in enumerate(body)
-        if line.split() and line.split()[0].lower() == "xcore" and line.split()[-1].lower() == CORE
+        if _words(line) and _words(line)[0].lower() == "xcore" and element_model(_words(line)) == CORE
     ]
-    if len(cores) != 1 or CORE not in definitions:
+    if len(cores) != 1 or CORE not in subcircuits:
         raise BreakError(f"{CELL} has neither followers on {gate} nor one {CORE} core")
     body[cores[0]] = re.sub(rf"\b{CORE}\s*$", COPY, body[cores[0]], flags=re.I)
-    core_start, core_end = definitions[CORE]
-    core_body, count = _split_followers(lines[core_start + 1:core_end], GATE, SOURCE, f"{GATE}_follower")
-    if count == 0:
+    _, header, core = subcircuits[CORE]
+    copy_body = list(core)
+    if _split_followers(copy_body, GATE, SOURCE, f"{GATE}_follower") == 0:
         raise BreakError(f"no pfet follower on {GATE} in {CORE}")
-    header = re.sub(rf"^(\s*\.subckt\s+){CORE}\b", rf"\g<1>{COPY}", lines[core_start], flags=re.I)
-    probe = [f"{PROBE[0]} {GATE}_follower {GATE} dc 0 ac 0", f"{PROBE[1]} 0 {GATE} dc 0 ac 0"]
-    copy = [header] + core_body + probe + [f".ends {COPY}"]
-    lines = lines[:start + 1] + body + lines[end:] + copy
+    copy_body += [f"{PROBE[0]} {GATE}_follower {GATE} dc 0 ac 0", f"{PROBE[1]} 0 {GATE} dc 0 ac 0"]
+    copy_header = re.sub(rf"^(\s*\.subckt\s+){CORE}\b", rf"\g<1>{COPY}", header, flags=re.I)
+    parts.append([COPY, copy_header, copy_body])
     names = (f"xcore.{GATE}", f"xcore.{GATE}_follower", f"xcore.{PROBE[0].lower()}", f"xcore.{PROBE[1].lower()}")
-    return ("\n".join(lines) + "\n", *names)
+    return (written(parts), *names)

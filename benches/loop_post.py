@@ -38,14 +38,19 @@ def report(name, frequency, gain):
     return phase_margin, gain_margin
 
 
+def probe_margins(folder, probe, name=None):
+    """Read one loop's Tian probe files, print its crossings under name, and return its margins."""
+    frequency, gain = read_tian_probe(Path(folder) / f"probe_{probe}_v.txt", Path(folder) / f"probe_{probe}_i.txt")
+    return report(name or probe, frequency, gain)
+
+
 def main(names):
     if not names:
         raise MeasurementError("no loop named")
     folder = Path(os.environ["SIGNOFF_DIR"])
     phase_margins, gain_margins = {}, {}
     for name in names:
-        frequency, gain = read_tian_probe(folder / f"probe_{name}_v.txt", folder / f"probe_{name}_i.txt")
-        phase_margins[name], gain_margins[name] = report(name, frequency, gain)
+        phase_margins[name], gain_margins[name] = probe_margins(folder, name)
     print(f"phase_margin_deg = {worst(phase_margins, 'min')[1]:.3f}")
     print(f"gain_margin_db = {worst(gain_margins, 'min')[1]:.3f}")
 

@@ -35,7 +35,7 @@ def joined(text):
     return lines
 
 
-def _nodes(words):
+def element_nodes(words):
     """Node positions of an element line, as indices into its words."""
     kind = words[0][0].lower()
     if kind == "x":
@@ -48,7 +48,7 @@ def _nodes(words):
     raise SplitError(f"no node rule for element '{words[0]}'")
 
 
-def _blocks(lines):
+def blocks(lines):
     """The netlist as loose lines and subcircuits, each subcircuit a [name, header, body]."""
     parts = []
     current = None
@@ -69,7 +69,20 @@ def _blocks(lines):
     return parts
 
 
-def _model(words):
+def written(parts):
+    """Netlist text of loose lines and subcircuits as blocks() gives them."""
+    lines = []
+    for part in parts:
+        if isinstance(part, list):
+            lines.append(part[1])
+            lines.extend(part[2])
+            lines.append(f".ends {part[0]}")
+        else:
+            lines.append(part)
+    return "\n".join(lines) + "\n"
+
+
+def element_model(words):
     positional = [word for word in words[1:] if "=" not in word]
     return positional[-1].lower() if positional else ""
 
@@ -88,7 +101,7 @@ def _group(subcircuit, instance, words, drawn):
                     return f"{core}.{net}_reference", core
             return group, core
         if instance.startswith("c"):
-            others = [words[index].lower() for index in _nodes(words) if words[index].lower() != SUPPLY]
+            others = [words[index].lower() for index in element_nodes(words) if words[index].lower() != SUPPLY]
             other = others[0] if others else SUPPLY
             local = other[len("xcore_") :] if other.startswith("xcore_") else None
             if core and local in DOMAINS:
@@ -108,9 +121,9 @@ def _group(subcircuit, instance, words, drawn):
 
 def _domain(subcircuit, words):
     """The reference net on a kit MOS gate, as the DVCCTA names it, or None."""
-    if not words[0].lower().startswith("x") or not KIT_MOS.match(_model(words)):
+    if not words[0].lower().startswith("x") or not KIT_MOS.match(element_model(words)):
         return None
-    gate = words[_nodes(words)[1]].lower()
+    gate = words[element_nodes(words)[1]].lower()
     if subcircuit in STAGES and gate.startswith("xcore_"):
         gate = gate[len("xcore_") :]
     elif not subcircuit.startswith("dvccta_"):
@@ -137,7 +150,7 @@ def split_supply(text, drawn=None):
     drawn = {
         cell.lower(): {key.lower(): value for key, value in names.items()} for cell, names in (drawn or {}).items()
     }
-    parts = _blocks(joined(text))
+    parts = blocks(joined(text))
     subcircuits = {part[0]: part for part in parts if isinstance(part, list)}
 
     # copy the DVCCTA for each stage that instantiates it
@@ -148,7 +161,7 @@ def split_supply(text, drawn=None):
         body = subcircuits[stage][2]
         for index, line in enumerate(body):
             words = line.split()
-            if words and words[0].lower().startswith("x") and _model(words) == "dvccta":
+            if words and words[0].lower().startswith("x") and element_model(words) == "dvccta":
                 body[index] = re.sub(r"\bdvccta\b", f"dvccta_{stage}", line, flags=re.I)
                 _, header, core = subcircuits["dvccta"]
                 copy_header = re.sub(r"\bdvccta\b", f"dvccta_{stage}", header, count=1, flags=re.I)
@@ -170,10 +183,10 @@ def split_supply(text, drawn=None):
                 continue
 
             # leave subcircuit instances alone, their own elements are split inside
-            model = _model(words)
+            model = element_model(words)
             if words[0].lower().startswith("x") and (model in subcircuits or model.startswith("dvccta_")):
                 continue
-            positions = [position for position in _nodes(words) if words[position].lower() == SUPPLY]
+            positions = [position for position in element_nodes(words) if words[position].lower() == SUPPLY]
             if not positions:
                 continue
             group, core = _group(name, words[0].lower(), words, drawn)
@@ -186,7 +199,7 @@ def split_supply(text, drawn=None):
             reference = f"{core}.{domain}_reference" if domain else None
             if reference and reference != group:
                 instance = words[0].lower()
-                position = _nodes(words)[1]
+                position = element_nodes(words)[1]
                 gate = words[position]
                 words[position] = f"{gate}_{instance}"
                 controls = f"{net_name(group)} {net_name(reference)}"
@@ -195,16 +208,7 @@ def split_supply(text, drawn=None):
             body[index] = " ".join(words)
         body.extend(gate_sources)
 
-    # write the netlist back
-    lines = []
-    for part in parts:
-        if isinstance(part, list):
-            lines.append(part[1])
-            lines.extend(part[2])
-            lines.append(f".ends {part[0]}")
-        else:
-            lines.append(part)
-    return "\n".join(lines) + "\n", sorted(groups)
+    return written(parts), sorted(groups)
 
 
 def sources(groups):

@@ -9,7 +9,7 @@ import loop_post
 import spicedeck
 
 sys.path.insert(0, str(spicedeck.ROOT))
-from mimbiq_meas import largest_passing, read_tian_probe, worst  # noqa: E402
+from mimbiq_meas import largest_passing, worst  # noqa: E402
 
 STAGE1 = "xdut.xstage1"
 MARGIN_DEG = 45.0
@@ -101,12 +101,10 @@ def bench():
     # the sense-input loops with the returns held
     phase_margins, gain_margins = {}, {}
     for name in ("x1", "x2"):
-        frequency, gain = read_tian_probe(folder / f"probe_{name}_v.txt", folder / f"probe_{name}_i.txt")
-        phase_margins[name], gain_margins[name] = loop_post.report(name, frequency, gain)
+        phase_margins[name], gain_margins[name] = loop_post.probe_margins(folder, name)
 
     # the same X1 loop broken at its follower gate must agree with the sense-input break
-    frequency, gain = read_tian_probe(folder / "probe_x1g_v.txt", folder / "probe_x1g_i.txt")
-    gate_margin, _ = loop_post.report("x1g", frequency, gain)
+    gate_margin, _ = loop_post.probe_margins(folder, "x1g")
     if abs(gate_margin - phase_margins["x1"]) > AGREE_DEG:
         raise spicedeck.BenchError(
             f"X1 broken at its follower gate reads {gate_margin:.2f} degrees against "
@@ -116,9 +114,7 @@ def bench():
     # X1 at its follower gate, with vr1 free, for each load on notch
     free = []
     for index, load in enumerate(NOTCH_LOADS_F):
-        name = f"x1f_{round(load * 1e15)}f"
-        frequency, gain = read_tian_probe(folder / f"probe_x1f_{index}_v.txt", folder / f"probe_x1f_{index}_i.txt")
-        free.append(loop_post.report(name, frequency, gain))
+        free.append(loop_post.probe_margins(folder, f"x1f_{index}", f"x1f_{round(load * 1e15)}f"))
     phase_margins["x1f"], gain_margins["x1f"] = free[0]
     print(f"x1f_phase_margin_deg = {free[0][0]:.3f}")
     print(f"x1f_gain_margin_db = {free[0][1]:.3f}")
