@@ -69,7 +69,7 @@ Supply ripple at the pilot reaches the output as a difference against the vcm pi
 
 OTA1 is built of slices, 14 always on and 1, 2, 4 and 8 switched by trim0 to trim3, and each group has its own bias line at the same current a slice. gm1 follows the number of slices on (14 + code) and the centre its square root, so the 16 codes span about -20 % to +14 % about the mid code 8 at tt, 1.43 to 1, with steps under 3.5 %. To trim a part, you measure the band-pass centre at each code (or the test-mode frequency, which tracks it within 0.6 % at the corners of the table at the mid code) and keep the code nearest 2.00 MHz. At the corners of the table below the best codes are 7 (tt), 10 (ss_cold) and 2 (ff_hot), each leaving at least one spare code at both ends. At 27 C and 1.8 V the slow part with high passives trims at code 15 (0.58 %) and the fast part with low passives at code 0 (0.40 %).
 
-A code holds the centre within 3 % only near the temperature at which it was chosen, because at a fixed code the centre falls by about 0.15 % per kelvin. With slow transistors and high passives the mid code gives 1.921 MHz at -40 C, 1.738 MHz at 27 C and 1.595 MHz at 85 C, and code 15, chosen at 27 C, reads 9.8 % high at -40 C and 8.9 % low at 85 C. With fast transistors and low passives code 0, chosen at 27 C, reads 12.8 % high at -40 C and 6.4 % low at 85 C (`trim` bench in the CI run at commit 8d4f383). You should therefore trim a part within about 20 K of the temperature at which it will work, for example in the system through the test mode and the counter.
+A code holds the centre within 3 % only near the temperature at which it was chosen, because at a fixed code the centre falls by about 0.15 % per kelvin. With slow transistors and high passives the mid code gives 1.921 MHz at -40 C, 1.738 MHz at 27 C and 1.595 MHz at 85 C, and code 15, chosen at 27 C, reads 9.8 % high at -40 C and 8.9 % low at 85 C. With fast transistors and low passives code 0, chosen at 27 C, reads 12.8 % high at -40 C and 6.4 % low at 85 C (`trim` bench in the CI run at commit 8d4f383, stage1 extracted). You should therefore trim a part within about 20 K of the temperature at which it will work, for example in the system through the test mode and the counter.
 
 ![Band-pass centre against trim code](plots/trim.png)
 
@@ -77,7 +77,7 @@ A code holds the centre within 3 % only near the temperature at which it was cho
 
 When `test_en` rises, Y1 of DVCCTA1 goes to vcm, Y1 of DVCCTA2 goes to bp and R1T is switched across R1. The net conductance on C1 turns negative and the oscillation grows from the enable edge. An amplitude loop limits it in the R1T path, so the frequency stays set by gm1, C1, C2 and R2, and bp leads lp by 90 degrees. The comparator squares bp onto `osc_out`, which can stay high for up to 2.6 us after the enable edge.
 
-`test_en` must rise only after vcmf, the core's filtered common-mode level, has settled from power-up. vcmf follows the vdd divider through its 1 kHz filter and takes over 1 ms to settle (the `power` bench runs 2.4 ms, after which vcmf moves by 3.8 uV in 10 us at tt). With `test_en` high from the start of a 5 us supply ramp, vcmf had reached only 0.29 V at tt and 0.23 V at ss_cold 60 us later, and `osc_out` made no full-swing cycle after the first 10 us, so the oscillator fails to start within the 15 us of the start-up figure (the `osc` bench deck with `test_at` and `vdd_start` at 0, run for 60 us without its AC part, cells of commit 8269891).
+`test_en` must rise only after vcmf, the core's filtered common-mode level, has settled from power-up. vcmf follows the vdd divider through its 1 kHz filter and takes over 1 ms to settle (the `power` bench in the CI run at commit 8269891, stage1 extracted, runs 2.4 ms, after which vcmf moves by 3.8 uV in 10 us at tt). With `test_en` high from the start of a 5 us supply ramp, vcmf had reached only 0.29 V at tt and 0.23 V at ss_cold 60 us later, and `osc_out` made no full-swing cycle after the first 10 us, so the oscillator fails to start within the 15 us of the start-up figure (the `osc` bench deck with `test_at` and `vdd_start` at 0, run for 60 us without its AC part, stage1 extracted, cells of commit 8269891).
 
 To test a part, you assert `enable` of the period counter together with `test_en`. The counter lets 16 periods pass while the amplitude settles and the enable pulse is absorbed, then counts 20 MHz cycles over the next 16 periods. In the counter bench at tt (CI run at commit 8d4f383) the oscillator built from the model runs at 2.0579 MHz at the mid code, and the counter reads 155 and passes. At code 15 it runs at 2.3553 MHz, and the counter reads 136 and fails. `done` rises three clock cycles after the closing edge, and `pass` says whether the count lies from 153 to 168. One count is 0.6 % of the period. If no edge arrives for 1024 cycles while periods are skipped, the counter finishes with a count of 0, and a window longer than 254 cycles finishes with 255. Both read as a fail.
 
