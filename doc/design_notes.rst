@@ -1007,4 +1007,4 @@ Test-mode latch through vr1
    With the slices in, mismatch sample 7 at tt latched in test mode at 184 mV and 2.240 MHz against a 2.069 MHz centre (test_correlation_mismatch 8.27 %, ``signoff run signoff/mimbiq.toml`` at commit de2d3f8). The cells before the slices latched the same way in one of 16 further seeds (205 mV, 4.44 %, ``signoff sim signoff/mimbiq.toml osc --corner tt --samples 16 --seed 101`` at commit 94edd3d), so the new draws had exposed a weakness of the vr1 split and not of the trim. The start-up overshoot passed the point where X1 stops following bp, vctl fell to 0.04 V, and the loss current through R1T and XMAGC drove vr1 beyond its 7.5 uA buffer, so vr1 swung 220 mVpp in phase with bp. XMAGB, which returned to vr1, then lost the voltage that it works with, and no loss cleared the clip. Returning the whole amplitude loop to vr cleared the latch but put the test frequency 3.2 to 3.6 % below the centre at the corners, because R1T then saw vr's ripple against the vr1 that DVCCTA1's ref senses. XMAGB alone now returns to vr (the modes port vrb). The corners read 0.41 to 0.57 % and the eight samples 0.15 to 0.91 % (CI run at commit 8d4f383), and 16 further seeds 0.02 to 1.40 % with no latch. Two of those 16 still clipped at start-up and took about 7 us to recover, so their envelope was 14 and 22 % from its final value when the count opened. No row judges the envelope under mismatch, and this is recorded here as a remaining weakness of the amplitude loop.
 
 X1 read at its sense input with vr1 free
-   With vr1 free and the loop broken at its sense input, X1 read 43.87 degrees at 21.9 MHz at tt and 42.31 degrees at ff_hot at its highest unity crossing, under the 45 degrees of x_loop_stability, while ``xloop`` held vr1 and read 57.22 and 56.66 degrees. That broken loop starts at 177 degrees at 10 kHz. With the sense input open, R1's return through vr1 and the ref input closes a positive loop of its own through the DDA, above unity gain at low frequency, so the broken loop has a pole in the right half-plane and its margin does not describe the closed loop. Broken at the follower gate, which both returns pass, the loop with vr1 free reads 72.21, 79.72 and 66.22 degrees at tt, ss_cold and ff_hot, and 69.45 to 75.12 degrees at the four crossings (``signoff sim signoff/mimbiq.toml xloop --corner CORNER`` with stage1 extracted, cells of commit 058285c). The closed filter agrees: the kick in ``xstep`` rings with a damping ratio of 0.65 at tt and 0.68 at ff_hot and 6.9 and 5.5 % of overshoot, as a two-pole loop near 65 degrees would. vr1's return lowers the X1 crossover from 28 to 20 MHz and adds margin, so no cell changed. The gate break now runs in every ``xloop`` run, and with 1 pF on notch X1 keeps 62.95 degrees at tt and 56.52 degrees at ff_hot. The largest load on notch that keeps 45 degrees is 2.36 pF at ff_hot, 3.36 pF at tt and 6.53 pF at ss_cold, and 2.83, 4.48, 4.30 and 2.88 pF at the crossings (ff_hot at 1.62 V, ss_cold at 1.98 V, ss_cold at 85 C, ff_hot at -40 C).
+   With vr1 free and the loop broken at its sense input, X1 read 43.87 degrees at 21.9 MHz at tt and 42.31 degrees at ff_hot at its highest unity crossing, under the 45 degrees of x_loop_stability, while ``xloop`` held vr1 and read 57.22 and 56.66 degrees. That broken loop starts at 177 degrees at 10 kHz. With the sense input open, R1's return through vr1 and the ref input closes a positive loop of its own through the DDA, above unity gain at low frequency, so the broken loop has a pole in the right half-plane and its margin does not describe the closed loop. Broken at the follower gate, which both returns pass, the loop with vr1 free reads 72.21, 79.72 and 66.22 degrees at tt, ss_cold and ff_hot, and 69.45 to 75.12 degrees at the four crossings (``signoff sim signoff/mimbiq.toml xloop --corner CORNER`` with stage1 extracted, cells of commit 058285c). The closed filter agrees: the kick in ``xstep`` rings with a damping ratio of 0.65 at tt and 0.68 at ff_hot and 6.9 and 5.5 % of overshoot, as a two-pole loop near 65 degrees would. vr1's return lowers the X1 crossover from 28 to 20 MHz and adds margin, so no cell changed. The gate break now runs in every ``xloop`` run, and with 1 pF on notch X1 keeps 62.95 degrees at tt and 56.52 degrees at ff_hot. With bp, lp and vr held by the bench, the largest load on notch that keeps 45 degrees is 2.36 pF at ff_hot, 3.36 pF at tt and 6.53 pF at ss_cold, and 2.83, 4.48, 4.30 and 2.88 pF at the crossings (ff_hot at 1.62 V, ss_cold at 1.98 V, ss_cold at 85 C, ff_hot at -40 C). The filter holds none of those nodes, so these loads are not the pin's and the pin tables give only the fixture's 100 fF.

@@ -307,3 +307,8 @@ The built filter, with stage1 drawn and extracted, was reviewed against its netl
      - misleads an integrator
      - Stated where a reader looks.
      - ``doc/datasheet.md`` (Pins, Filter mode, Trimming, Test mode)
+   * - R7
+     - The pin tables gave 2.3 pF on notch from a sweep that holds bp, lp and vr, which the filter does not hold.
+     - misleads an integrator
+     - The notch row gives the fixture's 100 fF.
+     - ``README.md``, ``doc/datasheet.md`` (Pins, notch)

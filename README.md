@@ -136,7 +136,7 @@ The whole `.ci/run` takes about 17 minutes on 8 cores: 17 minutes 11 seconds on 
 | iref | input | 10 uA reference, sunk by the IP |
 | vin | input | Filter input, high impedance, biased at vcm |
 | bp, lp | output | Band-pass and low-pass voltages. The figures hold with 100 fF on each of bp, lp and notch, as in the bench fixture, and more load on bp and lp lowers the centre |
-| notch | output | Notch voltage, the output of the X1 follower inside its loop, which keeps 45 degrees of margin with up to 2.3 pF on the pin at every corner and crossing (`xloop` on the cells of commit 058285c, stage1 extracted) |
+| notch | output | Notch voltage, the output of the X1 follower inside its loop, which keeps 45 degrees of margin with the 100 fF of the bench fixture on the pin (`x1_loop_stability_vr1_free`); a larger load has not been shown to keep it |
 | ibp | output | Band-pass current, terminated in 2 kOhm at 0.71 VDD |
 | vcm | output | Common-mode level (0.71 VDD) for the stage ahead, buffered from the filtered level, for DC loads of at most 0.2 uA and up to 100 pF |
 | test_en | input | 1 selects the oscillator |

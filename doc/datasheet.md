@@ -32,7 +32,7 @@ Mimbiq is a band-pass filter IP on SKY130 that extracts the 2.00 MHz supervisory
 | iref | input | 10 uA reference, sunk by the IP |
 | vin | input | Filter input, high impedance, biased at vcm |
 | bp, lp | output | Band-pass and low-pass voltages. The figures of this datasheet hold with 100 fF on each of bp, lp and notch, as in the bench fixture. More load on bp and lp adds to C1 and C2 and lowers the centre, which the trim takes up |
-| notch | output | Notch voltage, the output of the X1 follower inside its loop. The loop keeps 45 degrees of phase margin with up to 2.3 pF on the pin at every corner and crossing (2.36 pF at ff_hot, `xloop` with stage1 extracted, cells of commit 058285c) |
+| notch | output | Notch voltage, the output of the X1 follower inside its loop. The loop keeps 45 degrees of phase margin with the 100 fF of the bench fixture on the pin (`x1_loop_stability_vr1_free`); a larger load has not been shown to keep it |
 | ibp | output | Band-pass current, for a 2 kOhm load at 0.71 VDD |
 | vcm | output | Common-mode level (0.71 VDD) for the stage ahead, buffered from the filtered level. DC load at most 0.2 uA either way (the level moves 7.4 to 8.1 mV, output resistance near 40 kOhm), capacitance up to 100 pF (loop margin 89.6 degrees or more, `vcmpin` bench). The buffer cannot source or sink more than its 2.5 uA tail current |
 | test_en | input | 1 selects the oscillator |
