@@ -261,7 +261,7 @@ The model was held against the transistor filter at each corner, and the counter
 Review of the built filter
 --------------------------
 
-The built filter, with stage1 drawn and extracted, was reviewed against its netlists, benches and waveforms, and the review measured what the benches did not show. R1 to R6 are its findings on the loops, the supply, the notch, the trim and the documents, and RW4 is the plan's own review of the supply-rejection budget.
+The built filter, with stage1 drawn and extracted, was reviewed against its netlists, benches and waveforms, and the review measured what the benches did not show. R1 to R7 are its findings on the loops, the supply, the notch, the trim and the documents, and RW4 is the plan's own review of the supply-rejection budget.
 
 .. list-table::
    :header-rows: 1
